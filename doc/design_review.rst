@@ -1,0 +1,292 @@
+Design review table
+===================
+
+This note is our own table of the faults that reviewers found in the plan.
+Each row gives the failing case, its severity, the fix that we adopted or the
+reason why there is none, and the test or run that shows the fix at work.
+
+The findings come from two places. Findings 1 to 14 are those of the design
+review of the architecture. Three reviewers carried it out before any design
+work, and each of them hunted one kind of failure across the whole plan, so a
+finding that two or three of them reached is listed once. A fourth reviewer
+read only the section Where the effect matters, which was added after that
+review, and found faults 11 to 14. Every one of these findings has a fix, and
+each fix is already part of the architecture, so no row gives a reason for
+leaving a fault unfixed. The second table holds the cases of the second review
+of the plan, in which a person files each case as an issue.
+
+So far we have built only the first stage, which we call the spine. It
+characterises sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__clkbuf_4 at the tt
+corner in ngspice and writes the result as Liberty, and ``signoff run`` judges
+it in CI. The later stages are those of the architecture, section Flow. They
+are Stack, Cross-section, Filament, Model and Fitting, Ladder, Characterise,
+Solver, Bench and STA. For almost every row the covering test belongs to one of
+those later stages. In that case the table names the stage, and the test stands
+on the pending list until it exists. Only findings 6 and 10 are partly met by
+the spine, and their rows say which part.
+
+
+Findings of the design review of the architecture
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 22 18 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Stage of the test and status
+   * - 1
+     - On m5w4 at tt, equation 8 puts f_MF at 2.3 GHz, yet the return current
+       begins to gather under the signal near 1 GHz. An LF band with constant
+       R0 and L0 then misses L at 2.0 GHz by 11%, an error of 0.040 nH/mm
+       where the gate allows 0.02 nH/mm, and R comes out 0.6 ohm/mm high.
+       Either the unseen-point gate of the LF band or the 2% jump gate at
+       f_MF fails. All three reviewers reached this case.
+     - high
+     - Every band carries the eddy term, the LF band included. Below f_MF the
+       loop resistance is R_DCe alone, so the term there is a single RL pole
+       with constant a and b (the architecture, section Piecewise model). The
+       design review reports a reviewer's fit of m5w4 with this term at 0.03%
+       in R and 0.12% in L below f_MF.
+     - Spec rows ``fit_r``, ``fit_l`` and ``continuity`` on m5w4 at tt. A case
+       in ``tests/cases`` compares L0 alone with the filament reference from
+       1.26 to 2.0 GHz and must miss.
+     - Model and Fitting, on the reference of the Filament stage. The rows and
+       the case stand on the pending list until they exist.
+   * - 2
+     - Equations 14 and 15 put f_HF at 24 GHz for m5w4 at tt, at 38 to 43 GHz
+       for m5w4 and the thin line at ss, and at 50 to 120 GHz for m4w16. The
+       HF band is then left with no grid points, or with two fit points for
+       four parameters and no unseen point, so its gates are empty or the fit
+       crashes.
+     - high
+     - A band stands only if it has at least twice as many fit values as
+       parameters and at least three unseen points between 10 MHz and 40 GHz.
+       Otherwise we declare it absent, print its computed edge, let the band
+       below run to 40 GHz and print the continuity item at that edge as not
+       applicable, with the reason. The grid holds 40 points per decade.
+     - Unit cases with f_HF at 39.5, 41 and 58.8 GHz, and the fit run of
+       m5w4 at ss.
+     - Model and Fitting. The unit cases and the fit run stand on the pending
+       list until they exist.
+   * - 3
+     - Three planted faults slip through the fit gates. With the sign of the
+       skin inductance flipped, a free Lext and the HF eddy term follow the
+       flipped form within 1.3% on m5w4 and 2.5% on the thin line. With the
+       real and imaginary parts of the eddy term swapped, a floating met1
+       under a 40 um met3 plane moves R and L by under 1.5%, so b falls to
+       zero and the fit passes. An f_HF computed from the width instead of
+       the thickness is absorbed on the thin case.
+     - high
+     - The fault entry of each patch names an own test that catches it. A
+       hand value of L_h at pinned parameters catches the sign flip, the sympy
+       derivation of the eddy term catches the swap, and the f_HF hand value
+       for m5w4 catches the width error. We choose the eddy case so that its
+       floating layer moves R or L by at least 5%, and the fit rows carry one
+       item for each case and corner.
+     - ``signoff run`` applies each patch to a copy of the project, where it
+       must fail the named test or spec item. The same test or item passes on
+       a clean copy.
+     - Model and Fitting for the hand values and the derivation, with the
+       eddy case from Cross-section and Filament. The fault entries stand on
+       the pending list until they exist.
+   * - 4
+     - With outer filaments of one third of the skin depth, halving the mesh
+       at 39.8 GHz moves R by 0.63%, beyond the 0.5% convergence limit. A
+       uniform fine mesh over a 40 um plane and a floating layer would need
+       12,600 filaments, and its halved check about 40 GB.
+     - high
+     - Outer filaments are at most one sixth of the skin depth at 40 GHz and
+       grow by a factor of at most 1.2, and the mesh is graded across the
+       plane and the floating layer as well. The halved check has about 7,400
+       filaments and needs 0.9 GB per complex matrix. It runs on m5w4 at tt in
+       CI and on every case in full runs.
+     - The halving run at 10 MHz, f_MF, f_HF (or 20 GHz) and 40 GHz, with R
+       and L held to a change under 0.5%.
+     - Filament. The halving run stands on the pending list until it exists.
+   * - 5
+     - In xor2_1 with B = 1, A and B drive the output devices directly while
+       the internal NOR node stays low. A table I(v_internal, v_out) keyed on
+       that node would never switch the output.
+     - medium, and high where the bench uses that state
+     - We choose the controlling node of the table for each arc and each
+       ``when`` state from the netlist. For xor2_1 it is the switching input
+       pin itself, or else we use a three-dimensional table.
+     - Driver playback of xor2_1 with A rising at B = 0 and at B = 1 into
+       1 mm of m5w4, in spec row ``driver_playback``.
+     - Solver, in its driver models, with xor2_1 characterised in the
+       Characterise stage. The playback stands on the pending list until it
+       exists.
+   * - 6
+     - On 5 mm the far-end slews reach about 4 ns for inv_2, 11 ns for
+       a21oi_2 and 17 ns for xor2_1 at tt, and up to 50 ns at ss. The plan
+       first ended the slew index at 3 ns, and OpenSTA extrapolates the
+       receiver arc beyond a table without a warning.
+     - medium
+     - The slew index runs to 1.2 times the largest far-end slew that the
+       bench measures. The STA script fails when any timed slew or load falls
+       outside its table.
+     - STA of xor2_1 on 5 mm of m5w4 at tt and at ss.
+     - Partly the spine. Its Liberty index already takes input slews to
+       20.48 ns and loads to 1.5 pF, which is above 1.2 times the 17 ns
+       estimated for xor2_1 at tt. The Bench stage sets the final top from the
+       slews that it measures, and the STA stage adds the check that fails
+       outside a table. The STA test stands on the pending list until it
+       exists.
+   * - 7
+     - For inv_2 on 5 mm the driver delay is about 3 ns and the wire delay
+       about 20 ps. A doubled or swapped SDF value moves the path by 0.6%,
+       well inside the 10% path gate. The SPEF also held only the line, so
+       the check that every net is annotated failed on the port nets.
+     - medium
+     - We compare each SDF value directly with the ngspice delay from driver
+       output to receiver input, within 5% or 2 ps, in spec row ``sdf_wire``.
+       The SPEF carries a ``*D_NET`` for every net of the bench netlist.
+     - Row ``sdf_wire`` on clkbuf_4 and inv_2 at 5 mm. A patch that doubles
+       one SDF value must fail it.
+     - Bench, with the annotation check in the STA stage. The row and the
+       patch stand on the pending list until they exist. Case 1 of the second
+       review shows a way in which this row can pass with a wrong wire delay.
+   * - 8
+     - L at 10 MHz on m5w4 is 0.408 nH/mm, while the microstrip closed form
+       gives 0.25 to 0.28 nH/mm, so the planned 15% hand check would fail a
+       correct solver. At ss the high-C corner puts L·C/(mu0·eps0) at 5.9 to
+       6.2, above the planned bound of 5.5.
+     - medium
+     - We hold L at 10 MHz to the geometric-mean-distance formula for uniform
+       currents, about 0.41 nH/mm, and apply the microstrip form to L at
+       40 GHz, which the review puts 6% away. The permittivity bound takes the
+       nominal C and spans 3.0 to 6.0.
+     - The hand-check tests on m5w4 and m5eddy at every corner.
+     - Filament, with C from the Stack stage. The hand checks stand on the
+       pending list until they exist.
+   * - 9
+     - A 1 mm line behind 1 kohm, run in ngspice with default tolerances and
+       ``.tran 100p``, is 6.3 ps (2.2%) off a converged run in slew. The
+       reference alone would then fail the solver gate of 1% or 0.5 ps.
+     - medium
+     - Reference decks run with reltol 1e-5, trtol 1 and a largest step of
+       one hundredth of the slew, and the own solver's largest step is one
+       fiftieth. We budget 0.1 ps for the reference and 0.3 ps for the
+       solver.
+     - Halving the reference step on that deck, which must move the result
+       by under 0.05 ps.
+     - Solver. The halving run stands on the pending list until it exists.
+   * - 10
+     - The CI plan added up to 77 to 128 core-minutes, or 39 to 64 minutes on
+       two cores, against a limit of 60 minutes. The bench ran once in the
+       flow and again for each corner in signoff, the two edges ran in
+       separate transients, and N was searched in ngspice.
+     - medium
+     - A single ``signoff run`` runs the benches, and both edges share one
+       transient. The own solver finds N and ngspice checks it once. The
+       architecture keeps a CI budget table, and each issue that adds CI work
+       times a run pinned to two cores.
+     - A timed CI run on two cores.
+     - Partly the spine. Its closing note gives the time of a CI run pinned
+       to two cores. The filament and bench parts of the budget belong to the
+       Filament and Bench stages, and their timed runs stand on the pending
+       list until they exist.
+   * - 11
+     - The delay shift is -0.005 ps for clkbuf_4 on 1 mm and -0.003 ps for
+       inv_2 on 5 mm. With a floor of 0.1 ps the shift gate always rests on
+       its floor. A solver that drops every inductor then passes, while two
+       runs within their budgets can differ by 0.8 ps and fail.
+     - high
+     - The floor is 0.8 ps, the sum of the budgets. Only three fixed study
+       points, with shifts of 6 to 10 ps, feed the gate, and the full and RC
+       decks of a point run on the same forced time points. Cells under
+       0.8 ps are printed as below resolution.
+     - A patch that drops the ladder's inductors in the solver, which must
+       fail row ``shift`` at 25 ohm on 5 mm with a 100 ps edge.
+     - Bench, on the Ladder and Solver stages. The patch stands on the pending
+       list until it exists.
+   * - 12
+     - From the kit's delay slopes the Thevenin resistance is 2.9 to 5.7 kohm
+       for clkbuf_4, 4.5 to 11.7 kohm for inv_2 and about 20 kohm for xor2_1,
+       with output edges of 0.5 to 1.5 ns. All of these lie off a map that
+       stops at 3 kohm and 200 ps, and the fitted resistance moves by about a
+       factor of two with the load.
+     - medium
+     - The map spans 10 ohm to 30 kohm and 20 ps to 2 ns. The cells appear
+       beside it, by their measured bench shift against length, and are not
+       placed on it.
+     - A study check that fails when any plotted point lies outside the
+       swept axes.
+     - The study of the architecture, section Where the effect matters, which
+       runs outside CI on top of the Bench stage. The check stands on the
+       pending list until it exists.
+   * - 13
+     - On 5 mm with a 20 ps edge the delay shift is +6.7% at 40 ohm, -2.7% at
+       50 ohm, -7.9% at 65 ohm and +0.85% at 110 ohm, while the slew shift
+       lies between -8% and -37%. A 1% contour of the delay shift alone marks
+       105 ohm as safe.
+     - medium
+     - The map shows signed shifts with their zero contours. We draw the 1%
+       and 5% contours on the larger of the delay and slew shifts, taken as
+       its envelope over all lower resistances.
+     - The study table holds 5 mm at 20 ps for 40 to 110 ohm, and the written
+       boundary lies above 110 ohm.
+     - The study, as for finding 12. The table check stands on the pending
+       list until it exists.
+   * - 14
+     - A study grid of 660 points at N = 512 takes about two core-hours of
+       ngspice for each corner, because the delay converges to 0.1% only at
+       first order. About 73 core-minutes are left in CI.
+     - medium
+     - The study runs outside CI, under ``make study``, with the segments
+       chosen by convergence of the shift to 0.1 ps. CI runs only the three
+       shift points.
+     - A CI run pinned to two cores with the shift points added.
+     - Bench, where the shift points enter CI. The timed run stands on the
+       pending list until it exists.
+
+
+Cases of the second review of the plan
+--------------------------------------
+
+In the second review a person reads the plan and files each failing case as
+an issue. We add each case here with the fix that we adopt and the test that
+will show it. Case 1 shows how a segment count shared by the reference and the
+model can make both wrong in the same way, so that no gate which compares the
+two can see it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 28 22 18 14
+
+   * - #
+     - Where in the plan
+     - Failing case
+     - Fix
+     - Test or run that covers it
+     - Stage of the test and status
+   * - 1
+     - The architecture, section Foster ladder, last paragraph, and section
+       Bench, spec row ``sdf_wire``.
+     - The segment-count test lets the wire delay be 50% too long while every
+       row still passes. Take xor2_1 on 5 mm of m5w4 at tt. Each segment puts
+       all of its C/N after the ladder, so N segments give a wire delay of
+       RC(N+1)/(2N). That is about 40 ps at N = 1 and 30 ps at N = 2, where
+       the true value is near 20 ps. N doubles until the far-end delay,
+       counted from the driver's input, changes by under 0.1%. For xor2_1
+       into 1 pF that delay is about 14 ns, so the limit is about 14 ps, and
+       the 10 ps step does not reach it. N therefore stays at 1 or 2. For
+       inv_2 the search ends at N = 4 or 8, with the wire 12 to 25% long. The
+       ngspice, solver, SPEF and SDF lines all use the same N, so
+       ``sdf_wire``, ``bench_full`` and ``sta_path`` pass with a wrong wire
+       delay.
+     - We adopt this as the rule for the Ladder and Bench stages. Each segment
+       becomes a pi section with half of its C at each end. N doubles until
+       the wire delay itself, from driver output to receiver input, changes
+       by under 1%, rather than the far-end delay from the driver's input.
+       The ngspice check at 2N is held to the same 1% on that wire delay.
+     - The segmented RC line of xor2_1 on 5 mm of m5w4 at tt, compared with
+       the Elmore value of the distributed line, RC/2, within 1%. A second
+       check that doubling the chosen N moves the wire delay by under 1%.
+     - Bench, with the segment rule in the Ladder stage. Not built yet. The
+       test stands on the pending list as a project row until it exists.

@@ -1,0 +1,87 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class PendingError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    key: str
+    reason: str
+    line: int
+
+
+def read_rows(path: Path) -> list[Row]:
+    if not path.is_file():
+        raise PendingError(f"pending list missing: {path}")
+    rows, seen = [], set()
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        stripped = text.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        parts = stripped.split(None, 1)
+        if len(parts) < 2:
+            raise PendingError(f"{path}:{number}: row {parts[0]!r} has no reason")
+        key, reason = parts
+        if key.count(":") < 1 or any(not piece for piece in key.split(":")):
+            raise PendingError(f"{path}:{number}: {key!r} is not a key of the form NAME:CHECK[:ITEM]")
+        if key in seen:
+            raise PendingError(f"{path}:{number}: {key} is listed twice")
+        seen.add(key)
+        rows.append(Row(key, reason, number))
+    return rows
+
+
+def read_config(path: Path) -> dict:
+    """The configuration with its included files folded in, as signoff reads it."""
+    if not path.is_file():
+        raise PendingError(f"configuration missing: {path}")
+    config = tomllib.loads(path.read_text())
+    root = path.parent.parent
+    include = config.pop("include", None)
+    if include:
+        for name in [include] if isinstance(include, str) else include:
+            more = read_config(root / name)
+            for key, value in more.items():
+                if isinstance(value, list) and isinstance(config.get(key), list):
+                    config[key] = value + config[key]
+                else:
+                    config.setdefault(key, value)
+    return config
+
+
+def gate_problems(rows: list[Row], config: dict, name: str) -> list[str]:
+    """Gates may stand on the list only while their bench is not built."""
+    benches = {bench["name"] for bench in config.get("bench", [])}
+    specs = {spec["name"]: spec for spec in config.get("spec", [])}
+    problems = []
+    for row in rows:
+        parts = row.key.split(":")
+        if parts[0] != name:
+            continue
+        if parts[1] in ("reference", "arcs"):
+            problems.append(f"line {row.line}: {row.key} lists an accuracy gate of the Liberty")
+        elif parts[1] == "spec" and len(parts) > 2:
+            spec = specs.get(parts[2])
+            if spec is None:
+                problems.append(f"line {row.line}: {row.key} names no [[spec]] row")
+                continue
+            bench = spec["figure"].split(".", 1)[0]
+            if bench in benches:
+                problems.append(f"line {row.line}: {row.key} is a gate whose bench {bench} is built, so it must be met")
+            elif not row.reason.startswith("not built yet"):
+                problems.append(f"line {row.line}: {row.key} has no bench, so its reason must say 'not built yet'")
+    return problems
+
+
+def check(pending: Path, config_path: Path) -> list[Row]:
+    rows = read_rows(pending)
+    config = read_config(config_path)
+    name = config.get("name", config_path.stem)
+    problems = gate_problems(rows, config, name)
+    if problems:
+        raise PendingError("pending list breaks the gate rule:\n  " + "\n  ".join(problems))
+    return rows
