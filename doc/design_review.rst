@@ -33,7 +33,7 @@ Findings of the design review of the architecture
    :header-rows: 1
    :widths: 4 24 8 22 18 24
 
-   * - #
+   * - Finding
      - Failing case
      - Severity
      - Fix
@@ -259,7 +259,7 @@ two can see it.
    :header-rows: 1
    :widths: 4 14 28 22 18 14
 
-   * - #
+   * - Case
      - Where in the plan
      - Failing case
      - Fix

@@ -3,3 +3,16 @@
 # the bench's largest line.
 SLEWS_NS = tuple(0.01 * 2**k for k in range(12))
 LOADS_PF = (0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 1.5)
+
+
+def check_index(name: str, values) -> list[float]:
+    """A Liberty index must be positive and strictly increasing."""
+    values = [float(value) for value in values]
+    if not values:
+        raise ValueError(f"index {name} is empty")
+    if values[0] <= 0.0:
+        raise ValueError(f"index {name} starts at {values[0]:g}, not above zero")
+    for low, high in zip(values, values[1:]):
+        if not high > low:
+            raise ValueError(f"index {name} does not increase: {low:g} then {high:g}")
+    return values

@@ -9,6 +9,8 @@ from jiskin.char.timing import ArcTables
 
 NS = 1e9
 PF = 1e12
+PJ = 1e12
+NW = 1e9
 
 
 @dataclass
@@ -17,6 +19,8 @@ class CellResult:
     area: float
     pins: dict
     arcs: list
+    leakage: object
+    energy: list
 
 
 def number(value: float) -> str:
@@ -31,8 +35,12 @@ def template_name(slews, loads) -> str:
     return f"del_1_{len(slews)}_{len(loads)}"
 
 
-def table(kind: str, template: str, slews, loads, values: np.ndarray, pad: str) -> list[str]:
-    rows = [", ".join(number(value * NS) for value in row) for row in values]
+def power_template_name(slews, loads) -> str:
+    return f"power_outputs_{len(slews)}_{len(loads)}"
+
+
+def table(kind: str, template: str, slews, loads, values: np.ndarray, pad: str, scale: float = NS) -> list[str]:
+    rows = [", ".join(number(value * scale) for value in row) for row in values]
     lines = [f'{pad}{kind} ("{template}") {{']
     lines.append(f'{pad}    index_1 ("{index(slews, NS)}");')
     lines.append(f'{pad}    index_2 ("{index(loads, PF)}");')
@@ -59,6 +67,14 @@ def timing_group(tables: ArcTables, template: str, pad: str) -> list[str]:
     return lines
 
 
+def power_group(tables: ArcTables, energy: dict, template: str, pad: str) -> list[str]:
+    lines = [f"{pad}internal_power () {{", f'{pad}    related_pin : "{tables.arc.related}";']
+    for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+        lines += table(kind, template, tables.slews, tables.loads, energy[edge], pad + "    ", scale=PJ)
+    lines.append(f"{pad}}}")
+    return lines
+
+
 def pg_pins(pad: str) -> list[str]:
     lines = []
     for name, kind in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
@@ -76,6 +92,14 @@ def cell_group(result: CellResult, slews, loads) -> list[str]:
     template = template_name(slews, loads)
     pad = "    "
     lines = [f'{pad}cell ("{cell.name}") {{', f"{pad}    area : {number(result.area)};"]
+    lines.append(f"{pad}    cell_leakage_power : {number(result.leakage.mean * NW)};")
+    for state, value in result.leakage.by_state.items():
+        lines += [
+            f"{pad}    leakage_power () {{",
+            f'{pad}        when : "{state}";',
+            f"{pad}        value : {number(value * NW)};",
+            f"{pad}    }}",
+        ]
     lines += pg_pins(pad + "    ")
     for name in cell.inputs:
         measured: PinCapacitance = result.pins[name]
@@ -98,6 +122,8 @@ def cell_group(result: CellResult, slews, loads) -> list[str]:
         f'{pad}        related_power_pin : "VPWR";',
         f'{pad}        related_ground_pin : "VGND";',
     ]
+    for tables, energy in zip(result.arcs, result.energy):
+        lines += power_group(tables, energy, power_template_name(slews, loads), pad + "        ")
     for tables in result.arcs:
         lines += timing_group(tables, template, pad + "        ")
     lines += [f"{pad}    }}", f"{pad}}}"]
@@ -143,6 +169,12 @@ def library(corner: Corner, results: list[CellResult], slews, loads, generator: 
         "    slew_derate_from_library : 1;",
         f'    lu_table_template ("{template}") {{',
         "        variable_1 : input_net_transition;",
+        "        variable_2 : total_output_net_capacitance;",
+        f'        index_1 ("{index(slews, NS)}");',
+        f'        index_2 ("{index(loads, PF)}");',
+        "    }",
+        f'    power_lut_template ("{power_template_name(slews, loads)}") {{',
+        "        variable_1 : input_transition_time;",
         "        variable_2 : total_output_net_capacitance;",
         f'        index_1 ("{index(slews, NS)}");',
         f'        index_2 ("{index(loads, PF)}");',

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jiskin.char import deck, ngspice
+from jiskin.char import deck, grid, ngspice
 from jiskin.char.cells import Arc, Cell
 from jiskin.char.corners import Corner
 from jiskin.char.netlist import pin_nodes
@@ -134,6 +134,8 @@ def collect(output: str, cell: Cell, arc: Arc, corner: Corner, slews, loads, sou
 
 def characterise(cell: Cell, arc: Arc, corner: Corner, netlist: Path, models, folder: Path,
                  slews, loads, reltol: float = 1e-4) -> ArcTables:
+    slews = grid.check_index("input slew", slews)
+    loads = grid.check_index("load", loads)
     text = arc_deck(cell, arc, corner, netlist, models, slews, loads, reltol)
     output = ngspice.run(text, folder, f"{cell.short}_{arc.name}.sp")
     return collect(output, cell, arc, corner, slews, loads, str(folder))

@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+CONFIG := signoff/jiskin.toml
+CORNERS := tt
+CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__clkbuf_4
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/%/jiskin_%.lib)
+SOURCES := $(wildcard jiskin/*.py jiskin/char/*.py decks/*.sp)
+
+.PHONY: all venv netlists lib test signoff pending clean
+
+all: lib
+
+venv: $(BIN)/jiskin
+
+$(BIN)/jiskin: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
+
+lib: $(LIBS)
+
+build/lib/%/jiskin_%.lib: $(BIN)/jiskin $(NETLISTS) $(SOURCES)
+	$(BIN)/jiskin char --corner $* --cells $(CELLS)
+
+# Characterise afresh, then sign off once. signoff exits 0 on PASS and OPEN only.
+test: venv netlists
+	$(BIN)/pytest -q
+	rm -f $(LIBS)
+	$(MAKE) lib
+	$(MAKE) signoff
+	$(MAKE) pending
+
+signoff:
+	signoff run $(CONFIG) | tee build/signoff.txt
+	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+pending: venv
+	$(BIN)/jiskin pending
+
+clean:
+	rm -rf build

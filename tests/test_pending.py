@@ -1,0 +1,88 @@
+from pathlib import Path
+
+import pytest
+
+from jiskin.pending import PendingError, Row, check, gate_problems, read_config, read_rows
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = {
+    "bench": [{"name": "fit"}],
+    "spec": [
+        {"name": "fit_r", "figure": "fit.r_excess"},
+        {"name": "shift", "figure": "bench.shift_excess"},
+    ],
+}
+
+
+def rows(*pairs):
+    return [Row(key, reason, number) for number, (key, reason) in enumerate(pairs, start=1)]
+
+
+def test_project_list_keeps_the_gate_rule():
+    listed = check(ROOT / "signoff" / "pending", ROOT / "signoff" / "jiskin.toml")
+    assert any(row.key == "jiskin:spec:shift" for row in listed)
+
+
+def test_unbuilt_gate_may_stand():
+    assert gate_problems(rows(("jiskin:spec:shift", "not built yet; no bench")), CONFIG, "jiskin") == []
+
+
+def test_built_gate_may_not_stand():
+    problems = gate_problems(rows(("jiskin:spec:fit_r", "not built yet; 6% over")), CONFIG, "jiskin")
+    assert "must be met" in problems[0]
+
+
+def test_unbuilt_gate_needs_plain_reason():
+    problems = gate_problems(rows(("jiskin:spec:shift", "waived for now")), CONFIG, "jiskin")
+    assert "not built yet" in problems[0]
+
+
+@pytest.mark.parametrize("key", ["jiskin:reference:tt/extracted", "jiskin:arcs:sky130_fd_sc_hd__inv_2/tt/delay/A-Y/rise"])
+def test_liberty_gates_may_not_stand(key):
+    assert gate_problems(rows((key, "not built yet")), CONFIG, "jiskin")
+
+
+def test_unknown_spec_row_fails():
+    assert "names no" in gate_problems(rows(("jiskin:spec:nosuchrow", "not built yet")), CONFIG, "jiskin")[0]
+
+
+def test_other_names_are_the_projects_own():
+    assert gate_problems(rows(("todo:spec:fit_r", "not built yet")), CONFIG, "jiskin") == []
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("jiskin:spec:shift\n", "no reason"),
+        ("jiskin not a key\n", "not a key"),
+        ("jiskin::shift reason\n", "not a key"),
+        ("todo:bench a\ntodo:bench b\n", "twice"),
+    ],
+)
+def test_garbled_list_fails(tmp_path, text, message):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(PendingError, match=message):
+        read_rows(path)
+
+
+def test_comments_and_blank_lines_are_passed_over(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# heading\n\ntodo:bench   not built yet\n")
+    assert read_rows(path) == [Row("todo:bench", "not built yet", 3)]
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(PendingError, match="missing"):
+        read_rows(tmp_path / "pending")
+
+
+def test_missing_config_fails(tmp_path):
+    with pytest.raises(PendingError, match="missing"):
+        read_config(tmp_path / "signoff" / "jiskin.toml")
+
+
+def test_included_limits_are_folded_in():
+    config = read_config(ROOT / "signoff" / "jiskin.toml")
+    assert {spec["name"] for spec in config["spec"]} >= {"solver_linear", "sdf_wire", "stack"}
+    assert [corner["name"] for corner in config["corner"]][:3] == ["tt", "ss", "ff"]
