@@ -8,7 +8,7 @@ CONFIG := signoff/jiskin.toml
 CORNERS := tt
 CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__clkbuf_4
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
-LIBS := $(CORNERS:%=build/lib/%/jiskin_%.lib)
+LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/jiskin_$(corner).lib)
 SOURCES := $(wildcard jiskin/*.py jiskin/char/*.py decks/*.sp)
 
 .PHONY: all venv netlists lib test signoff pending clean
