@@ -1,0 +1,35 @@
+# jiskin
+
+jiskin gives timing engineers wire models that keep what DC RC timing drops. Long sky130 global and clock wires are timed as RC, so skin, proximity and ground-plane eddy currents never reach the delay. jiskin computes R(f) and L(f) of sky130 lines over a ground plane, fits a piecewise series-impedance model, turns it into a passive RL ladder, and shows the effect on the delay of sky130_fd_sc_hd drivers through Liberty, SPEF, SDF and OpenSTA.
+
+Today jiskin characterises sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__clkbuf_4 at the tt corner from our own ngspice runs into Liberty. Everything else of the design is listed in `signoff/pending`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | sets up `.venv`, extracts the cell netlists with `signoff extract`, characterises every built cell and writes `build/lib/tt/jiskin_tt.lib` and `build/report/char_tt.txt` |
+| `make test` | does the set-up, runs pytest, characterises afresh, runs `signoff run signoff/jiskin.toml` once and prints `signoff/pending` |
+
+`make test` fails when signoff ends in FAIL or ERROR, and when the pending list breaks the rule that a built gate never stands on it. CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty HOME.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| ngspice | every characterisation run, one thread per run |
+| OpenSTA and Yosys | read the Liberty inside `signoff run`, and later the STA and mapping scripts |
+| sky130A under `PDK_ROOT` | device models from `libs.tech/combined`, the cell LEF for areas, the cell layouts |
+| `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails stands on `signoff/pending` |
+| Python 3.11 with numpy, scipy, sympy, lmfit, matplotlib and pytest | the package itself. Every named package is served by PyPI |
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| `jiskin/` | the package, with `jiskin/char/` for characterisation |
+| `decks/` | SPICE deck templates |
+| `signoff/` | the signoff configuration, its limits and the pending list |
+| `lib/` | a committed Liberty sample with its generator named in its header |
+| `doc/` | design notes and the review table |
+| `tests/` | pytest, with inputs we write in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
