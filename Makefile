@@ -30,8 +30,12 @@ $(NETLISTS) &: $(CONFIG)
 
 lib: $(LIBS)
 
-build/lib/%/jiskin_%.lib: $(BIN)/jiskin $(NETLISTS) $(SOURCES)
-	$(BIN)/jiskin char --corner $* --cells $(CELLS)
+# A pattern rule takes only one stem, so each corner gets its own rule
+define corner_rule
+build/lib/$(1)/jiskin_$(1).lib: $(BIN)/jiskin $(NETLISTS) $(SOURCES)
+	$(BIN)/jiskin char --corner $(1) --cells $(CELLS)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rule,$(corner))))
 
 # Characterise afresh, then sign off once. signoff exits 0 on PASS and OPEN only.
 test: venv netlists
