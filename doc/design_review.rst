@@ -288,5 +288,11 @@ two can see it.
      - The segmented RC line of xor2_1 on 5 mm of m5w4 at tt, compared with
        the Elmore value of the distributed line, RC/2, within 1%. A second
        check that doubling the chosen N moves the wire delay by under 1%.
+       The case itself is shown in ngspice by ``tests/test_segment_count.py``
+       on a 40 ohm, 1 pF line behind 20 kohm into 5 fF. With C/N after each
+       segment the wire delay is 40.2 ps at N = 1 and 30.2 ps at N = 2, while
+       the far-end delay from the driver's input (13.95 ns) moves by 5.4 ps,
+       so the plan's 0.1% rule stops at N = 2. Pi sections give 20.2 ps at
+       N = 1 and N = 2, the Elmore value of the line.
      - Bench, with the segment rule in the Ladder stage. Not built yet. The
        test stands on the pending list as a project row until it exists.
