@@ -62,6 +62,5 @@ clkbuf_4 between grid points at small loads is the closest item to its bound,
 so the next grid change should refine the slew index there.
 
 A whole CI run of ``.ci/run`` on a clean clone, pinned to two cores with
-taskset, took 76 s of wall time. Most of it is the set-up of ``.venv`` and
-the characterisation of both cells, and the ``signoff run`` itself took about
-15 s.
+taskset, took 76 s of wall time. The checks of ``signoff run`` report 14 s between
+them.
