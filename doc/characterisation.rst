@@ -35,9 +35,9 @@ measurement fails the cell. Nothing takes a default.
 Results
 -------
 
-The figures below come from ``make test`` on the session machine, with the
-report of ``signoff run signoff/jiskin.toml`` (signoff 1.6c) and
-``build/report/char_tt.txt``.
+The figures below come from ``make test`` inside ``.ci/run`` on a clean clone
+of main, with the report of ``signoff run signoff/jiskin.toml`` (signoff 1.6c)
+and ``build/report/char_tt.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -55,12 +55,14 @@ report of ``signoff run signoff/jiskin.toml`` (signoff 1.6c) and
      - 6.43%
      - 2.308 fF and 2.341 fF
 
-Our rising edges of inv_2 are 15% to 17% slower than the kit's tt_025C_1v80
-tables on most of its grid, while the falling edges agree within about 2%. The
-kit median of 6.43% over 608 entries stays within the 10% bound. The slew of
-clkbuf_4 between grid points at small loads is the closest item to its bound,
-so the next grid change should refine the slew index there.
+Against the kit's tt_025C_1v80 tables, the median error of inv_2 is 15.7% in
+cell_rise and 12.4% in rise_transition, with our rising edges the slower, while
+cell_fall is at 1.7% and fall_transition at 3.7%. We have not found the cause.
+These medians are taken per table from signoff's ``models/reference.tt.csv``.
+The kit median of 6.43% over 608 entries stays within the 10% bound. The slew
+of clkbuf_4 between grid points at small loads is the closest item to its
+bound, so the next grid change should refine the slew index there.
 
 A whole CI run of ``.ci/run`` on a clean clone, pinned to two cores with
-taskset, took 76 s of wall time. The checks of ``signoff run`` report 14 s between
-them.
+taskset, took 78 s of wall time. The checks of ``signoff run`` report 14 s
+between them.

@@ -20,10 +20,11 @@ characterises sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__clkbuf_4 at the tt
 corner in ngspice and writes the result as Liberty, and ``signoff run`` judges
 it in CI. The later stages are those of the architecture, section Flow. They
 are Stack, Cross-section, Filament, Model and Fitting, Ladder, the other
-cells and corners of Characterise, Solver, Bench and STA. For almost every row the covering test belongs to one of
-those later stages. In that case the table names the stage, and the test stands
-on the pending list until it exists. Only findings 6 and 10 are partly met by
-the spine, and their rows say which part.
+cells and corners of Characterise, Solver, Bench and STA. For almost every row
+the covering test belongs to one of those later stages. In that case the
+table names the stage, and the test stands on the pending list until it
+exists. Only findings 6 and 10 are partly met by the spine, and their rows say
+which part.
 
 
 Findings of the design review of the architecture
@@ -188,9 +189,9 @@ Findings of the design review of the architecture
        times a run pinned to two cores.
      - A timed CI run on two cores.
      - Partly the spine. The characterisation note gives the time of a CI
-       run pinned to two cores. The filament and bench parts of the budget belong to the
-       Filament and Bench stages, and their timed runs stand on the pending
-       list until they exist.
+       run pinned to two cores. The filament and bench parts of the budget
+       belong to the Filament and Bench stages, and their timed runs stand
+       on the pending list until they exist.
    * - 11
      - The delay shift is -0.005 ps for clkbuf_4 on 1 mm and -0.003 ps for
        inv_2 on 5 mm. With a floor of 0.1 ps the shift gate always rests on
