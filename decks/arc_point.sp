@@ -10,4 +10,4 @@ meas tran delay_%{second} trig v(%{related}) val=%{mid} fall=1 targ v(%{output})
 meas tran slew_%{second} trig v(%{output}) val=%{second_from} %{second}=1 targ v(%{output}) val=%{second_to} %{second}=1
 meas tran level_%{second} find v(%{output}) at=%{end}
 meas tran charge_%{second} integ i(vpwr) from=%{t_fall} to=%{end}
-echo "@point %{row} %{column} delay_rise=$&delay_rise slew_rise=$&slew_rise level_rise=$&level_rise charge_rise=$&charge_rise delay_fall=$&delay_fall slew_fall=$&slew_fall level_fall=$&level_fall charge_fall=$&charge_fall"
+echo "@point %{index} delay_rise=$&delay_rise slew_rise=$&slew_rise level_rise=$&level_rise charge_rise=$&charge_rise delay_fall=$&delay_fall slew_fall=$&slew_fall level_fall=$&level_fall charge_fall=$&charge_fall"

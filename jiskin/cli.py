@@ -16,6 +16,7 @@ def char(args) -> int:
         Path(args.run),
         Path(args.report),
         jobs=args.jobs,
+        whole_grid=args.whole_grid,
     )
     print(f"wrote {path}")
     return 0
@@ -45,7 +46,9 @@ def main(argv=None) -> int:
     command.add_argument("--out", default="build/lib")
     command.add_argument("--run", default="build/run/char")
     command.add_argument("--report", default="build/report")
-    command.add_argument("--jobs", type=int, help="worker processes (default: one per core)")
+    command.add_argument("--jobs", type=int, help="worker processes (default: one per core this process may use)")
+    command.add_argument("--whole-grid", action="store_true",
+                         help="run the convergence check on every grid point, not only the sample")
     command.set_defaults(handler=char)
 
     command = commands.add_parser("pending", help="check the list of unmet figures against the gate rule and print it")

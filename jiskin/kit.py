@@ -28,6 +28,17 @@ class Kit:
     def cell_lef(self) -> Path:
         return self.top / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
 
+    @property
+    def cell_spice(self) -> Path:
+        """Schematic netlist of every cell, without parasitics."""
+        return self.top / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+
+    def cell_liberty(self, table: str) -> Path:
+        path = self.top / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__{table}.lib"
+        if not path.is_file():
+            raise KitError(f"kit Liberty missing: {path}")
+        return path
+
     def model_files(self, process: str, res: str, cap: str) -> list[Path]:
         # Name the model files one by one: the .lib entry point loads every legacy model and costs
         # about 4.5 s per ngspice process against 0.4 s for these.

@@ -35,6 +35,17 @@ def test_corner_model_files_are_listed_one_by_one(kit, tt):
     ]
 
 
+def test_schematic_netlist_and_liberty_of_the_kit(kit, tt):
+    assert kit.cell_spice.is_file()
+    assert kit.cell_spice.name == "sky130_fd_sc_hd.spice"
+    assert kit.cell_liberty(tt.kit_table).name == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def test_unknown_liberty_corner_fails(kit):
+    with pytest.raises(KitError, match="kit Liberty missing"):
+        kit.cell_liberty("tt_999C_9v99")
+
+
 def test_area_of_inv_2_by_hand(kit):
     # SIZE 1.380 BY 2.720 in the kit's cell LEF
     assert cell_area(kit.cell_lef, "sky130_fd_sc_hd__inv_2") == pytest.approx(1.38 * 2.72, rel=1e-12)

@@ -23,7 +23,7 @@ def written(tt):
         slew={"rise": base * 2, "fall": base * 3},
         charge={"rise": base, "fall": base},
     )
-    pins = {"A": PinCapacitance("A", 4.7e-15, 4.5e-15, 4.6e-15)}
+    pins = {"A": PinCapacitance("A", 4.7e-15, 4.5e-15, 4.7e-15, 4.5e-15)}
     leakage = Leakage({"!A": 2e-12, "A": 4e-12}, {"!A": 2e-12, "A": 4e-12})
     energy = {"rise": base * 0.1, "fall": base * 0.2}
     result = liberty.CellResult(inv, 3.7536, pins, [tables], leakage, [energy])
@@ -83,3 +83,15 @@ def test_leakage_in_nw_per_state(tt):
     assert "cell_leakage_power : 0.003;" in text
     assert re.search(r'when : "!A";\s*value : 0.002;', text)
     assert re.search(r'when : "A";\s*value : 0.004;', text)
+
+
+def pin_block(text, name):
+    return re.search(rf'pin \("{name}"\) \{{(.*?)\n\s*(?:timing|internal_power|\}})', text, re.S).group(1)
+
+
+def test_every_pin_carries_the_top_of_its_index_as_limits(tt):
+    text = written(tt)
+    assert "max_transition : 1;" in pin_block(text, "A")
+    output = pin_block(text, "Y")
+    assert "max_transition : 1;" in output
+    assert "max_capacitance : 0.01;" in output

@@ -1,22 +1,32 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from jiskin.char import deck, ngspice
-from jiskin.char.cells import Cell
+from jiskin.char.cells import Cell, CellMiss
 from jiskin.char.corners import Corner
 from jiskin.char.netlist import pin_nodes
 
 # Condition of the Liberty value: a mid-grid input edge into the smallest load.
 SLEW = 0.1e-9
 LOAD = 0.0005e-12
-WINDOW = 3e-9
-FREQUENCY = 1e6
-BIAS_STEPS = 36
-# Own bound between the charge and the AC measurement. Both integrate the same charge along the
-# swing, so they differ by step and integration error only.
-AGREEMENT = 0.05
+RAMP = SLEW / 0.6
+START = 0.2e-9
+SETTLE = 3e-9
+STEPS_PER_RAMP = 50
+# Hold each current-driven pin at its starting rail through 1 GOhm. Over the swing this passes
+# under 2 nA against a drive of tens of uA, yet it gives the operating point a path to the rail.
+HOLD = 1e9
+EDGE = RAMP / 100.0
+# Own bounds of each edge against its constant-current swing, set from inv_2 and clkbuf_4 pin A
+# at tt, ss and ff. On a rising input the n-channel pull-down has all but settled the stage output
+# when the pin reaches the rail under either drive, and the two agree within 0.30% (clkbuf_4 at
+# ff). On a falling input the output still lags, and by how much depends on the path the pin
+# takes. At ss inv_2's output stands at 1.32 V after the ramp but at 1.50 V after the current
+# swing, and the fall figures lie 3.74% apart. Wherever rise and fall differ by more than 1% (all
+# but inv_2 at ff, 0.8%), the fall charge misses the rise check by 1.80% or more, so exchanged
+# edges fail the rise bound. A factor of 2 fails both.
+RISE_AGREEMENT = 0.01
+FALL_AGREEMENT = 0.05
 
 
 @dataclass
@@ -24,33 +34,34 @@ class PinCapacitance:
     pin: str
     rise: float
     fall: float
-    ac: float
+    rise_check: float
+    fall_check: float
 
     @property
     def mean(self) -> float:
         return 0.5 * (self.rise + self.fall)
 
     @property
+    def rise_mismatch(self) -> float:
+        return abs(self.rise - self.rise_check) / self.rise_check
+
+    @property
+    def fall_mismatch(self) -> float:
+        return abs(self.fall - self.fall_check) / self.fall_check
+
+    @property
     def mismatch(self) -> float:
-        return abs(self.mean - self.ac) / self.ac
+        return max(self.rise_mismatch, self.fall_mismatch)
 
 
-def pincap_deck(cell: Cell, pin: str, corner: Corner, netlist: Path, models, reltol: float) -> str:
-    ramp = SLEW / 0.6
-    t_rise = 0.2e-9
-    t_fall = t_rise + ramp + WINDOW
-    stop = t_fall + ramp + WINDOW
-    max_step = ramp / 50.0
-    biases = np.linspace(0.0, corner.vdd, BIAS_STEPS + 1)
-    bias_points = "\n".join(
-        deck.render("pincap_bias.sp", bias=deck.number(bias), frequency=deck.number(FREQUENCY), pin=pin, index=index)
-        for index, bias in enumerate(biases)
-    )
-    others = [name for name in cell.inputs if name != pin]
-    if others:
+def max_step(step_factor: float) -> float:
+    return step_factor * RAMP / STEPS_PER_RAMP
+
+
+def shared_values(cell: Cell, pin: str, corner: Corner, netlist: Path, models, reltol: float, step_factor: float) -> dict:
+    if any(name != pin for name in cell.inputs):
         raise NotImplementedError(f"{cell.name}: side inputs of pin {pin} are not set yet")
-    return deck.render(
-        "pincap.sp",
+    return dict(
         cell=cell.name,
         pin=pin,
         corner=corner.name,
@@ -59,60 +70,105 @@ def pincap_deck(cell: Cell, pin: str, corner: Corner, netlist: Path, models, rel
         temp=corner.temp,
         reltol=reltol,
         vdd=deck.number(corner.vdd),
-        t_rise=deck.number(t_rise),
-        ramp=deck.number(ramp),
-        width=deck.number(WINDOW),
-        t_fall=deck.number(t_fall),
-        stop=deck.number(stop),
-        end=deck.number(stop - max_step),
-        max_step=deck.number(max_step),
-        side="",
-        pins=pin_nodes(netlist, cell.name, {pin: pin, cell.output: cell.output}),
-        output=cell.output,
         load=deck.number(LOAD),
-        bias_points=bias_points,
+        max_step=deck.number(max_step(step_factor)),
     )
 
 
-def collect(output: str, pin: str, corner: Corner, source: str) -> PinCapacitance:
-    charge = ngspice.records(output, "charge", ("rise", "fall", "high"), source)
-    if list(charge) != [()]:
-        raise ngspice.SimulationError(f"{source}: expected one charge record, found {len(charge)}")
-    values = charge[()]
-    if abs(values["high"] - corner.vdd) > 0.01 * corner.vdd:
-        raise ngspice.SimulationError(f"{source}: pin {pin} reached {values['high']:.4f} V, not {corner.vdd} V")
+def ramp_deck(cell: Cell, pin: str, corner: Corner, netlist: Path, models, reltol: float,
+              step_factor: float = 1.0) -> str:
+    t_fall = START + RAMP + SETTLE
+    return deck.render(
+        "pincap.sp",
+        **shared_values(cell, pin, corner, netlist, models, reltol, step_factor),
+        t_rise=deck.number(START),
+        ramp=deck.number(RAMP),
+        width=deck.number(SETTLE),
+        rise_end=deck.number(START + RAMP),
+        t_fall=deck.number(t_fall),
+        fall_end=deck.number(t_fall + RAMP),
+        stop=deck.number(t_fall + 2.0 * RAMP),
+        pins=pin_nodes(netlist, cell.name, {pin: pin, cell.output: cell.output}),
+        output=cell.output,
+    )
+
+
+def current_deck(cell: Cell, pin: str, corner: Corner, netlist: Path, models, reltol: float,
+                 rise_current: float, fall_current: float, step_factor: float = 1.0) -> str:
+    return deck.render(
+        "pincap_current.sp",
+        **shared_values(cell, pin, corner, netlist, models, reltol, step_factor),
+        t_start=deck.number(START),
+        t_before=deck.number(0.5 * START),
+        edge=deck.number(EDGE),
+        # Run for four ramps so that a pin even four times slower than its ramp reaches the far rail.
+        stop=deck.number(START + 4.0 * RAMP),
+        hold=deck.number(HOLD),
+        rise_current=deck.number(rise_current),
+        fall_current=deck.number(fall_current),
+        rise_pins=pin_nodes(netlist, cell.name, {pin: "rise_in", cell.output: "rise_out"}),
+        fall_pins=pin_nodes(netlist, cell.name, {pin: "fall_in", cell.output: "fall_out"}),
+    )
+
+
+def one_record(output: str, tag: str, fields: tuple, source: str) -> dict:
+    found = ngspice.records(output, tag, fields, source)
+    if list(found) != [()]:
+        raise ngspice.SimulationError(f"{source}: expected one {tag} record, found {len(found)}")
+    return found[()]
+
+
+def collect(ramp_output: str, current_output: str, pin: str, corner: Corner, source: str) -> PinCapacitance:
+    ramp = one_record(ramp_output, "ramp", ("rise", "fall", "high", "low"), source)
+    swing = one_record(current_output, "swing", ("rise_current", "rise_time", "rise_start",
+                                                 "fall_current", "fall_time", "fall_start"), source)
+
+    levels = (("ramp high", ramp["high"], corner.vdd), ("ramp low", ramp["low"], 0.0),
+              ("rise start", swing["rise_start"], 0.0), ("fall start", swing["fall_start"], corner.vdd))
+    for name, level, rail in levels:
+        if abs(level - rail) > 0.01 * corner.vdd:
+            raise ngspice.SimulationError(f"{source}: pin {pin} {name} at {level:.4f} V, not {rail} V")
+
     # i(vin) runs from the source's + node through it, so charge into the pin is minus its integral.
-    rise = -values["rise"] / corner.vdd
-    fall = values["fall"] / corner.vdd
-    level = ngspice.records(output, "level", ("volts",), source)
-    bias = ngspice.records(output, "bias", ("capacitance",), source)
-    expected = [(str(index),) for index in range(BIAS_STEPS + 1)]
-    for found in (level, bias):
-        if sorted(found, key=lambda key: int(key[0])) != expected:
-            raise ngspice.SimulationError(f"{source}: AC bias points missing, found {len(found)} of {len(expected)}")
-    levels = np.array([level[key]["volts"] for key in expected])
-    capacitance = np.array([bias[key]["capacitance"] for key in expected])
-    if not np.all(np.diff(levels) > 0):
-        raise ngspice.SimulationError(f"{source}: AC bias levels do not rise across the swing")
-    ac = np.trapezoid(capacitance, levels) / (levels[-1] - levels[0])
-    for name, value in (("rise", rise), ("fall", fall), ("ac", ac)):
+    measured = PinCapacitance(
+        pin,
+        rise=-ramp["rise"] / corner.vdd,
+        fall=ramp["fall"] / corner.vdd,
+        rise_check=swing["rise_current"] * swing["rise_time"] / corner.vdd,
+        fall_check=swing["fall_current"] * swing["fall_time"] / corner.vdd,
+    )
+    for name in ("rise", "fall", "rise_check", "fall_check"):
+        value = getattr(measured, name)
         if value <= 0.0:
             raise ngspice.SimulationError(f"{source}: pin {pin} {name} capacitance {value:.3e} F is not positive")
-    return PinCapacitance(pin, rise, fall, ac)
+    return measured
 
 
 def check(measured: PinCapacitance, cell: str) -> None:
-    if measured.mismatch > AGREEMENT:
-        raise ValueError(
-            f"{cell} pin {measured.pin}: charge gives {measured.mean * 1e15:.3f} fF, AC gives "
-            f"{measured.ac * 1e15:.3f} fF ({measured.mismatch:.1%} apart, bound {AGREEMENT:.0%})"
-        )
+    failures = []
+    for edge, bound in (("rise", RISE_AGREEMENT), ("fall", FALL_AGREEMENT)):
+        apart = getattr(measured, f"{edge}_mismatch")
+        if apart > bound:
+            failures.append(
+                f"{edge} ramp gives {getattr(measured, edge) * 1e15:.3f} fF, constant current "
+                f"{getattr(measured, f'{edge}_check') * 1e15:.3f} fF ({apart:.2%} apart, bound {bound:.0%})"
+            )
+    if failures:
+        raise CellMiss(f"{cell} pin {measured.pin}: " + "; ".join(failures))
 
 
 def characterise(cell: Cell, pin: str, corner: Corner, netlist: Path, models, folder: Path,
-                 reltol: float = 1e-4) -> PinCapacitance:
-    text = pincap_deck(cell, pin, corner, netlist, models, reltol)
-    output = ngspice.run(text, folder, f"{cell.short}_{pin}_capacitance.sp")
-    measured = collect(output, pin, corner, str(folder))
+                 reltol: float = 1e-4, step_factor: float = 1.0) -> PinCapacitance:
+    text = ramp_deck(cell, pin, corner, netlist, models, reltol, step_factor)
+    ramp_output = ngspice.run(text, folder, f"{cell.short}_{pin}_capacitance.sp")
+
+    # Size each current from its ramp's charge so that the pin crosses in about one ramp.
+    ramp = one_record(ramp_output, "ramp", ("rise", "fall", "high", "low"), str(folder))
+    rise_current = abs(ramp["rise"]) / RAMP
+    fall_current = abs(ramp["fall"]) / RAMP
+    text = current_deck(cell, pin, corner, netlist, models, reltol, rise_current, fall_current, step_factor)
+    current_output = ngspice.run(text, folder, f"{cell.short}_{pin}_capacitance_current.sp")
+
+    measured = collect(ramp_output, current_output, pin, corner, str(folder))
     check(measured, cell.name)
     return measured

@@ -3,6 +3,10 @@ from dataclasses import dataclass, field
 from jiskin.kit import LIBRARY
 
 
+class CellMiss(ValueError):
+    """A measured figure of a cell misses its own bound; the cell leaves the written library."""
+
+
 @dataclass(frozen=True)
 class Arc:
     related: str

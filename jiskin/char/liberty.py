@@ -119,6 +119,7 @@ def cell_group(result: CellResult, slews, loads) -> list[str]:
         f"{pad}        direction : output;",
         f'{pad}        function : "{cell.function}";',
         f"{pad}        max_capacitance : {number(loads[-1] * PF)};",
+        f"{pad}        max_transition : {number(slews[-1] * NS)};",
         f'{pad}        related_power_pin : "VPWR";',
         f'{pad}        related_ground_pin : "VGND";',
     ]

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from jiskin.char import deck, ngspice
-from jiskin.char.cells import Cell
+from jiskin.char.cells import Cell, CellMiss
 from jiskin.char.corners import Corner
 from jiskin.char.netlist import pin_nodes
 from jiskin.char.timing import ArcTables
@@ -85,7 +85,7 @@ def check_leakage(leakage: Leakage, cell: str) -> None:
     for state, power in leakage.by_state.items():
         apart = abs(leakage.check[state] - power) / power
         if apart > LEAKAGE_AGREEMENT:
-            raise ValueError(
+            raise CellMiss(
                 f"{cell} state {state}: leakage {power * 1e9:.4g} nW at gmin {GMIN:g} S, "
                 f"{leakage.check[state] * 1e9:.4g} nW at {GMIN_CHECK:g} S ({apart:.1%} apart, bound {LEAKAGE_AGREEMENT:.0%})"
             )
@@ -118,7 +118,7 @@ def check_energy(tables: ArcTables, corner: Corner) -> float:
     expected = tables.loads[column] * corner.vdd**2
     apart = abs(supplied - expected) / expected
     if apart > ENERGY_AGREEMENT:
-        raise ValueError(
+        raise CellMiss(
             f"{tables.cell} {tables.arc.name}: the rising output into {tables.loads[column] * 1e12:g} pF draws "
             f"{supplied * 1e12:.4g} pJ, C V^2 is {expected * 1e12:.4g} pJ ({apart:.1%} apart, bound {ENERGY_AGREEMENT:.0%})"
         )

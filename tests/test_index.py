@@ -1,0 +1,130 @@
+from dataclasses import dataclass, field
+
+import pytest
+
+from jiskin.char import index
+from jiskin.char.timing import Measured, Point
+
+PS = 1e-12
+NS = 1e-9
+
+
+def uniform(value: float) -> Measured:
+    """Every table of the point holds the same value."""
+    return Measured({"rise": value, "fall": value}, {"rise": value, "fall": value}, {"rise": 0.0, "fall": 0.0}, 1e-12)
+
+
+@dataclass(eq=False)
+class Surface:
+    """An arc whose tables follow a formula in slew and load (ns and pF), in ps."""
+    formula: object
+    results: dict = field(default_factory=dict)
+    errors: list = field(default_factory=list)
+
+    def run(self, points):
+        for point in points:
+            self.results[point] = uniform(self.formula(point.slew / NS, point.load / PS) * PS)
+
+
+def runner(calls: list):
+    def run_points(wanted, label):
+        calls.append(label)
+        for arc, points in wanted.items():
+            arc.run(points)
+    return run_points
+
+
+def test_centres_are_arithmetic_midpoints():
+    assert index.centres([1.0, 2.0, 4.0], [10.0, 30.0]) == {(0, 0): Point(1.5, 20.0), (1, 0): Point(3.0, 20.0)}
+
+
+@pytest.mark.parametrize("row, column, expected", [(0, 0, 2.75), (1, 1, 15.5)])
+def test_bilinear_at_a_midpoint_off_the_grid_in_both_axes(row, column, expected):
+    # Corners all differ, so a swapped axis or corner shows; (1, 1) is the last interval of both axes
+    slews, loads = [1.0, 2.0, 4.0], [10.0, 20.0, 50.0]
+    values = {(0, 0): 1.0, (0, 1): 2.0, (0, 2): 7.0, (1, 0): 3.0, (1, 1): 5.0, (1, 2): 11.0,
+              (2, 0): 13.0, (2, 1): 17.0, (2, 2): 29.0}
+    results = {Point(slews[i], loads[j]): uniform(value * PS) for (i, j), value in values.items()}
+    for point in index.centres(slews, loads).values():
+        results[point] = uniform(0.0)
+    errors = [error for error in index.centre_errors(results, slews, loads) if (error.row, error.column) == (row, column)]
+    assert len(errors) == 4
+    assert all(error.interpolated == pytest.approx(expected * PS) for error in errors)
+    assert {error.point for error in errors} == {Point(0.5 * (slews[row] + slews[row + 1]), 0.5 * (loads[column] + loads[column + 1]))}
+
+
+@pytest.mark.parametrize("value, interpolated, over", [
+    (100 * PS, 102.49 * PS, False),
+    (100 * PS, 102.51 * PS, True),
+    (20 * PS, 20.99 * PS, False),
+    (20 * PS, 21.01 * PS, True),
+    (-20 * PS, -18.99 * PS, True),
+])
+def test_half_bound_at_each_limit(value, interpolated, over):
+    error = index.Error("cell_rise", 0, 0, Point(1.0, 1.0), value, interpolated)
+    assert (error.ratio > 1.0) is over
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 0.5), (0.5, 1.5)])
+def test_worst_by_table_in_either_order(first, second):
+    errors = [
+        index.Error("cell_rise", 0, 0, Point(1.0, 1.0), 100 * PS, (100 + 2.5 * first) * PS),
+        index.Error("cell_rise", 0, 1, Point(1.0, 2.0), 100 * PS, (100 + 2.5 * second) * PS),
+    ]
+    worst = index.worst_by_table(errors)["cell_rise"]
+    assert worst.ratio == pytest.approx(1.5)
+    assert worst.column == (0 if first > second else 1)
+
+
+@pytest.mark.parametrize("ratios, axes", [
+    ({"slew": 1.2, "load": 0.4}, ["slew"]),
+    ({"slew": 0.4, "load": 1.2}, ["load"]),
+    ({"slew": 1.2, "load": 1.1}, ["slew", "load"]),
+    ({"slew": 0.9, "load": 0.8}, ["slew", "load"]),
+])
+def test_axes_to_split(ratios, axes):
+    assert index.axes_to_split(ratios) == axes
+
+
+def test_split_adds_the_midpoint_of_each_interval():
+    assert index.split([1.0, 2.0, 4.0, 8.0], {0, 2}) == [1.0, 1.5, 2.0, 4.0, 6.0, 8.0]
+
+
+# Curvature in slew only: linear interpolation over 1 ns is off by k/4 ps at the midpoint, and the
+# values stay under 40 ps, so the 1 ps floor is the bound.
+@pytest.mark.parametrize("curvature, slews", [
+    (3.96, [0.1, 1.1]),
+    (4.04, [0.1, 0.6, 1.1]),
+])
+def test_midpoint_error_just_past_half_the_bound_adds_a_point(curvature, slews):
+    arc = Surface(lambda slew, load: 10.0 + curvature * slew**2 + 2.0 * load)
+    calls = []
+    found, loads, rounds = index.refine([arc], [0.1 * NS, 1.1 * NS], [1 * PS, 3 * PS], runner(calls))
+    assert found == pytest.approx([value * NS for value in slews])
+    assert loads == [1 * PS, 3 * PS]
+    assert rounds == len(slews) - 1
+    assert max(error.ratio for error in arc.errors) <= 1.0
+
+
+def test_curvature_in_load_splits_the_load_axis():
+    arc = Surface(lambda slew, load: 10.0 + 3.0 * slew + 4.04 * load**2)
+    found, loads, _ = index.refine([arc], [0.1 * NS, 1.1 * NS], [1 * PS, 2 * PS], runner([]))
+    assert found == [0.1 * NS, 1.1 * NS]
+    assert loads == pytest.approx([1 * PS, 1.5 * PS, 2 * PS])
+
+
+def test_index_is_shared_by_every_arc():
+    bent = Surface(lambda slew, load: 10.0 + 4.04 * slew**2 + load)
+    straight = Surface(lambda slew, load: 10.0 + slew + load)
+    found, _, _ = index.refine([straight, bent], [0.1 * NS, 1.1 * NS], [1 * PS, 3 * PS], runner([]))
+    assert len(found) == 3
+    assert Point(found[1], 1 * PS) in straight.results
+
+
+def test_refinement_that_cannot_finish_leaves_the_misses(monkeypatch):
+    monkeypatch.setattr(index, "MAX_ROUNDS", 2)
+    arc = Surface(lambda slew, load: 1000.0 * slew**2)
+    found, _, rounds = index.refine([arc], [0.1 * NS, 10.1 * NS], [1 * PS, 3 * PS], runner([]))
+    assert rounds == 2
+    assert len(found) == 3
+    assert index.missed_cells(arc.errors)
