@@ -43,10 +43,11 @@ longer than the output edge at small loads. clkbuf_4 rise_transition at
 20.48 ns and 0.5 fF read 514 ps under it and reads 248 ps now.
 
 Every arc also runs a convergence sample. The four corners of the grid (one of
-them the slowest slew at the smallest load) and its centre run again with the
-step halved and reltol at 1e-5 instead of 1e-4. Every delay and slew must move
-by under 0.5% or 0.2 ps, whichever is larger, or the cell fails with its
-figures. ``jiskin char --whole-grid`` runs the same check on every grid point.
+them the slowest slew at the smallest load) and one interior point run again
+with the step halved and reltol at 1e-5 instead of 1e-4. Every delay and slew
+must move by under 0.5% or 0.2 ps, whichever is larger, or the cell fails
+with its figures. ``jiskin char --whole-grid`` runs the same check on every
+grid point.
 
 Index refinement
 ----------------
@@ -63,9 +64,10 @@ midpoint. Where neither edge misses, both axes gain one. The index is shared by
 every cell of the library, and the refinement stops after eight rounds or at
 64 points on an axis. An arc that still misses leaves its cell out.
 
-Written tables must also keep their shape. No row of a delay or transition
-table may fall with load by more than 0.1% or 0.1 ps. A delay may fall with
-input slew, because a slow ramp gives a negative delay.
+Written tables must also keep their shape. No entry of a delay or transition
+table may lie below the highest entry to its left in the same row by more than
+0.1% or 0.1 ps, so a row that falls in small steps fails too. A delay may fall
+with input slew, because a slow ramp gives a negative delay.
 
 Pin capacitance
 ---------------
@@ -171,13 +173,20 @@ Cause of the inv_2 rise gap
 
 Our inv_2 rising edges are slower than the kit's tt_025C_1v80 tables while the
 falling edges agree. The medians per table are 15.4% for cell_rise and 11.3%
-for rise_transition, against 1.8% for cell_fall and 2.7% for fall_transition. ``tests/test_kit_schematic.py`` runs inv_2 at tt with the
-combined tt models on two netlists, at an input slew of 0.01 ns and a load of
-0.3314 pF, a grid point of the kit's table. The kit's schematic netlist from
-``libs.ref``, which has no parasitics, gives a cell_rise of 1.236 ns against
-the kit's 1.044 ns, 18.5% slower. Its cell_fall of 0.542 ns is within 0.7% of
-the kit's 0.545 ns. Our extracted netlist gives 1.240 ns and 0.544 ns, so its
-rise is within 0.3% of the schematic's. The gap therefore comes neither from
-the extraction nor from our measurement. The sky130_fd_pr__pfet_01v8_hvt
-pull-up of ``libs.tech/combined`` drives less current than the model behind the
-kit's tables.
+for rise_transition, against 1.8% for cell_fall and 2.7% for fall_transition.
+
+``tests/test_kit_schematic.py`` runs inv_2 at tt with the combined tt models on
+two netlists, at an input slew of 0.01 ns and a load of 0.3314 pF, a grid point
+of the kit's table.
+
+* The kit's schematic netlist from ``libs.ref``, which has no parasitics, gives
+  a cell_rise of 1.236 ns against the kit's 1.044 ns, 18.5% slower. Its
+  cell_fall of 0.542 ns is within 0.7% of the kit's 0.545 ns.
+* Our extracted netlist gives 1.240 ns and 0.544 ns, so its rise is within
+  0.3% of the schematic's, and the extraction is ruled out.
+
+The same deck meets the kit's fall delay, so its thresholds, ramp and load are
+not the cause either. What remains is the device model. The result points to
+the sky130_fd_pr__pfet_01v8_hvt pull-up of ``libs.tech/combined`` being weaker
+than the model behind the kit's tables. We have not compared the pull-up
+current itself, because the kit does not ship the runs behind its tables.

@@ -3,6 +3,7 @@ import pytest
 from jiskin.char import capacitance
 from jiskin.char.capacitance import PinCapacitance
 from jiskin.char.cells import cell
+from jiskin.char.corners import corner
 from jiskin.char.ngspice import SimulationError
 
 # Worst change of rise, fall or either check on inv_2 pin A at tt against a run with a tenfold
@@ -87,11 +88,18 @@ def test_just_inside_the_bound_passes(edge, bound, side):
 @pytest.mark.parametrize("passing, failing", [("rise", "fall"), ("fall", "rise")])
 def test_one_edge_failing_is_named(passing, failing):
     measured = edges(failing, 1.5)
-    assert measured.mismatch == pytest.approx(0.5)
+    assert getattr(measured, f"{failing}_mismatch") == pytest.approx(0.5)
+    assert getattr(measured, f"{passing}_mismatch") == 0.0
     with pytest.raises(ValueError) as raised:
         capacitance.check(measured, "demo")
     assert f"{failing} ramp" in str(raised.value)
     assert f"{passing} ramp" not in str(raised.value)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_figure_that_is_not_a_number_fails(edge):
+    with pytest.raises(ValueError, match=f"{edge} ramp"):
+        capacitance.check(edges(edge, float("nan")), "demo")
 
 
 def test_inv_2_against_constant_current(tt, tt_models, inv_netlist, tmp_path):
@@ -120,3 +128,13 @@ def test_capacitance_step_is_converged(tt, tt_models, inv_netlist, tmp_path):
     coarse = capacitance.characterise(inv, "A", tt, inv_netlist, tt_models, tmp_path / "coarse",
                                       step_factor=10.0)
     assert worst_change(coarse, fine) > STEP_AGREEMENT
+
+
+def test_inv_2_fall_at_ss_sets_the_fall_bound(kit, inv_netlist, tmp_path):
+    ss = corner("ss")
+    models = kit.model_files(ss.process, ss.res, ss.cap)
+    measured = capacitance.characterise(cell("inv_2"), "A", ss, inv_netlist, models, tmp_path)
+
+    # The falling edge parts the two drives by 3.7% here, past the rise bound of 1%
+    assert capacitance.RISE_AGREEMENT < measured.fall_mismatch < capacitance.FALL_AGREEMENT
+    assert measured.rise_mismatch < capacitance.RISE_AGREEMENT

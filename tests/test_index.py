@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import pytest
 
-from jiskin.char import index
+from jiskin.char import grid, index
 from jiskin.char.timing import Measured, Point
 
 PS = 1e-12
@@ -128,3 +128,42 @@ def test_refinement_that_cannot_finish_leaves_the_misses(monkeypatch):
     assert rounds == 2
     assert len(found) == 3
     assert index.missed_cells(arc.errors)
+
+
+def test_axis_ratios_by_hand_in_the_last_interval():
+    # 3 by 3 grid whose corners all differ; cell (1, 1) is the last interval of both axes
+    slews, loads = [1.0, 2.0, 4.0], [10.0, 20.0, 50.0]
+    values = {(1, 1): 5.0, (1, 2): 11.0, (2, 1): 17.0, (2, 2): 29.0}
+    results = {Point(slews[i], loads[j]): uniform(value * PS) for (i, j), value in values.items()}
+    # Along slew at 3.0: linear gives 11 and 20; along load at 35: linear gives 8 and 23
+    edges = {Point(3.0, 20.0): 11.5, Point(3.0, 50.0): 20.0, Point(2.0, 35.0): 8.0, Point(4.0, 35.0): 26.0}
+    for point, value in edges.items():
+        results[point] = uniform(value * PS)
+    assert index.edge_points(slews, loads, 1, 1) == {
+        "slew": [Point(3.0, 20.0), Point(3.0, 50.0)], "load": [Point(2.0, 35.0), Point(4.0, 35.0)],
+    }
+    ratios = index.axis_ratios(results, slews, loads, 1, 1)
+    # 0.5 ps off 11.5 ps is 0.5 of the 1 ps floor; 3 ps off 26 ps is 3 of it
+    assert ratios["slew"] == pytest.approx(0.5)
+    assert ratios["load"] == pytest.approx(3.0)
+
+
+def test_midpoint_that_is_not_a_number_is_a_miss():
+    error = index.Error("cell_rise", 0, 0, Point(1.0, 1.0), float("nan"), 20 * PS)
+    assert index.missed_cells([error]) == [(0, 0)]
+
+
+def test_refinement_stops_before_an_axis_passes_its_longest(monkeypatch):
+    monkeypatch.setattr(index, "MAX_LENGTH", 3)
+    arc = Surface(lambda slew, load: 1000.0 * slew**2)
+    found, _, rounds = index.refine([arc], [0.1 * NS, 10.1 * NS], [1 * PS, 3 * PS], runner([]))
+    # The second split would give five slews, past three
+    assert len(found) == 3
+    assert rounds == 2
+    assert index.missed_cells(arc.errors)
+
+
+@pytest.mark.parametrize("values", [[2e-10, 1e-10], [1e-10, 1e-10], [0.0, 1e-10], []])
+def test_starting_index_must_increase(values):
+    with pytest.raises(ValueError, match="index"):
+        grid.check_index("input slew", values)

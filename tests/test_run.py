@@ -83,3 +83,29 @@ def test_settle_keeps_a_miss_and_raises_a_failed_run():
     assert run.settle(Done(4.2)) == 4.2
     with pytest.raises(SimulationError):
         run.settle(Done(SimulationError("ngspice exited 1")))
+
+
+@pytest.mark.parametrize("first, second", [(103e-12, 105e-12), (105e-12, 103e-12)])
+def test_judge_names_the_worst_midpoint_in_either_order(tt, first, second):
+    work = work_of("inv_2")
+    work.errors = [
+        index.Error("cell_fall", 0, 0, Point(1.5e-10, 1.5e-13), 100e-12, first),
+        index.Error("cell_rise", 0, 0, Point(1.5e-10, 1.5e-13), 100e-12, second),
+    ]
+    _, missed, _ = run.judge([work], SLEWS, LOADS, 3, tt)
+    worst = "cell_fall" if first > second else "cell_rise"
+    assert f"worst {worst} at slew 0.15 ns" in missed["sky130_fd_sc_hd__inv_2"][0]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_whole_grid_report_names_the_worst_move_in_either_order(tt, tmp_path, order):
+    work = work_of("inv_2")
+    small = Movement(Point(1e-10, 1e-13), "cell_rise", 100.1e-12, 100e-12)
+    large = Movement(Point(2e-10, 2e-13), "cell_fall", 100.4e-12, 100e-12)
+    work.moved = [small, large] if order == 0 else [large, small]
+    path = tmp_path / "char_tt.txt"
+    run.write_report(path, tt, [], [work], {}, {}, SLEWS, LOADS, 1, True, 1.0)
+    lines = [line for line in path.read_text().splitlines() if " points, worst " in line]
+    # 0.4 ps off 100 ps is 0.8 of the 0.5 ps bound
+    assert lines == ["sky130_fd_sc_hd__inv_2       A_Y    2 points, worst cell_fall at slew 0.2 ns, "
+                     "load 0.2 pF: 100.400 against 100.000 ps (0.80 of bound)"]

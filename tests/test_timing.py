@@ -99,14 +99,13 @@ def test_step_limit_follows_the_shorter_output_edge(rise, fall):
     assert measured(slew_rise=rise, slew_fall=fall).step_limit == pytest.approx(1e-12)
 
 
-def test_first_step_from_the_measured_neighbours():
-    known = {
-        Point(1e-9, 1e-14): measured(slew_rise=30e-12, slew_fall=90e-12),
-        Point(2e-9, 1e-14): measured(slew_rise=60e-12, slew_fall=90e-12),
-        Point(1e-9, 2e-14): measured(slew_rise=90e-12, slew_fall=90e-12),
-        Point(2e-9, 2e-14): measured(slew_rise=90e-12, slew_fall=120e-12),
-        Point(4e-9, 4e-14): measured(slew_rise=6e-12, slew_fall=6e-12),
-    }
+@pytest.mark.parametrize("shortest", [Point(1e-9, 1e-14), Point(2e-9, 2e-14)])
+def test_first_step_from_the_measured_neighbours(shortest):
+    around = [Point(1e-9, 1e-14), Point(2e-9, 1e-14), Point(1e-9, 2e-14), Point(2e-9, 2e-14)]
+    known = {point: measured(slew_rise=90e-12, slew_fall=120e-12) for point in around}
+    known[shortest] = measured(slew_rise=30e-12, slew_fall=90e-12)
+    # A point outside the cell with a shorter edge still has no say
+    known[Point(4e-9, 4e-14)] = measured(slew_rise=6e-12, slew_fall=6e-12)
     assert timing.first_step(Point(1.5e-9, 1.5e-14), known, 1000.0) == pytest.approx(1e-12)
 
 
@@ -160,11 +159,15 @@ def test_tables_with_a_point_missing_fail():
         timing.tables(INV.name, INV.arcs[0], {Point(1e-10, 1e-15): measured()}, [1e-10, 2e-10], [1e-15])
 
 
-def test_sample_is_the_corners_and_the_centre():
+def test_sample_is_the_corners_and_an_interior_point():
     slews, loads = [1.0, 2.0, 3.0, 4.0], [10.0, 20.0, 30.0]
     assert timing.sample_points(slews, loads) == [
         Point(1.0, 10.0), Point(1.0, 30.0), Point(4.0, 10.0), Point(4.0, 30.0), Point(3.0, 20.0),
     ]
+
+
+def test_sample_on_axes_of_two_takes_the_cell_midpoint():
+    assert timing.sample_points([1.0, 2.0], [10.0, 30.0])[-1] == Point(1.5, 20.0)
 
 
 @pytest.mark.parametrize("value, finer", [(20.19e-12, 20e-12), (1000e-12, 1004.9e-12)])
@@ -176,6 +179,12 @@ def test_move_within_the_sample_bound_passes(value, finer):
 @pytest.mark.parametrize("value, finer", [(20.21e-12, 20e-12), (1000e-12, 1005.1e-12), (-1e-12, -1.21e-12)])
 def test_move_just_past_the_sample_bound_fails(value, finer):
     move = Movement(Point(1e-9, 1e-14), "cell_rise", value, finer)
+    with pytest.raises(CellMiss, match="not converged"):
+        timing.check_converged(INV.name, INV.arcs[0], [move])
+
+
+def test_move_that_is_not_a_number_fails():
+    move = Movement(Point(1e-9, 1e-14), "cell_rise", float("nan"), 20e-12)
     with pytest.raises(CellMiss, match="not converged"):
         timing.check_converged(INV.name, INV.arcs[0], [move])
 
@@ -215,6 +224,8 @@ def test_row_falling_within_the_allowance_passes(row):
     [1000e-12, 998.99e-12, 1200e-12],
     [50e-12, 49.89e-12, 60e-12],
     [60e-12, 70e-12, 69.89e-12],
+    [50e-12, 49.94e-12, 49.88e-12],        # two steps of 0.06 ps
+    [50e-12, float("nan"), 60e-12],
 ])
 def test_row_falling_just_past_the_allowance_fails(row):
     with pytest.raises(CellMiss, match="fall with load"):
@@ -228,14 +239,14 @@ def test_falling_row_is_named_by_table_and_slew():
     assert found.startswith("fall_transition at slew 0.2 ns")
 
 
-@pytest.mark.parametrize("values", [[2e-10, 1e-10], [1e-10, 1e-10], [0.0, 1e-10], []])
-def test_index_must_increase(values, tt, tt_models, inv_netlist, tmp_path):
-    with pytest.raises(ValueError, match="index"):
-        timing.characterise(INV, INV.arcs[0], tt, inv_netlist, tt_models, tmp_path, values, [1e-14])
+def grid_tables(tt, inv_netlist, tt_models, folder, slews, loads):
+    points = [Point(slew, load) for slew in slews for load in loads]
+    results = timing.measure(INV, INV.arcs[0], tt, inv_netlist, tt_models, folder, points)
+    return timing.tables(INV.name, INV.arcs[0], results, slews, loads)
 
 
 def test_inv_2_point_in_ngspice(tt, tt_models, inv_netlist, tmp_path):
-    tables = timing.characterise(INV, INV.arcs[0], tt, inv_netlist, tt_models, tmp_path, [1e-10], [1e-14])
+    tables = grid_tables(tt, inv_netlist, tt_models, tmp_path, [1e-10], [1e-14])
     # An output edge into 10 fF takes some tens of ps; the rising edge through the hvt PMOS is slower.
     assert 10e-12 < tables.delay["fall"][0, 0] < tables.delay["rise"][0, 0] < 200e-12
     assert 10e-12 < tables.slew["fall"][0, 0] < tables.slew["rise"][0, 0] < 200e-12
@@ -257,4 +268,4 @@ def test_window_that_ends_before_the_edge_fails(tt, tt_models, inv_netlist, tmp_
     # of the swing but short of the rail.
     hurried = replace(INV, window_ohms=1000.0)
     with pytest.raises(SimulationError, match="not settled"):
-        timing.characterise(hurried, hurried.arcs[0], tt, inv_netlist, tt_models, tmp_path, [1e-10], [1.5e-12])
+        timing.measure(hurried, hurried.arcs[0], tt, inv_netlist, tt_models, tmp_path, [Point(1e-10, 1.5e-12)])

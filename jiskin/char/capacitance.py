@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,14 +18,11 @@ STEPS_PER_RAMP = 50
 # under 2 nA against a drive of tens of uA, yet it gives the operating point a path to the rail.
 HOLD = 1e9
 EDGE = RAMP / 100.0
-# Own bounds of each edge against its constant-current swing, set from inv_2 and clkbuf_4 pin A
-# at tt, ss and ff. On a rising input the n-channel pull-down has all but settled the stage output
-# when the pin reaches the rail under either drive, and the two agree within 0.30% (clkbuf_4 at
-# ff). On a falling input the output still lags, and by how much depends on the path the pin
-# takes. At ss inv_2's output stands at 1.32 V after the ramp but at 1.50 V after the current
-# swing, and the fall figures lie 3.74% apart. Wherever rise and fall differ by more than 1% (all
-# but inv_2 at ff, 0.8%), the fall charge misses the rise check by 1.80% or more, so exchanged
-# edges fail the rise bound. A factor of 2 fails both.
+# Own bounds of each edge against its constant-current swing. On a rising input the pull-down has
+# all but settled the stage when the pin reaches the rail under either drive, and at tt the two
+# agree within 0.3%. On a falling input the output still lags, by an amount that depends on the
+# path the pin takes, and inv_2 at ss puts the two 3.7% apart (tests/test_capacitance.py). Rise and
+# fall of both cells differ by more than 1% at tt, so exchanged edges fail the rise bound there.
 RISE_AGREEMENT = 0.01
 FALL_AGREEMENT = 0.05
 
@@ -43,15 +41,17 @@ class PinCapacitance:
 
     @property
     def rise_mismatch(self) -> float:
-        return abs(self.rise - self.rise_check) / self.rise_check
+        return apart(self.rise, self.rise_check)
 
     @property
     def fall_mismatch(self) -> float:
-        return abs(self.fall - self.fall_check) / self.fall_check
+        return apart(self.fall, self.fall_check)
 
-    @property
-    def mismatch(self) -> float:
-        return max(self.rise_mismatch, self.fall_mismatch)
+
+def apart(value: float, check: float) -> float:
+    """Share between a figure and its second measurement; one that is not a number counts as a miss."""
+    share = abs(value - check) / check
+    return share if math.isfinite(share) else math.inf
 
 
 def max_step(step_factor: float) -> float:

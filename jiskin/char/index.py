@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from jiskin.char.timing import TABLES, Point
@@ -12,6 +13,12 @@ MAX_LENGTH = 64
 
 def bound(value: float) -> float:
     return max(HALF_SHARE * abs(value), HALF_FLOOR)
+
+
+def excess(value: float, estimate: float) -> float:
+    """Error of an estimate as a share of the bound; a value that is not a number counts as a miss."""
+    ratio = abs(value - estimate) / bound(value)
+    return ratio if math.isfinite(ratio) else math.inf
 
 
 def middle(low: float, high: float) -> float:
@@ -30,7 +37,7 @@ class Error:
 
     @property
     def ratio(self) -> float:
-        return abs(self.value - self.interpolated) / bound(self.value)
+        return excess(self.value, self.interpolated)
 
 
 def centres(slews, loads) -> dict:
@@ -99,7 +106,7 @@ def axis_ratios(results: dict, slews, loads, row: int, column: int) -> dict:
             for _, kind, edge in TABLES:
                 value = results[point].value(kind, edge)
                 linear = 0.5 * (results[low].value(kind, edge) + results[high].value(kind, edge))
-                worst = max(worst, abs(value - linear) / bound(value))
+                worst = max(worst, excess(value, linear))
         ratios[axis] = worst
     return ratios
 

@@ -212,7 +212,7 @@ def write_report(path: Path, corner, results, arcs, missed, energy_checks, slews
         for work in arcs:
             for move in work.moved:
                 lines.append(f"{work.cell.name:28} {work.arc.name:6} {describe(move)}")
-    lines += ["", f"largest step against the step rule (a {timing.STEPS_PER_EDGE}th of the output edge):"]
+    lines += ["", f"largest step used at the grid points, each at most a {timing.STEPS_PER_EDGE}th of its output edge:"]
     for work in arcs:
         points = index.grid_points(slews, loads)
         steps = [work.results[point].step for point in points]

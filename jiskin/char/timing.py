@@ -1,9 +1,10 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from jiskin.char import deck, grid, ngspice
+from jiskin.char import deck, ngspice
 from jiskin.char.cells import Arc, Cell, CellMiss
 from jiskin.char.corners import Corner
 from jiskin.char.netlist import pin_nodes
@@ -29,11 +30,11 @@ MAX_PASSES = 4
 # need a third pass.
 RERUN_SHARE = 0.5
 
-# Convergence sample: the step halved and reltol ten times tighter moves no figure by more than this
+# Convergence sample bound
 SAMPLE_SHARE = 0.005
 SAMPLE_FLOOR = 0.2e-12
 
-# Shape of a written table: no row may fall with load by more than this
+# Allowed fall of a row with load
 FALL_SHARE = 0.001
 FALL_FLOOR = 0.1e-12
 
@@ -280,15 +281,22 @@ class Movement:
 
     @property
     def ratio(self) -> float:
-        return abs(self.value - self.finer) / self.bound
+        ratio = abs(self.value - self.finer) / self.bound
+        return ratio if math.isfinite(ratio) else math.inf
+
+
+def interior(values) -> float:
+    """The middle grid value, or on an axis of two values the midpoint that refinement measures."""
+    if len(values) > 2:
+        return values[len(values) // 2]
+    return 0.5 * (values[0] + values[-1])
 
 
 def sample_points(slews, loads) -> list[Point]:
-    """The four corners of the grid, of which one is the slowest slew at the smallest load, and its centre."""
+    """The four corners of the grid, of which one is the slowest slew at the smallest load, and one interior point."""
     rows, columns = (0, len(slews) - 1), (0, len(loads) - 1)
     corners = [Point(slews[row], loads[column]) for row in rows for column in columns]
-    centre = Point(slews[len(slews) // 2], loads[len(loads) // 2])
-    return list(dict.fromkeys(corners + [centre]))
+    return list(dict.fromkeys(corners + [Point(interior(slews), interior(loads))]))
 
 
 def movements(results: dict, finer: dict) -> list[Movement]:
@@ -310,7 +318,7 @@ def converge(cell: Cell, arc: Arc, corner: Corner, netlist: Path, models, folder
 
 
 def check_converged(cell: str, arc: Arc, moved: list[Movement]) -> None:
-    failed = [move for move in moved if move.ratio > 1.0]
+    failed = [move for move in moved if not move.ratio <= 1.0]
     if failed:
         lines = [
             f"{move.table} at slew {move.point.slew * 1e9:g} ns, load {move.point.load * 1e12:g} pF: "
@@ -326,14 +334,16 @@ def falling_rows(tables: ArcTables) -> list[str]:
     for name, kind, edge in TABLES:
         values = getattr(tables, kind)[edge]
         for row in range(values.shape[0]):
-            for column in range(values.shape[1] - 1):
-                here, next_value = values[row, column], values[row, column + 1]
+            # Compare with the highest value so far, so that a row falling in small steps shows too
+            for column in range(1, values.shape[1]):
+                highest = int(np.argmax(values[row, :column]))
+                here, value = values[row, highest], values[row, column]
                 allowance = max(FALL_SHARE * abs(here), FALL_FLOOR)
-                if here - next_value > allowance:
+                if not here - value <= allowance:
                     found.append(
                         f"{name} at slew {tables.slews[row] * 1e9:g} ns falls from {here * 1e12:.3f} ps at "
-                        f"{tables.loads[column] * 1e12:g} pF to {next_value * 1e12:.3f} ps at "
-                        f"{tables.loads[column + 1] * 1e12:g} pF (allowance {allowance * 1e12:.3f} ps)"
+                        f"{tables.loads[highest] * 1e12:g} pF to {value * 1e12:.3f} ps at "
+                        f"{tables.loads[column] * 1e12:g} pF (allowance {allowance * 1e12:.3f} ps)"
                     )
     return found
 
@@ -342,13 +352,3 @@ def check_rows(tables: ArcTables) -> None:
     found = falling_rows(tables)
     if found:
         raise CellMiss(f"{tables.cell} {tables.arc.name}: rows fall with load: " + "; ".join(found))
-
-
-def characterise(cell: Cell, arc: Arc, corner: Corner, netlist: Path, models, folder: Path,
-                 slews, loads, reltol: float = 1e-4) -> ArcTables:
-    """The arc's tables on a fixed grid, each point under the step rule."""
-    slews = grid.check_index("input slew", slews)
-    loads = grid.check_index("load", loads)
-    points = [Point(input_slew, load) for input_slew in slews for load in loads]
-    results = measure(cell, arc, corner, netlist, models, folder, points, reltol)
-    return tables(cell.name, arc, results, slews, loads)
