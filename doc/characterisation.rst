@@ -166,7 +166,7 @@ The sign-off passes ``liberty``, ``logic`` (2 of 2), ``arcs`` (26 of 26),
 * Every between-points item is within 0.7%.
 
 A whole ``.ci/run`` on a clean clone, pinned to two cores with taskset, took
-16 min 8 s of wall time, of which the characterisation took 926 s.
+14 min 17 s of wall time, of which the characterisation took 821 s.
 
 Cause of the inv_2 rise gap
 ---------------------------

@@ -138,3 +138,14 @@ def test_inv_2_fall_at_ss_sets_the_fall_bound(kit, inv_netlist, tmp_path):
     # The falling edge parts the two drives by 3.7% here, past the rise bound of 1%
     assert capacitance.RISE_AGREEMENT < measured.fall_mismatch < capacitance.FALL_AGREEMENT
     assert measured.rise_mismatch < capacitance.RISE_AGREEMENT
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: signoff/pending row todo:corner:ff, rise and fall 0.8% apart at ff")
+def test_exchanged_edges_fail_at_ff(kit, inv_netlist, tmp_path):
+    ff = corner("ff")
+    models = kit.model_files(ff.process, ff.res, ff.cap)
+    measured = capacitance.characterise(cell("inv_2"), "A", ff, inv_netlist, models, tmp_path)
+
+    swapped = PinCapacitance("A", measured.fall, measured.rise, measured.rise_check, measured.fall_check)
+    with pytest.raises(ValueError, match="apart"):
+        capacitance.check(swapped, "inv_2 at ff with its edges exchanged")
