@@ -64,6 +64,13 @@ midpoint. Where neither edge misses, both axes gain one. The index is shared by
 every cell of the library, and the refinement stops after eight rounds or at
 64 points on an axis. An arc that still misses leaves its cell out.
 
+A cell midpoint does not show every error. Where a table bends one way in slew
+and the other in load, the two errors cancel at the centre, while an input
+slew on the index sees the load error alone. ``--whole-grid`` therefore also
+runs the midpoint of every interval along every grid line and holds it to the
+same bound. ``make test`` runs the cell midpoints only, because the edge
+midpoints double the points of each round.
+
 Written tables must also keep their shape. No entry of a delay or transition
 table may lie below the highest entry to its left in the same row by more than
 0.1% or 0.1 ps, so a row that falls in small steps fails too. A delay may fall
@@ -117,9 +124,9 @@ Results
 
 The figures below come from ``.ci/run`` on a clean clone of main, pinned to two
 cores, with ``build/report/char_tt.txt`` and the report of
-``signoff run signoff/jiskin.toml`` (signoff 1.6c). The whole-grid convergence
-figure comes from one run of ``jiskin char --corner tt --whole-grid --jobs 6``
-on the same code.
+``signoff run signoff/jiskin.toml`` (signoff 1.6c). The whole-grid figures
+come from one run of ``jiskin char --corner tt --whole-grid --jobs 7`` on the
+same code, which took 632 s and wrote a library equal to the committed one.
 
 The refinement took five rounds and ended with 40 input slews and 47 loads. The
 slow end needs the density. At 10 to 20 ns the delays are differences of
@@ -142,6 +149,9 @@ between slews and 2 fF to 4 fF between loads.
    * - Whole grid, 1880 points, worst share
      - 0.42, cell_fall at 17.28 ns and 59.4 fF
      - 0.26, cell_fall at 0.04 ns and 1.25 pF
+   * - Edge midpoints, whole-grid run
+     - all within 2.5% or 1 ps
+     - all within 2.5% or 1 ps
    * - Largest step used
      - 0.088 ps to 116 ps
      - 0.33 ps to 44 ps

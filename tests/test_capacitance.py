@@ -140,7 +140,7 @@ def test_inv_2_fall_at_ss_sets_the_fall_bound(kit, inv_netlist, tmp_path):
     assert measured.rise_mismatch < capacitance.RISE_AGREEMENT
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: signoff/pending row todo:corner:ff, rise and fall 0.8% apart at ff")
+@pytest.mark.xfail(strict=True, reason="exchanged edges miss the rise check by 0.96% at ff, inside 1%; listed in signoff/pending as todo:corner:ff")
 def test_exchanged_edges_fail_at_ff(kit, inv_netlist, tmp_path):
     ff = corner("ff")
     models = kit.model_files(ff.process, ff.res, ff.cap)

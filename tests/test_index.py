@@ -167,3 +167,22 @@ def test_refinement_stops_before_an_axis_passes_its_longest(monkeypatch):
 def test_starting_index_must_increase(values):
     with pytest.raises(ValueError, match="index"):
         grid.check_index("input slew", values)
+
+
+def test_edge_errors_by_hand_along_both_axes_and_in_the_last_interval():
+    slews, loads = [1.0, 2.0, 4.0], [10.0, 20.0, 50.0]
+    values = {(0, 0): 1.0, (0, 1): 2.0, (0, 2): 7.0, (1, 0): 3.0, (1, 1): 5.0, (1, 2): 11.0,
+              (2, 0): 13.0, (2, 1): 17.0, (2, 2): 29.0}
+    results = {Point(slews[i], loads[j]): uniform(value * PS) for (i, j), value in values.items()}
+    points = index.edge_midpoints(slews, loads)
+    assert len(points) == 12
+    for point in points:
+        results[point] = uniform(0.0)
+    errors = {(error.point, error.table): error for error in index.edge_errors(results, slews, loads)}
+    # Along slew in the last interval at the last load: 11 and 29 give 20
+    assert errors[(Point(3.0, 50.0), "cell_rise")].interpolated == pytest.approx(20 * PS)
+    # Along load in the last interval at the last slew: 17 and 29 give 23
+    assert errors[(Point(4.0, 35.0), "fall_transition")].interpolated == pytest.approx(23 * PS)
+    # Along load in the first interval at the first slew: 1 and 2 give 1.5
+    assert errors[(Point(1.0, 15.0), "cell_fall")].interpolated == pytest.approx(1.5 * PS)
+    assert errors[(Point(1.0, 15.0), "cell_fall")].ratio == pytest.approx(1.5)

@@ -77,3 +77,13 @@ def test_internal_energy_subtracts_the_load_on_the_rising_edge_only(tt):
     assert energy["rise"][0, 1] == pytest.approx(0.1e-12 * 1.8**2)
     assert energy["rise"][0, 0] == pytest.approx(1e-15 * 1.8**2)
     assert energy["fall"][0, 1] == pytest.approx(-0.011e-12 * 1.8**2)
+
+
+def test_leakage_check_that_is_not_a_number_fails():
+    with pytest.raises(ValueError, match="apart"):
+        power.check_leakage(power.Leakage({"A": 1.0}, {"A": float("nan")}), "demo")
+
+
+def test_energy_that_is_not_a_number_fails(tt):
+    with pytest.raises(ValueError, match="apart"):
+        power.check_energy(arc_tables([1e-15, 1.5e-12], [-1e-15 * 1.8, float("nan")]), tt)

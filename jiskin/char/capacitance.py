@@ -1,8 +1,8 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from jiskin.char import deck, ngspice
+from jiskin.char.bounds import excess
 from jiskin.char.cells import Cell, CellMiss
 from jiskin.char.corners import Corner
 from jiskin.char.netlist import pin_nodes
@@ -41,17 +41,11 @@ class PinCapacitance:
 
     @property
     def rise_mismatch(self) -> float:
-        return apart(self.rise, self.rise_check)
+        return excess(self.rise - self.rise_check, self.rise_check)
 
     @property
     def fall_mismatch(self) -> float:
-        return apart(self.fall, self.fall_check)
-
-
-def apart(value: float, check: float) -> float:
-    """Share between a figure and its second measurement; one that is not a number counts as a miss."""
-    share = abs(value - check) / check
-    return share if math.isfinite(share) else math.inf
+        return excess(self.fall - self.fall_check, self.fall_check)
 
 
 def max_step(step_factor: float) -> float:

@@ -1,6 +1,6 @@
-import math
 from dataclasses import dataclass
 
+from jiskin.char.bounds import excess
 from jiskin.char.timing import TABLES, Point
 
 # Half the specification's bound of 5% or 2 ps between grid points, so that the step error and the
@@ -15,10 +15,6 @@ def bound(value: float) -> float:
     return max(HALF_SHARE * abs(value), HALF_FLOOR)
 
 
-def excess(value: float, estimate: float) -> float:
-    """Error of an estimate as a share of the bound; a value that is not a number counts as a miss."""
-    ratio = abs(value - estimate) / bound(value)
-    return ratio if math.isfinite(ratio) else math.inf
 
 
 def middle(low: float, high: float) -> float:
@@ -37,7 +33,7 @@ class Error:
 
     @property
     def ratio(self) -> float:
-        return excess(self.value, self.interpolated)
+        return excess(self.value - self.interpolated, bound(self.value))
 
 
 def centres(slews, loads) -> dict:
@@ -62,6 +58,31 @@ def centre_errors(results: dict, slews, loads) -> list[Error]:
         for name, kind, edge in TABLES:
             interpolated = sum(corner.value(kind, edge) for corner in corners) / 4.0
             errors.append(Error(name, row, column, point, measured.value(kind, edge), interpolated))
+    return errors
+
+
+def edge_midpoints(slews, loads) -> list[Point]:
+    """The midpoint of every interval along every grid line, in slew and in load."""
+    along_slew = [Point(middle(slews[row], slews[row + 1]), load) for row in range(len(slews) - 1) for load in loads]
+    along_load = [Point(slew, middle(loads[column], loads[column + 1])) for slew in slews for column in range(len(loads) - 1)]
+    return along_slew + along_load
+
+
+def edge_errors(results: dict, slews, loads) -> list[Error]:
+    """Every table's error at every edge midpoint, where the tables interpolate along one axis only."""
+    pairs = []
+    for row in range(len(slews) - 1):
+        for column, load in enumerate(loads):
+            pairs.append((row, column, Point(slews[row], load), Point(slews[row + 1], load)))
+    for row, slew in enumerate(slews):
+        for column in range(len(loads) - 1):
+            pairs.append((row, column, Point(slew, loads[column]), Point(slew, loads[column + 1])))
+    errors = []
+    for row, column, low, high in pairs:
+        point = Point(middle(low.slew, high.slew), middle(low.load, high.load))
+        for name, kind, edge in TABLES:
+            linear = 0.5 * (results[low].value(kind, edge) + results[high].value(kind, edge))
+            errors.append(Error(name, row, column, point, results[point].value(kind, edge), linear))
     return errors
 
 
@@ -106,7 +127,7 @@ def axis_ratios(results: dict, slews, loads, row: int, column: int) -> dict:
             for _, kind, edge in TABLES:
                 value = results[point].value(kind, edge)
                 linear = 0.5 * (results[low].value(kind, edge) + results[high].value(kind, edge))
-                worst = max(worst, excess(value, linear))
+                worst = max(worst, excess(value - linear, bound(value)))
         ratios[axis] = worst
     return ratios
 

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from jiskin.char import deck, ngspice
+from jiskin.char.bounds import excess
 from jiskin.char.cells import Cell, CellMiss
 from jiskin.char.corners import Corner
 from jiskin.char.netlist import pin_nodes
@@ -83,7 +84,7 @@ def collect_leakage(output: str, cell: Cell, corner: Corner, source: str) -> Lea
 
 def check_leakage(leakage: Leakage, cell: str) -> None:
     for state, power in leakage.by_state.items():
-        apart = abs(leakage.check[state] - power) / power
+        apart = excess(leakage.check[state] - power, power)
         if apart > LEAKAGE_AGREEMENT:
             raise CellMiss(
                 f"{cell} state {state}: leakage {power * 1e9:.4g} nW at gmin {GMIN:g} S, "
@@ -116,7 +117,7 @@ def check_energy(tables: ArcTables, corner: Corner) -> float:
     row, column = 0, int(np.argmax(tables.loads))
     supplied = -tables.charge["rise"][row, column] * corner.vdd
     expected = tables.loads[column] * corner.vdd**2
-    apart = abs(supplied - expected) / expected
+    apart = excess(supplied - expected, expected)
     if apart > ENERGY_AGREEMENT:
         raise CellMiss(
             f"{tables.cell} {tables.arc.name}: the rising output into {tables.loads[column] * 1e12:g} pF draws "

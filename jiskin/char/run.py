@@ -135,10 +135,17 @@ def characterise(corner_name: str, cell_names, netlists: Path, out: Path, run: P
     with ProcessPoolExecutor(max_workers=count) as pool:
         pin_futures = [pool.submit(_pin_job, job) for job in pin_jobs]
         leakage_futures = [pool.submit(_leakage_job, job) for job in leakage_jobs]
+
         def run_points(wanted, label):
             measure_all(pool, corner, models, wanted, label, count)
 
         slews, loads, rounds = index.refine(arcs, slews, loads, run_points)
+
+        # Edge midpoints of every interval, when asked
+        if whole_grid:
+            run_points({work: index.edge_midpoints(slews, loads) for work in arcs}, "edges")
+            for work in arcs:
+                work.errors += index.edge_errors(work.results, slews, loads)
 
         # Convergence sample, or every grid point when asked
         futures = []
@@ -189,7 +196,8 @@ def write_report(path: Path, corner, results, arcs, missed, energy_checks, slews
         f"  {len(slews)} input slews (ns): {', '.join(f'{value * 1e9:g}' for value in slews)}",
         f"  {len(loads)} loads (pF): {', '.join(f'{value * 1e12:g}' for value in loads)}",
         "",
-        f"worst midpoint error per table, bound {index.HALF_SHARE:.1%} or {index.HALF_FLOOR * 1e12:g} ps:",
+        f"worst {'cell and edge' if whole_grid else 'cell'} midpoint error per table, bound "
+        f"{index.HALF_SHARE:.1%} or {index.HALF_FLOOR * 1e12:g} ps:",
         f"{'cell':28} {'arc':6} {'table':16} {'slew ns':>9} {'load pF':>9} {'ps':>10} {'interp ps':>10} {'of bound':>9}",
     ]
     for work in arcs:

@@ -1,10 +1,10 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from jiskin.char import deck, ngspice
+from jiskin.char.bounds import excess
 from jiskin.char.cells import Arc, Cell, CellMiss
 from jiskin.char.corners import Corner
 from jiskin.char.netlist import pin_nodes
@@ -281,8 +281,7 @@ class Movement:
 
     @property
     def ratio(self) -> float:
-        ratio = abs(self.value - self.finer) / self.bound
-        return ratio if math.isfinite(ratio) else math.inf
+        return excess(self.value - self.finer, self.bound)
 
 
 def interior(values) -> float:
