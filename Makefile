@@ -14,12 +14,15 @@ CHAR_SOURCES := jiskin/cli.py jiskin/kit.py $(wildcard jiskin/char/*.py decks/*.
 RL_SOURCES := jiskin/cli.py jiskin/kit.py jiskin/char/corners.py jiskin/char/run.py \
 	$(addprefix jiskin/,stack.py xsection.py gmd.py filament.py edges.py hand.py rl.py)
 
+FIT_SOURCES := $(RL_SOURCES) jiskin/piecewise.py jiskin/fit.py jiskin/pending.py
+
 RL_CORNERS := tt ss ff
 RL_REPORTS := $(RL_CORNERS:%=build/report/rl_%.txt)
+FIT_REPORTS := $(RL_CORNERS:%=build/report/fit_%.txt)
 
-.PHONY: all venv netlists lib stack rl test signoff pending clean
+.PHONY: all venv netlists lib stack rl fit test signoff pending clean
 
-all: lib stack rl
+all: lib stack rl fit
 
 venv: $(BIN)/jiskin
 
@@ -53,6 +56,12 @@ rl: $(RL_REPORTS)
 
 $(RL_REPORTS) &: $(BIN)/jiskin $(RL_SOURCES)
 	$(BIN)/jiskin rl --corner $(RL_CORNERS) --mesh all
+
+# The piecewise model of every case at every corner, fitted to the solver's CSV files
+fit: $(FIT_REPORTS)
+
+$(FIT_REPORTS) &: $(RL_REPORTS) $(FIT_SOURCES)
+	$(BIN)/jiskin fit --corner $(RL_CORNERS)
 
 # Characterise afresh, then sign off once. signoff exits 0 on PASS and OPEN only.
 test: venv netlists

@@ -16,15 +16,16 @@ leaving a fault unfixed. The second table holds the cases of the second review
 of the plan, in which a person files each case as an issue.
 
 So far we have built the first stage, which we call the spine, and the Stack,
-Cross-section and Filament stages. The spine characterises
+Cross-section, Filament and Model stages. The spine characterises
 sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__clkbuf_4 at the tt corner in
-ngspice and writes the result as Liberty, and ``signoff run`` judges it in CI. The later stages are those of the architecture, section Flow. They
-are Model and Fitting, Ladder, the other cells and corners of Characterise,
-Solver, Bench and STA. For almost every row
-the covering test belongs to one of those later stages. In that case the
+ngspice and writes the result as Liberty, and ``signoff run`` judges it in CI.
+The later stages are those of the architecture, section Flow. They are Ladder,
+the other cells and corners of Characterise, Solver, Bench and STA. For most
+rows the covering test belongs to one of those later stages. In that case the
 table names the stage, and the test stands on the pending list until it
-exists. Findings 6 and 10 are partly met by the spine, and findings 4 and 8 by the
-Filament stage, and their rows say which part.
+exists. Findings 1 to 3 are met by the Model stage. Findings 6 and 10 are
+partly met by the spine, and findings 4 and 8 by the Filament stage, and their
+rows say which part.
 
 
 Findings of the design review of the architecture
@@ -56,8 +57,11 @@ Findings of the design review of the architecture
      - Spec rows ``fit_r``, ``fit_l`` and ``continuity`` on m5w4 at tt. A case
        in ``tests/cases`` compares L0 alone with the filament reference from
        1.26 to 2.0 GHz and must miss.
-     - Model and Fitting, on the reference of the Filament stage. The rows and
-       the case stand on the pending list until they exist.
+     - Model and Fitting, built. On m5w4 at tt the fit meets fit_r at 0.693
+       and fit_l at 0.346 of their bounds, with jumps of 0.11% at f_MF and
+       1.43% at f_HF. The case without the LF eddy term misses with fit_l at
+       1.53 at 1.88 GHz, where the full LF band holds 0.015 (the note The
+       piecewise model and its fit).
    * - 2
      - Equations 14 and 15 put f_HF at 24 GHz for m5w4 at tt, at 38 to 43 GHz
        for m5w4 and the thin line at ss, and at 50 to 120 GHz for m4w16. The
@@ -72,8 +76,10 @@ Findings of the design review of the architecture
        applicable, with the reason. The grid holds 40 points per decade.
      - Unit cases with f_HF at 39.5, 41 and 58.8 GHz, and the fit run of
        m5w4 at ss.
-     - Model and Fitting. The unit cases and the fit run stand on the pending
-       list until they exist.
+     - Model and Fitting, built. ``tests/test_fit.py`` runs the three edges
+       and the limits of the rule on the grid. The HF band is present up to
+       f_HF of 28.2 GHz. m5w4 at ss (f_HF 38.1 GHz) fits LF and MF only, with
+       its f_HF item not applicable.
    * - 3
      - Three planted faults slip through the fit gates. With the sign of the
        skin inductance flipped, a free Lext and the HF eddy term follow the
@@ -92,9 +98,11 @@ Findings of the design review of the architecture
      - ``signoff run`` applies each patch to a copy of the project, where it
        must fail the named test or spec item. The same test or item passes on
        a clean copy.
-     - Model and Fitting for the hand values and the derivation, with the
-       eddy case from Cross-section and Filament. The fault entries stand on
-       the pending list until they exist.
+     - Model and Fitting, built, with five fault entries. ``signoff run``
+       catches each patch by its own test and by a fit row. The fit rows on
+       m5eddy alone do not catch the eddy swap (fit_r 0.92, fit_l 0.86 at
+       tt), so that case stands on the pending list as
+       ``todo:fault:eddy_swap_m5eddy``.
    * - 4
      - With outer filaments of one third of the skin depth, halving the mesh
        at 39.8 GHz moves R by 0.63%, beyond the 0.5% convergence limit. A

@@ -38,6 +38,16 @@ def rl(args) -> int:
                      Path(args.report), args.jobs, args.whole_grid)
 
 
+def fit(args) -> int:
+    from jiskin import fit as model
+    from jiskin.xsection import CASES
+
+    if args.bench:
+        return model.bench(Path(args.out), Path(args.report), Path(args.pending), args.jobs)
+    return model.run(args.corner or ["tt"], args.cases or list(CASES), Path(args.reference), Path(args.out),
+                     Path(args.report))
+
+
 def pending(args) -> int:
     from jiskin.pending import PendingError, check
 
@@ -86,6 +96,18 @@ def main(argv=None) -> int:
     command.add_argument("--bench", action="store_true",
                          help="signoff bench: every case at the corner in SIGNOFF_CORNER, SIGNOFF_RES and SIGNOFF_TEMP")
     command.set_defaults(handler=rl)
+
+    command = commands.add_parser("fit", help="fit the piecewise model to the solver's R(f) and L(f)")
+    command.add_argument("--corner", nargs="*", help="corners (default: tt)")
+    command.add_argument("--cases", nargs="*", help="cases (default: every case)")
+    command.add_argument("--reference", default="build/rl", help="folder of the solver's CASE_CORNER.csv files")
+    command.add_argument("--out", default="build/fit")
+    command.add_argument("--report", default="build/report")
+    command.add_argument("--pending", default="signoff/pending", help="list that names the cases left out")
+    command.add_argument("--jobs", type=int, help="solver processes of the bench (default: one per core)")
+    command.add_argument("--bench", action="store_true",
+                         help="signoff bench: solve and fit every case at the corner in SIGNOFF_CORNER")
+    command.set_defaults(handler=fit)
 
     command = commands.add_parser("pending", help="check the list of unmet figures against the gate rule and print it")
     command.add_argument("--pending", default="signoff/pending")

@@ -32,6 +32,39 @@ def geometry(line: Case, stack, res: str, temp: float) -> Geometry:
     )
 
 
+# Bulk aluminium at 20 C, 2.65e-8 ohm m
+BULK_ALUMINIUM = 3.77e7
+
+
+def paper_metal1_line(sigma: float) -> Geometry:
+    """Metal-4 line over the Metal-1 plane of the reference paper, section 3, with both metals at sigma in S/m.
+
+    The paper gives no conductivity, so the caller chooses it.
+    """
+    width = 4e-6
+    thickness = 925e-9
+    plane_width = 300e-6
+    plane_thickness = 665e-9
+    return Geometry(
+        width=width,
+        thickness=thickness,
+        height=3e-6,
+        plane_width=plane_width,
+        signal_sigma=sigma,
+        signal_resistance=1.0 / (sigma * width * thickness),
+        plane_resistance=1.0 / (sigma * plane_width * plane_thickness),
+    )
+
+
+PAPER_METAL1_LINE = paper_metal1_line(BULK_ALUMINIUM)
+
+
+def implied_conductivity(shape: Geometry, frequency: float) -> float:
+    """Signal conductivity in S/m that puts f_HF of equations 14 and 15 at frequency, a/(pi mu0 t^2 f_HF)."""
+    # f_HF goes as 1/sigma, and a of equation 15 depends on the shape alone
+    return shape.signal_sigma * f_hf(shape) / frequency
+
+
 def f_mf(shape: Geometry) -> float:
     """Edge from the low- to the medium-frequency range (reference paper, section 2.2, equation 8)."""
     parallel = shape.signal_resistance * shape.plane_resistance / (

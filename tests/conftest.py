@@ -2,8 +2,13 @@ from pathlib import Path
 
 import pytest
 
+from jiskin import xsection
 from jiskin.char.corners import corner
+from jiskin.filament import Solver, frequencies
+from jiskin.fit import read_reference
 from jiskin.kit import open_kit
+from jiskin.rl import CaseResult, corner_conditions, write_csv
+from jiskin.stack import read_stack
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures"
@@ -28,3 +33,27 @@ def tt_models(kit, tt):
 @pytest.fixture(scope="session")
 def inv_netlist():
     return FIXTURES / "sky130_fd_sc_hd__inv_2.spice"
+
+
+def solved_reference(name, corner_name, stack, folder):
+    """Sweep one case with the filament solver and read it back as the fit reads a reference."""
+    line = xsection.case(name)
+    conditions = corner_conditions(corner_name)
+    parts = xsection.conductors(line, stack, conditions.res, conditions.temp)
+    sweep = Solver(xsection.mesh(parts)).sweep(frequencies())
+    return read_reference(write_csv(CaseResult(line, conditions, sweep), folder))
+
+
+@pytest.fixture(scope="session")
+def wire_stack():
+    return read_stack()
+
+
+@pytest.fixture(scope="session")
+def m5w4_tt_reference(wire_stack, tmp_path_factory):
+    return solved_reference("m5w4", "tt", wire_stack, tmp_path_factory.mktemp("reference"))
+
+
+@pytest.fixture(scope="session")
+def m5w4_ss_reference(wire_stack, tmp_path_factory):
+    return solved_reference("m5w4", "ss", wire_stack, tmp_path_factory.mktemp("reference"))

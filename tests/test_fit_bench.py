@@ -1,0 +1,81 @@
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from jiskin import fit
+from jiskin.pending import PendingError, Row
+
+
+def result(name, corner="tt", r_excess=0.5, l_excess=0.4, jumps=None):
+    if jumps is None:
+        jumps = (fit.Jump("f_MF", 2.26e9, 0.1, 0.2, True),
+                 fit.Jump("f_HF", 41e9, math.nan, math.nan, False, "HF band absent"))
+    gates = fit.Gates(r_excess, 30e9, l_excess, 20e9, tuple(jumps))
+    return SimpleNamespace(line=SimpleNamespace(name=name), corner=corner, gates=gates, met=not gates.misses())
+
+
+def figures(text):
+    return [line for line in text.splitlines() if not line.startswith("#")]
+
+
+def test_bench_prints_each_figure_of_a_case_that_meets():
+    text, problems = fit.bench_text([result("m5w4")], {})
+    assert figures(text) == ["r_excess = 0.5000", "l_excess = 0.4000", "jump_pct = 0.2000"]
+    assert "not applicable: HF band absent" in text
+    assert problems == []
+
+
+def test_bench_prints_no_jump_without_an_applicable_edge():
+    only = (fit.Jump("f_HF", 41e9, math.nan, math.nan, False, "HF band absent"),)
+    text, _ = fit.bench_text([result("m4w16", jumps=only)], {})
+    assert figures(text) == ["r_excess = 0.5000", "l_excess = 0.4000"]
+
+
+def test_listed_miss_leaves_the_figures_out():
+    row = Row("todo:fit:m5w4/ff", "missed: continuity 2.84%", 15)
+    text, problems = fit.bench_text([result("m5w4", "ff", r_excess=1.3)], {"m5w4": row})
+    assert figures(text) == []
+    assert "left out of the written models" in text
+    assert problems == []
+
+
+@pytest.mark.parametrize("reason", ["not built yet", "continuity 2.84%"])
+def test_miss_without_a_miss_row_prints_failing_figures(reason):
+    row = Row("todo:fit:m5w4/ff", reason, 15)
+    text, problems = fit.bench_text([result("m5w4", "ff", l_excess=1.01)], {"m5w4": row})
+    assert "l_excess = 1.0100" in figures(text)
+    assert problems == []
+
+
+def test_miss_without_any_row_prints_failing_figures():
+    text, _ = fit.bench_text([result("m5eddy", "ff", r_excess=1.2752)], {})
+    assert "r_excess = 1.2752" in figures(text)
+    assert "has no pending row todo:fit:m5eddy/ff" in text
+
+
+def test_row_of_a_case_that_meets_is_a_problem():
+    row = Row("todo:fit:m5w4/tt", "missed: old figure", 20)
+    _, problems = fit.bench_text([result("m5w4")], {"m5w4": row})
+    assert len(problems) == 1 and "todo:fit:m5w4/tt" in problems[0]
+
+
+def test_listed_takes_the_rows_of_one_corner(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("todo:fit:m5w4/ff   missed: a\ntodo:fit:m5eddy/tt   missed: b\n"
+                       "jiskin:spec:ladder_r   not built yet\n")
+    assert list(fit.listed(pending, "ff")) == ["m5w4"]
+    assert list(fit.listed(pending, "tt")) == ["m5eddy"]
+    assert fit.listed(pending, "ss") == {}
+
+
+def test_listed_fails_without_the_list(tmp_path):
+    with pytest.raises(PendingError):
+        fit.listed(tmp_path / "pending", "tt")
+
+
+def test_bench_fails_outside_signoff(monkeypatch, tmp_path, capsys):
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_RES", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(key, raising=False)
+    assert fit.bench(tmp_path / "fit", tmp_path / "report", tmp_path / "pending", 1) == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
