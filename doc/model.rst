@@ -109,7 +109,8 @@ up, with lmfit's trust-region least squares on the relative errors of R and L.
 * A fit that does not converge stops the run. A fit that misses a gate is not
   loosened.
 
-Every seed comes from a closed form of the stack and the case.
+Every seed but the start of the MF and HF loops comes from a closed form of
+the stack and the case.
 
 * LF: R0 is the DC resistance of the signal and the whole plane, and L0 the
   uniform-current inductance of the filament note's hand check. The loop is a
@@ -130,7 +131,7 @@ Every seed comes from a closed form of the stack and the case.
 Gates
 -----
 
-Each spec row has one item per case and corner.
+The bench prints one value of each spec row per case at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -150,9 +151,14 @@ Each spec row has one item per case and corner.
 
 A case and corner that misses one of them is left out of ``build/fit`` and
 stands on the pending list as ``todo:fit:CASE/CORNER`` with its figures. The
-bench prints no figure for such a case, only a comment. A case that misses
-without that row prints its figures, which fail the row. A row for a case that
-meets stops the bench, so that no stale row stays on the list.
+bench prints no figure for such a case, only a comment.
+
+* The row must start with "missed" and give every missed figure as the report
+  prints it, such as ``fit_r 1.275`` or ``continuity 2.84%``. A new or larger
+  miss of a listed case therefore prints its figures, which fail the row.
+* A case that misses without that row prints its figures too.
+* A row for a case that meets stops the bench, so that no stale row stays on
+  the list.
 
 Results
 -------
@@ -459,6 +465,16 @@ the continuity term, the fit trades the jump at f_HF against the error at the
 top of the grid. We did not tune the weight per case. We keep the rule above
 and list both cases.
 
+Cost in CI
+----------
+
+``.ci/run`` on a clean clone of commit d62923c, pinned to two cores with
+``taskset``, took 19 min 3 s and ended SIGNOFF OPEN, against 15 min 51 s
+before this step. Its spec check, which now runs the stack, filament and fit
+benches at three corners, took 142 s against 108 s. The seven fault entries
+took 141 s against 19 s, since two of the new entries run the fit bench at
+every corner and three run pytest in a copy of the project.
+
 Planted faults
 --------------
 
@@ -471,13 +487,13 @@ Planted faults
      - ``test_eddy_term_matches_derivation``, and spec row ``fit_l``
    * - ``skin_sign.patch``, the sign of kT/(2 pi sqrt f) in Lh flipped
      - ``test_high_band_inductance_by_hand`` (Lh at 30 GHz with given kT and
-       Lext). The fit rows alone absorb it.
+       Lext). The fit rows do not catch it, as the HF fit then runs to
+       lmfit's limit of evaluations and stops the bench, which is no catch.
    * - ``fhf_width.patch``, f_HF from the width instead of the thickness
      - ``test_f_hf_of_m5w4_at_tt_by_hand``, and spec row ``fit_r``
 
-In one ``signoff run`` on the working tree of this change, every entry was
-caught. The fit rows under each patch gave these figures at tt (the case and
-corner left out on the pending list print none).
+In the CI run of commit d62923c (section Cost in CI), ``signoff run`` caught
+every entry. The fit rows under each patch gave these figures at tt.
 
 .. list-table::
    :header-rows: 1
@@ -494,6 +510,11 @@ corner left out on the pending list print none).
      - fit_r 8.36, fit_l 6.17
      - fit_r 1.56, fit_l 0.75
      - fit_r 3.04, fit_l 1.70
+
+``test_skin_sign_stops_the_hf_fit_of_m5w4`` in ``tests/test_fit_faults.py``
+shows the skin-sign patch stopping the HF fit of m5w4 at tt. The architecture
+expects the fit to absorb that patch. Ours fails to converge instead, which is
+no catch either.
 
 The swapped eddy term fails ``fit_l`` through the LF pole, which carries the
 return crowding of m5w4 and m4w16. On m5eddy the fit still meets both rows,

@@ -251,16 +251,20 @@ class Gates:
         applicable = [jump.pct for jump in self.jumps if jump.applicable]
         return float(np.max(applicable)) if applicable else None
 
-    def misses(self) -> list[str]:
+    def missed(self) -> list[tuple[str, str]]:
+        """Each miss as its figure (row name and value) and where it lies."""
         found = []
         if not self.r_excess <= 1.0:
-            found.append(f"fit_r {self.r_excess:.3f} at {self.r_at / 1e9:.3g} GHz")
+            found.append((f"fit_r {self.r_excess:.3f}", f"at {self.r_at / 1e9:.3g} GHz"))
         if not self.l_excess <= 1.0:
-            found.append(f"fit_l {self.l_excess:.3f} at {self.l_at / 1e9:.3g} GHz")
+            found.append((f"fit_l {self.l_excess:.3f}", f"at {self.l_at / 1e9:.3g} GHz"))
         for jump in self.jumps:
             if jump.applicable and not jump.pct <= JUMP_PCT:
-                found.append(f"continuity {jump.pct:.2f}% at {jump.edge} {jump.frequency / 1e9:.3g} GHz")
+                found.append((f"continuity {jump.pct:.2f}%", f"at {jump.edge} {jump.frequency / 1e9:.3g} GHz"))
         return found
+
+    def misses(self) -> list[str]:
+        return [f"{figure} {where}" for figure, where in self.missed()]
 
 
 def excess(values: np.ndarray, target: np.ndarray, frequency: np.ndarray, unseen: np.ndarray,
@@ -316,18 +320,35 @@ class CaseFit:
             "reference": self.reference.source,
             "f_mf_hz": self.f_mf,
             "f_hf_hz": self.f_hf,
-            "bands": [dict(entry, stop_hz=band.span.stop if math.isfinite(band.span.stop) else None,
-                           evaluations=band.evaluations,
-                           seed=asdict(band.seed))
-                      for entry, band in zip(self.model.record(), self.bands)],
+            "bands": self.model.record(),
+            "fits": [{"band": band.span.name, "stop_hz": _number(band.span.stop), "fit_values": band.span.fit_values,
+                      "unseen": band.span.unseen, "evaluations": band.evaluations, "seed": asdict(band.seed)}
+                     for band in self.bands],
             "absent": [{"band": span.name, "edge_hz": span.edge, "reason": span.reason}
                        for span in self.spans if not span.present],
             "gates": {
                 "r_excess": self.gates.r_excess, "r_worst_hz": self.gates.r_at,
                 "l_excess": self.gates.l_excess, "l_worst_hz": self.gates.l_at,
-                "jumps": [asdict(item) for item in self.gates.jumps],
+                "jumps": [{key: _number(value) for key, value in asdict(item).items()} for item in self.gates.jumps],
             },
         }
+
+
+def _number(value):
+    """A float for JSON, which has no infinity or NaN, as null."""
+    if isinstance(value, float) and not math.isfinite(value):
+        return None
+    return value
+
+
+def read_model(path: Path) -> piecewise.Model:
+    """The model of a JSON record that jiskin fit wrote."""
+    if not path.is_file():
+        raise FitError(f"model missing: {path}")
+    try:
+        return piecewise.from_record(json.loads(path.read_text())["bands"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise FitError(f"{path}: not a model record: {error}") from None
 
 
 def fit_case(line: xsection.Case, corner: str, res: str, temp: float, reference: Reference, stack) -> CaseFit:
@@ -453,7 +474,7 @@ def write_all(results: list[CaseFit], folder: Path, report_folder: Path) -> list
     for result in results:
         model = folder / f"{result.label}.json"
         if result.met:
-            model.write_text(json.dumps(result.record(), indent=1) + "\n")
+            model.write_text(json.dumps(result.record(), indent=1, allow_nan=False) + "\n")
             written.append(model)
         else:
             model.unlink(missing_ok=True)
@@ -508,8 +529,10 @@ def bench_text(results: list[CaseFit], rows: dict) -> tuple[str, list[str]]:
     """Figures of spec rows fit_r, fit_l and continuity for the models written, one per case.
 
     A case that misses and stands on the pending list as a miss prints comments only, since it
-    leaves the written models. One that misses without such a row prints its figures, which
-    fail. A row for a case that meets is stale and comes back as a problem.
+    leaves the written models. Its row must give every missed figure as the report prints it,
+    so that a listed case can't hide a new or larger miss. One that misses without such a row
+    prints its figures, which fail. A row for a case that meets is stale and comes back as a
+    problem.
     """
     lines, problems = [], []
     for result in results:
@@ -517,12 +540,15 @@ def bench_text(results: list[CaseFit], rows: dict) -> tuple[str, list[str]]:
         row = rows.get(name)
         if result.met and row is not None:
             problems.append(f"pending row {row.key} (line {row.line}) stands, but {name} at {corner} meets its gates")
-        if not result.met and row is not None and row.reason.startswith(MISSED):
-            lines.append(f"# {name} at {corner}: left out of the written models, listed as {row.key}: "
-                         f"{', '.join(result.gates.misses())}")
-            continue
         if not result.met:
-            lines.append(f"# {name} at {corner}: misses and has no pending row {PENDING_PREFIX}{name}/{corner}")
+            unlisted = [figure for figure, _ in result.gates.missed()
+                        if row is None or not row.reason.startswith(MISSED) or figure not in row.reason]
+            if not unlisted:
+                lines.append(f"# {name} at {corner}: left out of the written models, listed as {row.key}: "
+                             f"{', '.join(result.gates.misses())}")
+                continue
+            lines.append(f"# {name} at {corner}: the pending row {PENDING_PREFIX}{name}/{corner} does not give "
+                         f"{', '.join(unlisted)} as a miss")
         gates = result.gates
         lines.append(f"# {name} at {corner}: worst R error at {gates.r_at / 1e9:.3g} GHz")
         lines.append(f"r_excess = {gates.r_excess:.4f}")
