@@ -126,7 +126,7 @@ the stack and the case.
   sqrt(f_edge))) and start with b/a at a hundredth of the microstrip
   inductance. This start is a chosen share and not a closed form of the loop.
   ``test_m5w4_at_tt_does_not_depend_on_the_eddy_seeds`` scales it by 0.1 and
-  by 10 and finds the gate figures moved by about 2e-5 of their value.
+  by 10 and holds the gate figures within 1e-3 of their value.
 
 Gates
 -----
@@ -447,6 +447,12 @@ and gives the same figures.
      - 0.317
      - 1.66e-05
      - 6.614e-32
+
+The gates judge the unseen points only. The report also takes the same excess
+over all 145 grid points, fit points included. For the seven written models
+the largest is 0.789 in R and 0.389 in L, both on m5w4 at tt at 39.8 GHz, so
+each written model holds its bounds at every grid point. Between grid points
+nothing is solved, so nothing is judged there.
 
 Misses
 ------

@@ -61,6 +61,15 @@ def pending(args) -> int:
     return 0
 
 
+def wire_options(command, out: str) -> None:
+    """Options that the wire stages share."""
+    command.add_argument("--corner", nargs="*", help="corners (default: tt)")
+    command.add_argument("--cases", nargs="*", help="cases (default: every case)")
+    command.add_argument("--out", default=out)
+    command.add_argument("--report", default="build/report")
+    command.add_argument("--jobs", type=int, help="solver processes (default: one per core this process may use)")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="jiskin")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -84,27 +93,19 @@ def main(argv=None) -> int:
     command.set_defaults(handler=stack)
 
     command = commands.add_parser("rl", help="solve R(f) and L(f) of the cases with the filament solver")
-    command.add_argument("--corner", nargs="*", help="corners (default: tt)")
-    command.add_argument("--cases", nargs="*", help="cases (default: every case)")
+    wire_options(command, "build/rl")
     command.add_argument("--mesh", choices=("sample", "all"), default="sample",
                          help="halving check on the CI sample (m5w4) or on every case")
     command.add_argument("--whole-grid", action="store_true",
                          help="halving check at every grid point, not only at the four of the CI sample")
-    command.add_argument("--out", default="build/rl")
-    command.add_argument("--report", default="build/report")
-    command.add_argument("--jobs", type=int, help="worker processes (default: one per core this process may use)")
     command.add_argument("--bench", action="store_true",
                          help="signoff bench: every case at the corner in SIGNOFF_CORNER, SIGNOFF_RES and SIGNOFF_TEMP")
     command.set_defaults(handler=rl)
 
     command = commands.add_parser("fit", help="fit the piecewise model to the solver's R(f) and L(f)")
-    command.add_argument("--corner", nargs="*", help="corners (default: tt)")
-    command.add_argument("--cases", nargs="*", help="cases (default: every case)")
+    wire_options(command, "build/fit")
     command.add_argument("--reference", default="build/rl", help="folder of the solver's CASE_CORNER.csv files")
-    command.add_argument("--out", default="build/fit")
-    command.add_argument("--report", default="build/report")
     command.add_argument("--pending", default="signoff/pending", help="list that names the cases left out")
-    command.add_argument("--jobs", type=int, help="solver processes of the bench (default: one per core)")
     command.add_argument("--bench", action="store_true",
                          help="signoff bench: solve and fit every case at the corner in SIGNOFF_CORNER")
     command.set_defaults(handler=fit)

@@ -404,6 +404,15 @@ def describe_jump(item: Jump) -> str:
             f"L {item.inductance_pct:.3f}%")
 
 
+def every_point(result: CaseFit) -> tuple[float, float, float, float]:
+    """The fit gates' excess taken over the fit points as well as the unseen ones."""
+    reference = result.reference
+    resistance, inductance = result.model.impedance(reference.frequency)
+    everywhere = np.ones_like(reference.fit)
+    return (*excess(resistance, reference.resistance, reference.frequency, everywhere, R_FLOOR),
+            *excess(inductance, reference.inductance, reference.frequency, everywhere, L_FLOOR))
+
+
 def report(results: list[CaseFit]) -> str:
     lines = []
     for result in results:
@@ -427,6 +436,9 @@ def report(results: list[CaseFit]) -> str:
                 lines.append(f"    {name:6s} {value:12.5g} ({seeds[name]:.4g}) {unit(band.span.name, name)}")
         lines.append(f"  fit_r excess {gates.r_excess:.3f} at {gates.r_at / 1e9:.3g} GHz, "
                      f"fit_l excess {gates.l_excess:.3f} at {gates.l_at / 1e9:.3g} GHz")
+        r_all, r_all_at, l_all, l_all_at = every_point(result)
+        lines.append(f"  over all {len(result.reference.frequency)} grid points, R excess {r_all:.3f} at "
+                     f"{r_all_at / 1e9:.3g} GHz and L excess {l_all:.3f} at {l_all_at / 1e9:.3g} GHz")
         for item in gates.jumps:
             lines.append(f"  {describe_jump(item)}")
     return "\n".join(lines) + "\n"

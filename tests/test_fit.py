@@ -193,31 +193,21 @@ def judged(values, target, floor):
 STEPS = [(1.0 + 1e-6, True), (1.0 - 1e-6, False)]
 
 
-@pytest.mark.parametrize("target, bound", [
-    (20e3, 1000.0),
-    (10.1e3, 505.0),
-    (9.9e3, 500.0),
-    (5e3, 500.0),
-], ids=["share", "share_above_crossing", "floor_below_crossing", "floor"])
+@pytest.mark.parametrize("floor, target, bound", [
+    (fit.R_FLOOR, 20e3, 1000.0),
+    (fit.R_FLOOR, 10.1e3, 505.0),
+    (fit.R_FLOOR, 9.9e3, 500.0),
+    (fit.R_FLOOR, 5e3, 500.0),
+    (fit.L_FLOOR, 8e-7, 4e-8),
+    (fit.L_FLOOR, 4.04e-7, 2.02e-8),
+    (fit.L_FLOOR, 3.96e-7, 2e-8),
+    (fit.L_FLOOR, 2e-7, 2e-8),
+], ids=["r_share", "r_share_above_crossing", "r_floor_below_crossing", "r_floor",
+        "l_share", "l_share_above_crossing", "l_floor_below_crossing", "l_floor"])
 @pytest.mark.parametrize("step, over", STEPS, ids=["past", "within"])
 @pytest.mark.parametrize("sign", [1.0, -1.0], ids=["above", "below"])
-def test_r_excess_at_its_bound(target, bound, step, over, sign):
-    ratio, at = judged(target + sign * step * bound, target, fit.R_FLOOR)
-    assert ratio == pytest.approx(step, rel=1e-9)
-    assert (ratio > 1.0) == over
-    assert at == 2e9
-
-
-@pytest.mark.parametrize("target, bound", [
-    (8e-7, 4e-8),
-    (4.04e-7, 2.02e-8),
-    (3.96e-7, 2e-8),
-    (2e-7, 2e-8),
-], ids=["share", "share_above_crossing", "floor_below_crossing", "floor"])
-@pytest.mark.parametrize("step, over", STEPS, ids=["past", "within"])
-@pytest.mark.parametrize("sign", [1.0, -1.0], ids=["above", "below"])
-def test_l_excess_at_its_bound(target, bound, step, over, sign):
-    ratio, at = judged(target + sign * step * bound, target, fit.L_FLOOR)
+def test_excess_at_its_bound(floor, target, bound, step, over, sign):
+    ratio, at = judged(target + sign * step * bound, target, floor)
     assert ratio == pytest.approx(step, rel=1e-9)
     assert (ratio > 1.0) == over
     assert at == 2e9

@@ -123,3 +123,10 @@ def test_read_model_refuses_a_garbled_record(tmp_path, text):
 def test_read_model_refuses_a_missing_file(tmp_path):
     with pytest.raises(fit.FitError):
         fit.read_model(tmp_path / "m5w4_tt.json")
+
+
+def test_every_point_takes_the_fit_points_too(m5w4_ss_reference, wire_stack):
+    result = fit.fit_case(xsection.case("m5w4"), "ss", "high", 100.0, m5w4_ss_reference, wire_stack)
+    r_all, _, l_all, _ = fit.every_point(result)
+    assert r_all >= result.gates.r_excess and l_all >= result.gates.l_excess
+    assert "over all 145 grid points" in fit.report([result])

@@ -46,8 +46,8 @@ def test_clean_copy_fits_m5eddy(tmp_path, m5eddy_reference):
     assert figures["r_excess"] <= 1.0 and figures["l_excess"] <= 1.0, figures
 
 
-# The architecture expects the fit rows on m5eddy to catch the eddy swap. They don't: the MF
-# band's k terms absorb the swapped loop, and the case stands on the pending list.
+# The architecture expects the fit rows on m5eddy to catch the eddy swap, and they do not. The MF
+# band's k terms absorb the swapped loop, so the case stands on the pending list.
 @pytest.mark.xfail(strict=True, reason="listed as todo:fault:eddy_swap_m5eddy; fit_r 0.92 and fit_l 0.86")
 def test_eddy_swap_fails_the_fit_of_m5eddy(tmp_path, m5eddy_reference):
     figures = fit_in_copy(tmp_path, m5eddy_reference, "eddy_swap.patch")
