@@ -10,19 +10,23 @@ CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__clkbuf_4
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/jiskin_$(corner).lib)
 # Keep the two stages apart, so that a change to the wire code does not characterise afresh
-CHAR_SOURCES := jiskin/cli.py jiskin/kit.py $(wildcard jiskin/char/*.py decks/*.sp)
+WIRE_DECKS := decks/ladder_line.sp decks/segment_ac.sp
+CHAR_SOURCES := jiskin/cli.py jiskin/kit.py $(filter-out $(WIRE_DECKS),$(wildcard jiskin/char/*.py decks/*.sp))
 RL_SOURCES := jiskin/cli.py jiskin/kit.py jiskin/char/corners.py jiskin/char/run.py \
 	$(addprefix jiskin/,stack.py xsection.py gmd.py filament.py edges.py hand.py rl.py)
 
 FIT_SOURCES := $(RL_SOURCES) jiskin/piecewise.py jiskin/fit.py jiskin/pending.py
+LADDER_SOURCES := $(FIT_SOURCES) jiskin/char/deck.py jiskin/char/ngspice.py \
+	$(addprefix jiskin/,foster.py line.py segment.py ladder.py) decks/ladder_line.sp
 
 RL_CORNERS := tt ss ff
 RL_REPORTS := $(RL_CORNERS:%=build/report/rl_%.txt)
 FIT_REPORTS := $(RL_CORNERS:%=build/report/fit_%.txt)
+LADDER_REPORTS := $(RL_CORNERS:%=build/report/ladder_%.txt)
 
-.PHONY: all venv netlists lib stack rl fit test signoff pending clean
+.PHONY: all venv netlists lib stack rl fit ladder test signoff pending clean
 
-all: lib stack rl fit
+all: lib stack rl fit ladder
 
 venv: $(BIN)/jiskin
 
@@ -62,6 +66,12 @@ fit: $(FIT_REPORTS)
 
 $(FIT_REPORTS) &: $(RL_REPORTS) $(FIT_SOURCES)
 	$(BIN)/jiskin fit --corner $(RL_CORNERS)
+
+# The Foster ladder of every written model, with the line points of each corner in ngspice
+ladder: $(LADDER_REPORTS)
+
+$(LADDER_REPORTS) &: $(FIT_REPORTS) $(LADDER_SOURCES)
+	$(BIN)/jiskin ladder --corner $(RL_CORNERS)
 
 # Characterise afresh, then sign off once. signoff exits 0 on PASS and OPEN only.
 test: venv netlists

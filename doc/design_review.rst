@@ -13,14 +13,16 @@ read only the section Where the effect matters, which was added after that
 review, and found faults 11 to 14. Every one of these findings has a fix, and
 each fix is already part of the architecture, so no row gives a reason for
 leaving a fault unfixed. The second table holds the cases of the second review
-of the plan, in which a person files each case as an issue.
+of the plan, in which a person files each case as an issue. The third table
+holds findings 16 to 20, from a review of the plan as it was changed after the
+Filament and Model stages were built.
 
 So far we have built the first stage, which we call the spine, and the Stack,
-Cross-section, Filament and Model stages. The spine characterises
+Cross-section, Filament, Model and Ladder stages. The spine characterises
 sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__clkbuf_4 at the tt corner in
 ngspice and writes the result as Liberty, and ``signoff run`` judges it in CI.
-The later stages are those of the architecture, section Flow. They are Ladder,
-the other cells and corners of Characterise, Solver, Bench and STA. For most
+The later stages are those of the architecture, section Flow. They are the
+other cells and corners of Characterise, Solver, Bench and STA. For most
 rows the covering test belongs to one of those later stages. In that case the
 table names the stage, and the test stands on the pending list until it
 exists. Findings 1 to 3 are met by the Model stage. Findings 6 and 10 are
@@ -315,5 +317,109 @@ two can see it.
        the far-end delay from the driver's input (13.95 ns) moves by 5.4 ps,
        so the plan's 0.1% rule stops at N = 2. Pi sections give 20.2 ps at
        N = 1 and N = 2, the Elmore value of the line.
-     - Bench, with the segment rule in the Ladder stage. Not built yet. The
-       test stands on the pending list as a project row until it exists.
+     - Ladder, built for the writer, and Bench, not built yet. The line
+       writer of the Ladder stage puts half of each section's C at either end,
+       and ``tests/test_segment_count.py`` now holds the written pi sections
+       to 20.2 ps at N = 1 and 2 on the case's line. The doubling rule on the
+       wire delay behind a driver and the 2N check run in the bench, and stand
+       on the pending list as ``todo:case:segment_count`` until it exists.
+
+
+Findings of the review of the changed plan
+------------------------------------------
+
+The plan was changed after the Filament and Model stages were built, in the
+ladder's second simulations, the solver's deck list, the driver playback, a
+per-cell Liberty index and the CI budget. One reviewer read the changes with
+the whole plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 22 18 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Stage of the test and status
+   * - 16
+     - Two 5 mm lines of m5w4 are coupled by K = +0.3 or -0.3, and only one is
+       driven, behind 50 ohm at 20 ps. The driven far end gives the same delay
+       and slew for either sign, and the quiet victim never crosses 50%. A
+       fault in the sign of K then passes, or the clean deck stops on a
+       missing crossing.
+     - high
+     - Both lines are driven in phase behind 50 ohm at 20 ps on 5 mm, where
+       the sign of K moves the far-end delay by about 8 ps.
+     - A patch that flips the sign of the mutual inductance, which must fail
+       ``solver_linear`` on the coupled deck.
+     - Solver. Not built yet. The patch stands on the pending list until it
+       exists.
+   * - 17
+     - m5w4 and m5eddy have no written model at ff (continuity 2.84% and
+       fit_r 1.275). With those two cases alone in the CI bench sample,
+       ``bench_full``, ``sdf_wire``, ``sta_path`` and ``shift`` have no figure
+       at ff. A missing bench fails, and a gate may not be listed.
+     - high
+     - m4w16, which has a model at every corner, joins the CI bench sample. A
+       case without a model at a corner is left out there and listed.
+     - The bench at ff on m4w16, and the shift points' figure at ff stated
+       against the 0.8 ps floor.
+     - Ladder, built for its own gates, and Bench, not built yet. The
+       ``ladder`` bench runs its line points on m4w16 at ff, where m5w4 has no
+       model, and ``ladder_writer`` and ``ladder_model`` get their figures
+       there (``doc/ladder.rst``). The bench at ff stands on the pending list
+       until it exists.
+   * - 18
+     - One exact-line gate of 2% or 1 ps against the filament reference mixes
+       the writer with the model and has no budget. A ladder 5% high in R
+       everywhere meets ``ladder_r`` but moves the 25 ohm, 100 ps delay by
+       2.2% and the 20 ps slew by 5.4%, and zeroing the response above
+       40 GHz moves the 20 ps slew by 0.84 ps.
+     - high
+     - Two gates. The writer gate holds the ngspice ladder line to the exact
+       line of the ladder's own Z(f) within 1% or 0.5 ps. The model gate holds
+       the exact line of the ladder's Z(f) to that of the reference within 5%
+       or 2 ps, with R and L held above 39.8 GHz, and the spread against
+       continuing the HF form is reported.
+     - The doubled-inductor patch must fail the writer gate. A ladder with
+       every R times 1.05 is kept as a listed case.
+     - Ladder, built. Spec rows ``ladder_writer`` and ``ladder_model`` run in
+       the ``ladder`` bench at each corner, and the ``[[fault]]`` entry
+       ``ladder_double_l`` must fail ``ladder_writer``. In
+       ``jiskin ladder --corner tt ss ff`` the writer lies at 0.056 of its
+       bound at worst and the model at 0.137, and the largest spread of the
+       held reference against the continued one is 0.17 ps. The ladder with
+       every R times 1.05 misses ``ladder_r`` at 1.144 on m5w4 at tt, against
+       the finding, and meets the model gate at 0.609. It stands on the
+       pending list as ``todo:case:ladder_r105``.
+   * - 19
+     - inv_2 set the shared 40 by 47 index and cost 14 core-minutes at tt, and
+       at ss its slews reach about 60 ns. inv_2 alone at three corners takes
+       42 to 52 core-minutes, and five new fault entries add 12 to 20, for
+       50 to 65 minutes on two cores in all.
+     - high
+     - ``make`` characterises and refines the whole library and commits it.
+       signoff judges the committed files in full. CI rebuilds a fixed sample
+       at every corner, and ``rebuilt`` holds it to the committed library
+       within 1%.
+     - A CI run pinned to two cores with every driver at every corner, its
+       time in the budget table.
+     - Characterise, for the other cells and corners. Not built yet. The run
+       stands on the pending list until it exists.
+   * - 20
+     - On 25 ohm at 20 ps the slew is about 30 ps, so a 0.1% doubling rule asks
+       for 0.03 ps. 32 to 64 sections move the slew by only 0.046 ps, and the
+       reference deck may carry 0.05 ps of step error, so the rule stops or
+       runs on by chance.
+     - low
+     - N is chosen in the frequency domain, where the sectioned line is
+       compared with the distributed one, and ngspice runs that N once.
+     - The ladder bench's section count and its frequency-domain figure in the
+       report.
+     - Ladder, built. ``line.section_count`` takes every power of two up to
+       1024 and picks the first count after the last one outside 0.05%. The
+       report gives N and its figure at each point, for example 32 sections
+       within 0.0004% in delay and 0.031% in slew on m5w4 at tt, 25 ohm and
+       20 ps.

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from jiskin.char.cells import CELLS
+from jiskin.foster import SECTIONS
 
 
 def char(args) -> int:
@@ -46,6 +47,17 @@ def fit(args) -> int:
         return model.bench(Path(args.out), Path(args.report), Path(args.pending), args.jobs)
     return model.run(args.corner or ["tt"], args.cases or list(CASES), Path(args.reference), Path(args.out),
                      Path(args.report))
+
+
+def ladder(args) -> int:
+    from jiskin import ladder as stage
+    from jiskin.xsection import CASES
+
+    if args.bench:
+        return stage.bench(Path(args.out), Path(args.report), Path(args.pending), args.sections, Path(args.run),
+                           args.jobs)
+    return stage.run(args.corner or ["tt"], args.cases or list(CASES), Path(args.models), Path(args.reference),
+                     Path(args.out), Path(args.report), args.sections, Path(args.run))
 
 
 def pending(args) -> int:
@@ -109,6 +121,17 @@ def main(argv=None) -> int:
     command.add_argument("--bench", action="store_true",
                          help="signoff bench: solve and fit every case at the corner in SIGNOFF_CORNER")
     command.set_defaults(handler=fit)
+
+    command = commands.add_parser("ladder", help="synthesise the Foster ladder of each written model and judge its line")
+    wire_options(command, "build/ladder")
+    command.add_argument("--models", default="build/fit", help="folder of the written CASE_CORNER.json models")
+    command.add_argument("--reference", default="build/rl", help="folder of the solver's CASE_CORNER.csv files")
+    command.add_argument("--sections", type=int, default=SECTIONS, help=f"section corners (default: {SECTIONS})")
+    command.add_argument("--run", default="build/run/ladder", help="folder of the ngspice runs")
+    command.add_argument("--pending", default="signoff/pending", help="list that names the ladders left out")
+    command.add_argument("--bench", action="store_true",
+                         help="signoff bench: solve, fit and synthesise every case at the corner in SIGNOFF_CORNER")
+    command.set_defaults(handler=ladder)
 
     command = commands.add_parser("pending", help="check the list of unmet figures against the gate rule and print it")
     command.add_argument("--pending", default="signoff/pending")

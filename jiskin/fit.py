@@ -10,7 +10,7 @@ import numpy as np
 from jiskin import edges, hand, piecewise, rl, xsection
 from jiskin.filament import frequencies
 from jiskin.kit import KitError
-from jiskin.pending import PendingError, read_rows
+from jiskin.pending import PendingError, case_rows
 from jiskin.stack import StackError, read_stack
 from jiskin.xsection import skin_depth
 
@@ -527,14 +527,7 @@ def run(corners: list[str], cases: list[str], reference_folder: Path, out: Path,
 
 def listed(pending: Path, corner: str) -> dict:
     """Pending rows todo:fit:CASE/CORNER of one corner, by case."""
-    rows = {}
-    for row in read_rows(pending):
-        if not row.key.startswith(PENDING_PREFIX):
-            continue
-        name, _, at = row.key[len(PENDING_PREFIX):].partition("/")
-        if at == corner:
-            rows[name] = row
-    return rows
+    return case_rows(pending, PENDING_PREFIX, corner)
 
 
 def bench_text(results: list[CaseFit], rows: dict) -> tuple[str, list[str]]:
@@ -573,20 +566,27 @@ def bench_text(results: list[CaseFit], rows: dict) -> tuple[str, list[str]]:
     return "\n".join(lines) + "\n", problems
 
 
+def solve_and_fit(conditions: rl.Conditions, stack, out: Path, report_folder: Path,
+                  jobs: int | None) -> list[CaseFit]:
+    """Every case solved at one corner, written as CSV under out/reference, fitted and written under out."""
+    cases = list(xsection.CASES)
+    solved = rl.solve(cases, conditions, [], jobs or rl.workers())
+    reference_folder = out / "reference"
+    reference_folder.mkdir(parents=True, exist_ok=True)
+    for result in solved:
+        rl.write_csv(result, reference_folder)
+    results = fit_all(cases, conditions.corner, conditions.res, conditions.temp, reference_folder, stack)
+    write_all(results, out, report_folder)
+    return results
+
+
 def bench(out: Path, report_folder: Path, pending: Path, jobs: int | None) -> int:
     """jiskin fit --bench: solve every case at the corner signoff names, fit it and print the gates."""
     try:
         conditions = rl.signoff_conditions()
         stack = read_stack()
         rows = listed(pending, conditions.corner)
-        cases = list(xsection.CASES)
-        solved = rl.solve(cases, conditions, [], jobs or rl.workers())
-        reference_folder = out / "reference"
-        reference_folder.mkdir(parents=True, exist_ok=True)
-        for result in solved:
-            rl.write_csv(result, reference_folder)
-        results = fit_all(cases, conditions.corner, conditions.res, conditions.temp, reference_folder, stack)
-        write_all(results, out, report_folder)
+        results = solve_and_fit(conditions, stack, out, report_folder, jobs)
         text, problems = bench_text(results, rows)
     except (KitError, StackError, rl.RunError, FitError, PendingError, ValueError) as error:
         print(f"jiskin fit --bench: {error}", file=sys.stderr)

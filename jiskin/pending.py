@@ -35,6 +35,18 @@ def read_rows(path: Path) -> list[Row]:
     return rows
 
 
+def case_rows(path: Path, prefix: str, corner: str) -> dict:
+    """Project rows PREFIX + CASE/CORNER of one corner, by case."""
+    rows = {}
+    for row in read_rows(path):
+        if not row.key.startswith(prefix):
+            continue
+        name, _, at = row.key[len(prefix):].partition("/")
+        if at == corner:
+            rows[name] = row
+    return rows
+
+
 def read_config(path: Path) -> dict:
     """The configuration with its included files folded in, as signoff reads it."""
     if not path.is_file():
@@ -56,8 +68,8 @@ def read_config(path: Path) -> dict:
 # Spec rows that are accuracy gates of the architecture. Any other row, a hand check or the mesh
 # check of the filament solver, may stand once built as a measured miss.
 GATES = frozenset({
-    "stack", "fit_r", "fit_l", "continuity", "ladder_r", "ladder_l", "solver_linear", "bench_full",
-    "driver_playback", "shift", "sta_path", "sdf_wire",
+    "stack", "fit_r", "fit_l", "continuity", "ladder_r", "ladder_l", "ladder_writer", "ladder_model",
+    "solver_linear", "bench_full", "driver_playback", "shift", "sta_path", "sdf_wire",
 })
 MISSED = "missed"
 

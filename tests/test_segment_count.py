@@ -2,11 +2,14 @@ from pathlib import Path
 
 import pytest
 
+from jiskin import segment
 from jiskin.char import deck, ngspice
+from jiskin.foster import Ladder
 
 CASE = Path(__file__).parent / "cases" / "segment_count.sp"
 
 # xor2_1 on 5 mm of m5w4 at tt, in round figures from the case
+WIRE_LENGTH = 5e-3
 WIRE_OHMS = 40.0
 WIRE_FARADS = 1e-12
 DRIVER_OHMS = 20e3
@@ -14,28 +17,34 @@ RECEIVER_FARADS = 5e-15
 VDD = 1.8
 
 
-def segments(count: int, form: str) -> str:
+def pi_sections(count: int) -> str:
+    ladder = Ladder(WIRE_OHMS / WIRE_LENGTH, 0.0)
+    return segment.line(ladder, WIRE_FARADS / WIRE_LENGTH, WIRE_LENGTH, count, "wire")
+
+
+def capacitance_after(count: int) -> str:
+    """The segments of second review case 1, each with all of its C at its far end."""
     lines = []
     for index in range(count):
         start = "near" if index == 0 else f"n{index}"
         end = "far" if index == count - 1 else f"n{index + 1}"
         lines.append(f"r{index} {start} {end} {deck.number(WIRE_OHMS / count)}")
-        if form == "pi":
-            lines.append(f"cs{index} {start} 0 {deck.number(WIRE_FARADS / count / 2)}")
-            lines.append(f"ce{index} {end} 0 {deck.number(WIRE_FARADS / count / 2)}")
-        else:
-            lines.append(f"c{index} {end} 0 {deck.number(WIRE_FARADS / count)}")
+        lines.append(f"c{index} {end} 0 {deck.number(WIRE_FARADS / count)}")
     return "\n".join(lines)
 
 
 def simulate(tmp_path: Path, count: int, form: str) -> dict:
+    segments = pi_sections(count) if form == "pi" else capacitance_after(count)
     text = deck.DeckTemplate(CASE.read_text()).substitute(
-        count=count, form=form, segments=segments(count, form),
+        count=count, form=form, segments=segments,
         vdd=VDD, half=VDD / 2, edge_end="1.02n", driver_ohms=DRIVER_OHMS,
         receiver=deck.number(RECEIVER_FARADS), step="2p", stop="60n",
     )
     output = ngspice.run(text, tmp_path / f"{form}_{count}")
-    times = ngspice.records(output, "wire", ("t_in", "t_near", "t_far"))[(form, str(count))]
+    found = ngspice.records(output, "wire", ("t_in", "t_near", "t_far"))
+    if (form, str(count)) not in found:
+        raise ngspice.SimulationError(f"no @wire record for {form} at {count} segments")
+    times = found[(form, str(count))]
     return {"wire": times["t_far"] - times["t_near"], "far": times["t_far"] - times["t_in"]}
 
 
@@ -63,6 +72,6 @@ def test_far_end_rule_stops_at_a_wire_half_again_too_long(tmp_path):
 
 
 @pytest.mark.parametrize("count", [1, 2])
-def test_pi_sections_give_the_line_delay(tmp_path, count):
+def test_written_pi_sections_give_the_line_delay(tmp_path, count):
     result = simulate(tmp_path, count, "pi")
     assert result["wire"] == pytest.approx(elmore_line(), rel=0.01)

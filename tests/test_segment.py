@@ -1,0 +1,125 @@
+import math
+
+import numpy as np
+import pytest
+
+from jiskin import segment
+from jiskin.char import ngspice
+from jiskin.foster import Ladder, Section
+from jiskin.line import Point
+
+MM = 1e-3
+NH = 1e-9
+
+# m5w4 at tt in round figures per mm, the sections' corners near 0.77, 3.9 and 100 GHz
+M5W4 = Ladder(8.28 / MM, 0.246 * NH / MM, (
+    Section(0.06 / MM, 0.0124 * NH / MM),
+    Section(2.3 / MM, 0.094 * NH / MM),
+    Section(28.0 / MM, 0.045 * NH / MM),
+))
+
+# A short resistive line: 500 ohm and 0.2 pF on 1 mm
+RC_OHMS = 500.0
+RC_FARADS = 0.2e-12
+RC_LINE = Ladder(RC_OHMS / MM, 0.0)
+
+
+def elements(text: str) -> list[list[str]]:
+    """The instance lines between .subckt and .ends, split into words."""
+    body = text.split(".subckt", 1)[1].split(".ends", 1)[0].splitlines()[1:]
+    return [words.split() for words in body if words.strip() and not words.startswith("*")]
+
+
+def test_segment_ac_gives_the_ladder_impedance(tmp_path):
+    # One millimetre, so an element scaled by the length twice comes out a thousand times small
+    length = 1 * MM
+    frequencies = np.geomspace(10e6, 40e9, 5)
+    resistance, inductance = segment.segment_ac(M5W4, length, frequencies, tmp_path)
+
+    wanted_resistance, wanted_inductance = M5W4.impedance(frequencies)
+    assert resistance == pytest.approx(wanted_resistance * length, rel=1e-3)
+    assert inductance == pytest.approx(wanted_inductance * length, rel=1e-3)
+
+
+def test_segment_of_the_whole_ladder_chains_every_element():
+    rows = elements(segment.subcircuit(M5W4, 2 * MM, "seg"))
+
+    assert [row[0] for row in rows] == ["r0", "linf", "r1", "l1", "r2", "l2", "r3", "l3"]
+    assert [row[1:3] for row in rows] == [["a", "n1"], ["n1", "n2"], ["n2", "n3"], ["n2", "n3"],
+                                          ["n3", "n4"], ["n3", "n4"], ["n4", "b"], ["n4", "b"]]
+    assert float(rows[0][3]) == pytest.approx(16.56, rel=1e-6)
+    assert float(rows[1][3]) == pytest.approx(0.492e-9, rel=1e-6)
+    assert float(rows[7][3]) == pytest.approx(0.09e-9, rel=1e-6)
+
+
+def test_ladder_with_neither_sections_nor_l_inf_writes_resistors_only():
+    rows = elements(segment.subcircuit(Ladder(8.28 / MM, 0.0), 1 * MM, "seg"))
+
+    assert rows == [["r0", "a", "b", "8.280000e+00"]]
+
+
+def test_ladder_without_l_inf_writes_no_series_inductor():
+    ladder = Ladder(M5W4.r0, 0.0, M5W4.sections)
+    rows = elements(segment.subcircuit(ladder, 1 * MM, "seg"))
+
+    inductors = [row for row in rows if row[0].startswith("l")]
+    assert [row[0] for row in inductors] == ["l1", "l2", "l3"]
+    for row in inductors:
+        partner = next(other for other in rows if other[0] == "r" + row[0][1:])
+        assert partner[1:3] == row[1:3]
+
+
+def test_line_puts_half_of_each_section_capacitance_at_either_end():
+    capacitance = 0.19e-15 / 1e-6
+    text = segment.line(M5W4, capacitance, 5 * MM, 4, "wire", near="drive", far="load")
+
+    assert "m=" not in text
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert instances == [["xwire_1", "drive", "wire_1", "wire"], ["xwire_2", "wire_1", "wire_2", "wire"],
+                         ["xwire_3", "wire_2", "wire_3", "wire"], ["xwire_4", "wire_3", "load", "wire"]]
+    capacitors = [line.split() for line in text.splitlines() if line.startswith("c")]
+    assert len(capacitors) == 8
+    for capacitor in capacitors:
+        assert capacitor[2] == "0"
+        assert float(capacitor[3]) == pytest.approx(capacitance * 5 * MM / 8, rel=1e-6)
+    assert [capacitor[1] for capacitor in capacitors[:2]] == ["drive", "wire_1"]
+
+
+@pytest.mark.parametrize("length", [0.0, -1 * MM, math.nan, math.inf])
+def test_segment_refuses_a_bad_length(length):
+    with pytest.raises(segment.SegmentError, match="segment length"):
+        segment.subcircuit(M5W4, length, "seg")
+
+
+@pytest.mark.parametrize("sections", [0, -2, 1.5, True])
+def test_line_refuses_a_bad_section_count(sections):
+    with pytest.raises(segment.SegmentError, match="sections"):
+        segment.line(M5W4, 0.19e-9, 5 * MM, sections, "wire")
+
+
+@pytest.mark.parametrize("capacitance", [0.0, -0.19e-9, math.nan])
+def test_line_refuses_a_bad_capacitance(capacitance):
+    with pytest.raises(segment.SegmentError, match="capacitance"):
+        segment.line(M5W4, capacitance, 5 * MM, 4, "wire")
+
+
+def test_run_line_on_an_rc_line_gives_the_hand_delay(tmp_path):
+    # A near-ideal driver into a near-open end, so the line's own RC sets the delay
+    point = Point("rc", 1 * MM, 0.1e-15, 1.0, 5e-12)
+    timing = segment.run_line(RC_LINE, RC_FARADS / MM, point, 16, tmp_path)
+
+    rc = RC_OHMS * RC_FARADS
+    delay = 0.377 * rc + 0.693 * (point.source_ohms * (RC_FARADS + point.load) + RC_OHMS * point.load)
+    assert timing.delay == pytest.approx(delay, rel=0.02)
+
+    # 20% to 80% of the far end of a distributed RC line under a step, from its series solution
+    assert timing.slew == pytest.approx(0.565 * rc, rel=0.02)
+
+
+def test_run_line_fails_when_the_far_end_stops_short_of_80_percent(tmp_path, monkeypatch):
+    # Stop between the far end's 50% and 80% crossings
+    monkeypatch.setattr(segment, "SETTLE", 1.2)
+    point = Point("rc", 1 * MM, 0.1e-15, 1.0, 5e-12)
+    with pytest.raises(ngspice.SimulationError, match="t80") as failure:
+        segment.run_line(RC_LINE, RC_FARADS / MM, point, 8, tmp_path)
+    assert "t50" not in str(failure.value)
