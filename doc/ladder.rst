@@ -496,6 +496,10 @@ Second simulations and hand values
   fails it.
 * **ngspice line, RC.** ``run_line`` on a short RC line is held to the Elmore
   and distributed-RC hand values within 2%.
+* **Full minus RC.** ``tests/test_ladder.py`` runs an m5w4-like ladder at
+  25 ohm and 20 ps through ``judge_point`` and holds the ngspice shift to that
+  of the exact line within 0.3 ps. A run of that case gave 10.76 ps and
+  10.77 ps in delay and -26.05 ps and -26.22 ps in slew.
 * **Synthesis.** A model whose LF pole sits on one of the corners comes back
   as that one section, with every other corner dropped
   (``tests/test_foster.py``). A ladder of one section at its corner frequency

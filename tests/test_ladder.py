@@ -197,3 +197,15 @@ def test_ladder_just_past_each_bound_misses(wire_stack, r_move, l_move, misses):
     assert 0.05 * reference.resistance[51] < 0.5e3 if r_move else 0.05 * reference.inductance[51] < 0.02e-6
     result = ladder.judge("m5w4", "tt", model, reference, wire_stack, foster.SECTIONS, None)
     assert [figure for figure, _ in result.missed()] == misses
+
+
+def test_shift_of_the_exact_line_and_of_ngspice_agree(tmp_path):
+    # m5w4 at tt in round figures, 0.187 fF/um; the shift is some 10 ps at 25 ohm and 20 ps
+    own = foster.Ladder(8.28e3, 0.25e-6, (foster.Section(66.0, 10.8e-9), foster.Section(1.75e3, 90e-9),
+                                          foster.Section(2.8e3, 14.2e-9), foster.Section(26.7e3, 42.5e-9)))
+    result = ladder.judge_point(own, reference_of(own), 1.87e-10, POINT, tmp_path)
+    exact = (result.reference.delay - result.reference_rc.delay, result.reference.slew - result.reference_rc.slew)
+    spice = (result.spice.delay - result.spice_rc.delay, result.spice.slew - result.spice_rc.slew)
+
+    assert exact[0] > 5 * PS and exact[1] < -10 * PS
+    assert spice == pytest.approx(exact, abs=0.3 * PS)

@@ -33,6 +33,13 @@ def test_built_gate_may_not_stand():
     assert "must be met" in problems[0]
 
 
+@pytest.mark.parametrize("row", ["ladder_writer", "ladder_model"])
+def test_own_line_gates_of_the_project_may_not_stand(row):
+    config = read_config(ROOT / "signoff" / "jiskin.toml")
+    problems = gate_problems(rows((f"jiskin:spec:{row}", "missed: 1.2 at r25_s20")), config, "jiskin")
+    assert "is a gate whose bench ladder is built" in problems[0]
+
+
 def test_built_hand_check_may_stand_as_a_measured_miss():
     listed = rows(("jiskin:spec:hand_r_hf", "missed: m4w16 at ss 37.3% against 25%"))
     assert gate_problems(listed, CONFIG, "jiskin") == []
