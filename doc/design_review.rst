@@ -207,13 +207,14 @@ Findings of the design review of the architecture
        architecture keeps a CI budget table, and each issue that adds CI work
        times a run pinned to two cores.
      - A timed CI run on two cores.
-     - Partly the spine and the Filament and Model stages. The
+     - Partly the spine and the Filament, Model and Ladder stages. The
        characterisation note gives the time of a CI run pinned to two cores
        with the Liberty alone, the filament note that of a run with the
-       filament sample added (16 min 51 s), and the model note that of a run
-       with the fit bench and its faults added (19 min 3 s). The bench part of
-       the budget belongs to the Bench stage, and its timed run stands on the
-       pending list until it exists.
+       filament sample added (16 min 51 s), the model note that of a run
+       with the fit bench and its faults added (19 min 3 s), and the ladder
+       note that of a run with the ladder bench and its fault added
+       (21 min 30 s). The bench part of the budget belongs to the Bench
+       stage, and its timed run stands on the pending list until it exists.
    * - 11
      - The delay shift is -0.005 ps for clkbuf_4 on 1 mm and -0.003 ps for
        inv_2 on 5 mm. With a floor of 0.1 ps the shift gate always rests on

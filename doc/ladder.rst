@@ -530,6 +530,16 @@ every inductor of the written segment. The ``[[fault]]`` entry
 ``jiskin ladder --corner tt`` gave writer excesses of 11.2, 22.6 and 6.2 at
 the three points.
 
+Cost in CI
+----------
+
+``.ci/run`` on a clean clone of commit 5cc60ac, pinned to two cores with
+``taskset``, took 21 min 30 s and ended SIGNOFF OPEN, against 18 min 21 s on
+the commit before this step. Its spec check, which now also runs the ladder
+bench at three corners, took 179 s against 132 s. The eight fault entries took
+216 s against 144 s, since the new entry runs the ladder bench at every corner
+in a patched copy.
+
 What was not run
 ----------------
 
