@@ -239,9 +239,9 @@ def _window(transfer, point: Point, samples: int) -> tuple[np.ndarray, np.ndarra
     t = np.arange(samples) * STEP
     error = np.fft.irfft(spectrum, samples) / STEP
 
-    # Judge settling clear of the last eighth: the record before the ramp wraps onto it, and a
+    # Judge settling clear of the last eighth, where the record before the ramp wraps round. A
     # tabulated Z, whose R and L are interpolated apart and so are not a causal pair, leaves a
-    # precursor there that fades only slowly and no longer window removes
+    # precursor there that fades only slowly and that no longer window removes.
     eighth = samples // EIGHTH
     tail = np.max(np.abs(error[-2 * eighth:-eighth]))
     return t, error, tail

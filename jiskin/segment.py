@@ -12,7 +12,7 @@ from jiskin.line import RAMP_START, Point, Timing
 STEP_SHARE = 0.01
 
 # Stop at the ramp's end plus ten times the line's Elmore delay behind the source and its time of
-# flight at L(0 Hz); the far end must cross 80% within the first half of that span
+# flight at L(0 Hz). The far end must cross 80% within the first half of that span.
 SETTLE = 10.0
 
 # ngspice echoes a vector with six digits, so a frequency read back agrees to this share
