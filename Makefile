@@ -13,7 +13,7 @@ LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/jiskin_$(corner).lib)
 WIRE_DECKS := decks/ladder_line.sp decks/segment_ac.sp
 CHAR_SOURCES := jiskin/cli.py jiskin/kit.py $(filter-out $(WIRE_DECKS),$(wildcard jiskin/char/*.py decks/*.sp))
 RL_SOURCES := jiskin/cli.py jiskin/kit.py jiskin/char/corners.py jiskin/char/run.py \
-	$(addprefix jiskin/,stack.py xsection.py gmd.py filament.py edges.py hand.py rl.py)
+	$(addprefix jiskin/,stack.py xsection.py gmd.py filament.py edges.py hand.py plots.py rl.py)
 
 FIT_SOURCES := $(RL_SOURCES) jiskin/piecewise.py jiskin/fit.py jiskin/pending.py
 LADDER_SOURCES := $(FIT_SOURCES) jiskin/char/deck.py jiskin/char/ngspice.py \

@@ -240,8 +240,15 @@ filament reference with the bounds of the fit, 5% or 0.5 ohm/mm in R and 5% or
 Against the model itself the ladder of m5w4 at tt holds R within 2.4% and L
 within 3.1% over all 145 points, the widest of the seven, and the report gives
 the figure for every case. The ladder sits nearer the reference than the model
-does in places, since the two errors need not add. Between grid points nothing
-is solved, so nothing is judged there.
+does in places, since the two errors need not add.
+
+The gates judge the 72 unseen points only. The report also takes the same
+excess over all 145 grid points. There the largest figure is 0.513 in R on
+m5w4 at tt at 39.8 GHz, against 0.435 at the unseen points, and every ladder
+stays under its bounds at every grid point (``jiskin ladder --corner tt ss
+ff`` once the report took that line, on models and references run afresh as
+above). Between grid points
+nothing is solved, so nothing is judged there.
 
 The line
 --------
@@ -487,13 +494,15 @@ Second simulations and hand values
 * **Segment in .ac.** ``tests/test_segment.py`` runs one written 1 mm segment
   with its far end shorted, at five frequencies from 10 MHz to 40 GHz, against
   the Python Z(f). The worst error is 2.3e-4% in R and 2.8e-4% in L, against
-  0.1%. A segment whose inductors carry the length twice fails it.
+  0.1%. A segment whose inductors carried the length twice would read a
+  thousandth of L, so the test cannot miss it.
 * **Exact line, RC.** A distributed RC line with an open end behind an ideal
   source gives a 50% delay of 0.37875 RC, within 1% of 0.38 RC
-  (``tests/test_line.py``). Twice the C gives 0.757 RC and fails.
+  (``tests/test_line.py``). In a scratch run during development, not kept,
+  twice the C gave 0.757 RC.
 * **Exact line, LC.** A lossless line driven through its characteristic
-  impedance into an open end gives len·sqrt(LC) to 1e-6. Twice the C or the L
-  fails it.
+  impedance into an open end gives len·sqrt(LC) to 1e-6. In the same scratch
+  runs twice the C gave 66.7 ps and twice the L 60.8 ps, against 44.7 ps.
 * **ngspice line, RC.** ``run_line`` on a short RC line is held to the Elmore
   and distributed-RC hand values within 2%.
 * **Full minus RC.** ``tests/test_ladder.py`` runs an m5w4-like ladder at

@@ -57,7 +57,7 @@ def ladder(args) -> int:
         return stage.bench(Path(args.out), Path(args.report), Path(args.pending), args.sections, Path(args.run),
                            args.jobs)
     return stage.run(args.corner or ["tt"], args.cases or list(CASES), Path(args.models), Path(args.reference),
-                     Path(args.out), Path(args.report), args.sections, Path(args.run))
+                     Path(args.out), Path(args.report), args.sections, Path(args.run), Path(args.pending))
 
 
 def pending(args) -> int:
@@ -128,7 +128,7 @@ def main(argv=None) -> int:
     command.add_argument("--reference", default="build/rl", help="folder of the solver's CASE_CORNER.csv files")
     command.add_argument("--sections", type=int, default=SECTIONS, help=f"section corners (default: {SECTIONS})")
     command.add_argument("--run", default="build/run/ladder", help="folder of the ngspice runs")
-    command.add_argument("--pending", default="signoff/pending", help="list that names the ladders left out")
+    command.add_argument("--pending", default="signoff/pending", help="list that names the models and ladders left out")
     command.add_argument("--bench", action="store_true",
                          help="signoff bench: solve, fit and synthesise every case at the corner in SIGNOFF_CORNER")
     command.set_defaults(handler=ladder)

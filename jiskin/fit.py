@@ -7,10 +7,10 @@ from pathlib import Path
 import lmfit
 import numpy as np
 
-from jiskin import edges, hand, piecewise, rl, xsection
+from jiskin import edges, hand, piecewise, plots, rl, xsection
 from jiskin.filament import frequencies
 from jiskin.kit import KitError
-from jiskin.pending import PendingError, case_rows
+from jiskin.pending import PendingError, case_rows, unlisted
 from jiskin.stack import StackError, read_stack
 from jiskin.xsection import skin_depth
 
@@ -28,7 +28,6 @@ UNSEEN_LEAST = 3
 
 # Pending rows of a case and corner that miss, as todo:fit:CASE/CORNER
 PENDING_PREFIX = "todo:fit:"
-MISSED = "missed"
 
 
 class FitError(RuntimeError):
@@ -406,8 +405,12 @@ def describe_jump(item: Jump) -> str:
 
 def every_point(result: CaseFit) -> tuple[float, float, float, float]:
     """The fit gates' excess taken over the fit points as well as the unseen ones."""
-    reference = result.reference
-    resistance, inductance = result.model.impedance(reference.frequency)
+    return every_point_of(*result.model.impedance(result.reference.frequency), result.reference)
+
+
+def every_point_of(resistance: np.ndarray, inductance: np.ndarray,
+                   reference: Reference) -> tuple[float, float, float, float]:
+    """Worst R and L excess over every grid point of the reference, each with where it lies."""
     everywhere = np.ones_like(reference.fit)
     return (*excess(resistance, reference.resistance, reference.frequency, everywhere, R_FLOOR),
             *excess(inductance, reference.inductance, reference.frequency, everywhere, L_FLOOR))
@@ -445,16 +448,10 @@ def report(results: list[CaseFit]) -> str:
 
 
 def write_plot(result: CaseFit, folder: Path) -> Path:
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    path = folder / f"{result.label}.png"
     reference = result.reference
     dense = np.logspace(np.log10(reference.frequency[0]), np.log10(reference.frequency[-1]), 600)
     resistance, inductance = result.model.impedance(dense)
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 6.0))
+    figure, upper, lower = plots.resistance_and_inductance()
     for axis, values, model, scale in ((upper, reference.resistance, resistance, 1e-3),
                                        (lower, reference.inductance, inductance, 1e6)):
         axis.semilogx(reference.frequency[reference.fit] / 1e9, values[reference.fit] * scale, "o", ms=3,
@@ -465,17 +462,10 @@ def write_plot(result: CaseFit, folder: Path) -> Path:
         for span in result.spans[1:]:
             if span.edge <= reference.frequency[-1]:
                 axis.axvline(span.edge / 1e9, color="grey", ls="-" if span.present else ":", lw=0.8)
-        axis.grid(True, which="both", alpha=0.3)
-    upper.set_ylabel("R (ohm/mm)")
-    lower.set_ylabel("L (nH/mm)")
-    lower.set_xlabel("f (GHz)")
-    upper.legend()
     verdict = "meets its gates" if result.met else "misses"
-    upper.set_title(f"{result.line.name} at {result.corner}: bands {', '.join(result.model.names)}, {verdict}")
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
-    return path
+    return plots.save(figure, upper, lower,
+                      f"{result.line.name} at {result.corner}: bands {', '.join(result.model.names)}, {verdict}",
+                      folder / f"{result.label}.png")
 
 
 def write_all(results: list[CaseFit], folder: Path, report_folder: Path) -> list[Path]:
@@ -546,14 +536,13 @@ def bench_text(results: list[CaseFit], rows: dict) -> tuple[str, list[str]]:
         if result.met and row is not None:
             problems.append(f"pending row {row.key} (line {row.line}) stands, but {name} at {corner} meets its gates")
         if not result.met:
-            unlisted = [figure for figure, _ in result.gates.missed()
-                        if row is None or not row.reason.startswith(MISSED) or figure not in row.reason]
-            if not unlisted:
+            missing = unlisted([figure for figure, _ in result.gates.missed()], row)
+            if not missing:
                 lines.append(f"# {name} at {corner}: left out of the written models, listed as {row.key}: "
                              f"{', '.join(result.gates.misses())}")
                 continue
             lines.append(f"# {name} at {corner}: the pending row {PENDING_PREFIX}{name}/{corner} does not give "
-                         f"{', '.join(unlisted)} as a miss")
+                         f"{', '.join(missing)} as a miss")
         gates = result.gates
         lines.append(f"# {name} at {corner}: worst R error at {gates.r_at / 1e9:.3g} GHz")
         lines.append(f"r_excess = {gates.r_excess:.4f}")

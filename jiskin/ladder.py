@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from jiskin import fit, foster, line, piecewise, rl, segment, xsection
+from jiskin import fit, foster, line, piecewise, plots, rl, segment, xsection
 from jiskin.char.corners import corner as kit_corner
 from jiskin.char.ngspice import SimulationError
 from jiskin.kit import KitError
-from jiskin.pending import PendingError, case_rows
+from jiskin.pending import PendingError, case_rows, unlisted
 from jiskin.stack import RES_OF_KIT_CORNER, StackError, read_stack
 
 # Line gates: a share of the figure or an absolute floor in s, whichever is larger
@@ -27,7 +27,6 @@ SEGMENT_LENGTH = 1e-3
 
 # Pending rows of a ladder that misses, as todo:ladder:CASE/CORNER
 PENDING_PREFIX = "todo:ladder:"
-MISSED = "missed"
 
 PS = 1e12
 
@@ -36,10 +35,14 @@ class StageError(RuntimeError):
     pass
 
 
+def cap_corner(corner: str) -> str:
+    """The stack's cap corner (typ, high or low) of a corner."""
+    return RES_OF_KIT_CORNER[kit_corner(corner).cap]
+
+
 def capacitance(line_case: xsection.Case, stack, corner: str) -> float:
     """C per unit length in F/m at the corner's cap corner."""
-    cap = RES_OF_KIT_CORNER[kit_corner(corner).cap]
-    return stack.capacitance(line_case.signal, line_case.plane, line_case.width, cap)
+    return stack.capacitance(line_case.signal, line_case.plane, line_case.width, cap_corner(corner))
 
 
 def timing_excess(got: line.Timing, want: line.Timing, share: float, floor: float) -> tuple[float, str]:
@@ -148,10 +151,8 @@ def judge(case: str, corner: str, model: piecewise.Model, reference: fit.Referen
     unseen = ~reference.fit
     r_excess, r_at = fit.excess(resistance, reference.resistance, reference.frequency, unseen, fit.R_FLOOR)
     l_excess, l_at = fit.excess(inductance, reference.inductance, reference.frequency, unseen, fit.L_FLOOR)
-    line_case = xsection.case(case)
-    per_metre = capacitance(line_case, stack, corner)
-    cap = RES_OF_KIT_CORNER[kit_corner(corner).cap]
-    result = CaseLadder(case, corner, sections, model, ladder, reference, per_metre, cap,
+    per_metre = capacitance(xsection.case(case), stack, corner)
+    result = CaseLadder(case, corner, sections, model, ladder, reference, per_metre, cap_corner(corner),
                         r_excess, r_at, l_excess, l_at)
     if folder is not None:
         result.points = [judge_point(ladder, reference, per_metre, point, folder / result.label)
@@ -267,6 +268,10 @@ def report(results: list[CaseLadder], absent: list[str], corner: str) -> str:
         r_share, l_share = model_error(result)
         lines.append(f"  ladder_r excess {result.r_excess:.3f} at {result.r_at / 1e9:.3g} GHz, "
                      f"ladder_l excess {result.l_excess:.3f} at {result.l_at / 1e9:.3g} GHz")
+        r_all, r_all_at, l_all, l_all_at = fit.every_point_of(*ladder.impedance(result.reference.frequency),
+                                                              result.reference)
+        lines.append(f"  over all {len(result.reference.frequency)} grid points, R excess {r_all:.3f} at "
+                     f"{r_all_at / 1e9:.3g} GHz and L excess {l_all:.3f} at {l_all_at / 1e9:.3g} GHz")
         lines.append(f"  against the model over all {len(result.reference.frequency)} grid points: "
                      f"R within {100 * r_share:.3f}%, L within {100 * l_share:.3f}%")
         if result.points:
@@ -294,18 +299,12 @@ def report(results: list[CaseLadder], absent: list[str], corner: str) -> str:
 
 
 def write_plot(result: CaseLadder, folder: Path) -> Path:
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    path = folder / f"{result.label}.png"
     reference = result.reference
     dense = np.logspace(np.log10(reference.frequency[0]), 11.0, 600)
     inside = dense <= reference.frequency[-1]
     r_ladder, l_ladder = result.ladder.impedance(dense)
     r_model, l_model = result.model.impedance(dense[inside])
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 6.0))
+    figure, upper, lower = plots.resistance_and_inductance()
     for axis, values, model, ladder, scale in ((upper, reference.resistance, r_model, r_ladder, 1e-3),
                                                (lower, reference.inductance, l_model, l_ladder, 1e6)):
         axis.semilogx(reference.frequency[~reference.fit] / 1e9, values[~reference.fit] * scale, "x", ms=4,
@@ -313,17 +312,10 @@ def write_plot(result: CaseLadder, folder: Path) -> Path:
         axis.semilogx(dense[inside] / 1e9, model * scale, "-", label="piecewise model")
         axis.semilogx(dense / 1e9, ladder * scale, "--", label="Foster ladder")
         axis.axvline(reference.frequency[-1] / 1e9, color="grey", ls=":", lw=0.8)
-        axis.grid(True, which="both", alpha=0.3)
-    upper.set_ylabel("R (ohm/mm)")
-    lower.set_ylabel("L (nH/mm)")
-    lower.set_xlabel("f (GHz)")
-    upper.legend()
     verdict = "meets its gates" if result.met else "misses"
-    upper.set_title(f"{result.case} at {result.corner}: {len(result.ladder.sections)} sections, {verdict}")
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
-    return path
+    return plots.save(figure, upper, lower,
+                      f"{result.case} at {result.corner}: {len(result.ladder.sections)} sections, {verdict}",
+                      folder / f"{result.label}.png")
 
 
 def write_all(results: list[CaseLadder], absent: list[str], corner: str, model_folder: Path, out: Path,
@@ -358,19 +350,28 @@ def write_all(results: list[CaseLadder], absent: list[str], corner: str, model_f
     return written
 
 
+def unexplained(absent: list[str], rows: dict, corner: str) -> list[str]:
+    """Cases without a model file and without a todo:fit row, which a fit that never ran leaves."""
+    return [f"{name} at {corner} has no model under the models folder and no pending row "
+            f"{fit.PENDING_PREFIX}{name}/{corner}" for name in absent if name not in rows]
+
+
 def run(corners: list[str], cases: list[str], model_folder: Path, reference_folder: Path, out: Path,
-        report_folder: Path, sections: int, run_folder: Path) -> int:
+        report_folder: Path, sections: int, run_folder: Path, pending: Path) -> int:
     try:
         stack = read_stack()
         for corner in corners:
             rl.corner_conditions(corner)
             models = read_models(model_folder, corner, cases)
             absent = [name for name in cases if models[name] is None]
+            problems = unexplained(absent, fit.listed(pending, corner), corner)
+            if problems:
+                raise StageError("; ".join(problems))
             results = judge_corner(corner, cases, models, reference_folder, stack, sections, run_folder)
             for path in write_all(results, absent, corner, model_folder, out, report_folder):
                 print(f"wrote {path}")
     except (KitError, StackError, rl.RunError, fit.FitError, foster.LadderError, line.LineError,
-            SimulationError, StageError, ValueError) as error:
+            SimulationError, StageError, PendingError, ValueError) as error:
         print(f"jiskin ladder: {error}", file=sys.stderr)
         return 1
     return 0
@@ -399,11 +400,10 @@ def bench_text(results: list[CaseLadder], absent: list[str], corner: str, rows: 
                             f"{corner} meets its gates")
         quiet = False
         if not result.met:
-            unlisted = [figure for figure, _ in result.missed()
-                        if row is None or not row.reason.startswith(MISSED) or figure not in row.reason]
-            if unlisted:
+            missing = unlisted([figure for figure, _ in result.missed()], row)
+            if missing:
                 lines.append(f"# {name} at {corner}: the pending row {PENDING_PREFIX}{name}/{corner} does not give "
-                             f"{', '.join(unlisted)} as a miss")
+                             f"{', '.join(missing)} as a miss")
             else:
                 quiet = True
                 lines.append(f"# {name} at {corner}: left out of the written ladders, listed as {row.key}: "

@@ -350,12 +350,13 @@ def reference_impedance(frequency, resistance, inductance, above="held"):
 
 
 def section_count(impedance, capacitance, point: Point, share=5e-4, most=1024) -> tuple[int, float, float]:
-    """The least of 1, 2, 4, ... pi sections from which every count up to most lies within share of the distributed line.
+    """The least power of two from which every power of two up to most lies within share of the distributed line.
 
     The sectioned slew swings about the distributed one as N grows, so the first count that
     lands inside the share may be a lucky one. Each doubling up to most is therefore taken, and
-    the count returned is the first after the last one outside. Returns the count and the
-    relative change of delay and slew from the distributed line at that count.
+    the count returned is the first after the last one outside. Counts between powers of two
+    are not taken. Returns the count and the relative change of delay and slew from the
+    distributed line at that count.
     """
     capacitance = _capacitance(capacitance)
     if not (_real(share) and 0.0 < share < 1.0):

@@ -3,6 +3,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
+# A built row may stand only with a reason that starts with this word and gives the figure
+MISSED = "missed"
+
+
 class PendingError(RuntimeError):
     pass
 
@@ -47,6 +51,11 @@ def case_rows(path: Path, prefix: str, corner: str) -> dict:
     return rows
 
 
+def unlisted(figures: list[str], row: Row | None) -> list[str]:
+    """The missed figures, as printed, that row does not give as a miss. Without a row that is all of them."""
+    return [figure for figure in figures if row is None or not row.reason.startswith(MISSED) or figure not in row.reason]
+
+
 def read_config(path: Path) -> dict:
     """The configuration with its included files folded in, as signoff reads it."""
     if not path.is_file():
@@ -71,7 +80,6 @@ GATES = frozenset({
     "stack", "fit_r", "fit_l", "continuity", "ladder_r", "ladder_l", "ladder_writer", "ladder_model",
     "solver_linear", "bench_full", "driver_playback", "shift", "sta_path", "sdf_wire",
 })
-MISSED = "missed"
 
 
 def gate_problems(rows: list[Row], config: dict, name: str) -> list[str]:

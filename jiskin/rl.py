@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jiskin import edges, hand, xsection
+from jiskin import edges, hand, plots, xsection
 from jiskin.filament import Solver, Sweep, frequencies
 from jiskin.char.run import workers
 from jiskin.kit import KitError
@@ -171,30 +171,16 @@ def write_csv(result: CaseResult, folder: Path) -> Path:
 
 
 def write_plot(result: CaseResult, folder: Path) -> Path:
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    path = folder / f"{result.label}.png"
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 6.0))
+    figure, upper, lower = plots.resistance_and_inductance()
     f = result.sweep.frequency / 1e9
     upper.semilogx(f, result.sweep.resistance / 1e3, label="with every layer")
     lower.semilogx(f, result.sweep.inductance * 1e6, label="with every layer")
     if result.bare is not None:
         upper.semilogx(f, result.bare.resistance / 1e3, "--", label="without the floating layer")
         lower.semilogx(f, result.bare.inductance * 1e6, "--", label="without the floating layer")
-        upper.legend()
-    upper.set_ylabel("R (ohm/mm)")
-    lower.set_ylabel("L (nH/mm)")
-    lower.set_xlabel("f (GHz)")
-    upper.set_title(f"{result.line.name} at {result.conditions.corner}, {result.sweep.filaments} filaments")
-    for axis in (upper, lower):
-        axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
-    return path
+    return plots.save(figure, upper, lower,
+                      f"{result.line.name} at {result.conditions.corner}, {result.sweep.filaments} filaments",
+                      folder / f"{result.label}.png", legend=result.bare is not None)
 
 
 def describe(figure) -> str:

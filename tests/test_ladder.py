@@ -209,3 +209,19 @@ def test_shift_of_the_exact_line_and_of_ngspice_agree(tmp_path):
 
     assert exact[0] > 5 * PS and exact[1] < -10 * PS
     assert spice == pytest.approx(exact, abs=0.3 * PS)
+
+
+def test_missing_model_needs_its_fit_row():
+    row = Row("todo:fit:m5w4/ff", "missed: continuity 2.84%", 16)
+    assert ladder.unexplained(["m5w4"], {"m5w4": row}, "ff") == []
+    problems = ladder.unexplained(["m5w4", "m5eddy"], {"m5w4": row}, "ff")
+    assert problems == ["m5eddy at ff has no model under the models folder and no pending row todo:fit:m5eddy/ff"]
+
+
+def test_stage_stops_when_the_fit_never_ran(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("todo:fit:m5w4/ff   missed: continuity 2.84%\n")
+    code = ladder.run(["tt"], ["m5w4"], tmp_path / "fit", tmp_path / "rl", tmp_path / "out", tmp_path / "report",
+                      foster.SECTIONS, tmp_path / "run", pending)
+    assert code == 1
+    assert "m5w4 at tt has no model" in capsys.readouterr().err

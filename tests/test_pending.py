@@ -104,3 +104,22 @@ def test_included_limits_are_folded_in():
     config = read_config(ROOT / "signoff" / "jiskin.toml")
     assert {spec["name"] for spec in config["spec"]} >= {"solver_linear", "sdf_wire", "stack"}
     assert [corner["name"] for corner in config["corner"]][:3] == ["tt", "ss", "ff"]
+
+
+@pytest.mark.parametrize("reason, missing", [
+    ("missed: fit_r 1.275 at 37.6 GHz and continuity 3.63%", []),
+    ("missed: fit_r 1.275 at 37.6 GHz", ["continuity 3.63%"]),
+    ("missed: fit_r 1.274 and continuity 3.63%", ["fit_r 1.275"]),
+    ("not built yet; fit_r 1.275 and continuity 3.63%", ["fit_r 1.275", "continuity 3.63%"]),
+])
+def test_unlisted_figures(reason, missing):
+    from jiskin.pending import unlisted
+
+    row = Row("todo:fit:m5eddy/ff", reason, 17)
+    assert unlisted(["fit_r 1.275", "continuity 3.63%"], row) == missing
+
+
+def test_every_figure_is_unlisted_without_a_row():
+    from jiskin.pending import unlisted
+
+    assert unlisted(["fit_r 1.275"], None) == ["fit_r 1.275"]
