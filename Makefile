@@ -10,23 +10,25 @@ CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__clkbuf_4
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/jiskin_$(corner).lib)
 # Keep the two stages apart, so that a change to the wire code does not characterise afresh
-WIRE_DECKS := decks/ladder_line.sp decks/segment_ac.sp
+WIRE_DECKS := decks/mna_tran.sp decks/segment_ac.sp
 CHAR_SOURCES := jiskin/cli.py jiskin/kit.py $(filter-out $(WIRE_DECKS),$(wildcard jiskin/char/*.py decks/*.sp))
 RL_SOURCES := jiskin/cli.py jiskin/kit.py jiskin/char/corners.py jiskin/char/run.py \
 	$(addprefix jiskin/,stack.py xsection.py gmd.py filament.py edges.py hand.py plots.py rl.py)
 
 FIT_SOURCES := $(RL_SOURCES) jiskin/piecewise.py jiskin/fit.py jiskin/pending.py
 LADDER_SOURCES := $(FIT_SOURCES) jiskin/char/deck.py jiskin/char/ngspice.py \
-	$(addprefix jiskin/,foster.py line.py segment.py ladder.py) decks/ladder_line.sp
+	$(addprefix jiskin/,foster.py line.py segment.py ladder.py mna.py) decks/mna_tran.sp
+
+SOLVER_SOURCES := $(LADDER_SOURCES) jiskin/solver.py
 
 RL_CORNERS := tt ss ff
 RL_REPORTS := $(RL_CORNERS:%=build/report/rl_%.txt)
 FIT_REPORTS := $(RL_CORNERS:%=build/report/fit_%.txt)
 LADDER_REPORTS := $(RL_CORNERS:%=build/report/ladder_%.txt)
 
-.PHONY: all venv netlists lib stack rl fit ladder test signoff pending clean
+.PHONY: all venv netlists lib stack rl fit ladder solver test signoff pending clean
 
-all: lib stack rl fit ladder
+all: lib stack rl fit ladder solver
 
 venv: $(BIN)/jiskin
 
@@ -72,6 +74,12 @@ ladder: $(LADDER_REPORTS)
 
 $(LADDER_REPORTS) &: $(FIT_REPORTS) $(LADDER_SOURCES)
 	$(BIN)/jiskin ladder --corner $(RL_CORNERS)
+
+# The fixed linear decks on the written m5w4 ladder at tt, in ngspice and in the own solver
+solver: build/report/solver.txt
+
+build/report/solver.txt: $(LADDER_REPORTS) $(SOLVER_SOURCES)
+	$(BIN)/jiskin solver
 
 # Characterise afresh, then sign off once. signoff exits 0 on PASS and OPEN only.
 test: venv netlists

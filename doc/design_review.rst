@@ -18,16 +18,17 @@ holds findings 16 to 20, from a review of the plan as it was changed after the
 Filament and Model stages were built.
 
 So far we have built the first stage, which we call the spine, and the Stack,
-Cross-section, Filament, Model and Ladder stages. The spine characterises
-sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__clkbuf_4 at the tt corner in
-ngspice and writes the result as Liberty, and ``signoff run`` judges it in CI.
-The later stages are those of the architecture, section Flow. They are the
-other cells and corners of Characterise, Solver, Bench and STA. For most
-rows the covering test belongs to one of those later stages. In that case the
-table names the stage, and the test stands on the pending list until it
-exists. Findings 1 to 3 are met by the Model stage. Findings 6 and 10 are
-partly met by the spine, and findings 4 and 8 by the Filament stage, and their
-rows say which part.
+Cross-section, Filament, Model and Ladder stages, and the linear part of the
+Solver stage. The spine characterises sky130_fd_sc_hd__inv_2 and
+sky130_fd_sc_hd__clkbuf_4 at the tt corner in ngspice and writes the result
+as Liberty, and ``signoff run`` judges it in CI. The later stages are those
+of the architecture, section Flow. They are the other cells and corners of
+Characterise, the driver models of Solver, Bench and STA. For most rows the
+covering test belongs to one of those later stages. In that case the table
+names the stage, and the test stands on the pending list until it exists.
+Findings 1 to 3 are met by the Model stage, and findings 9 and 16 by the
+Solver stage. Findings 6 and 10 are partly met by the spine, and findings 4
+and 8 by the Filament stage, and their rows say which part.
 
 
 Findings of the design review of the architecture
@@ -195,7 +196,13 @@ Findings of the design review of the architecture
        solver.
      - Halving the reference step on that deck, which must move the result
        by under 0.05 ps.
-     - Solver. The halving run stands on the pending list until it exists.
+     - Solver, built. The ``solver`` bench runs every deck of the solver's
+       list in ngspice at a hundredth of the input slew and at half of it,
+       and our own spec row ``solver_reference`` holds the largest move to
+       0.05 ps. In ``jiskin solver`` on the m5w4 tt ladder, the 1 mm line
+       behind 1 kohm of this finding (deck ``rc_1mm``) moved by 0.0006 ps,
+       and the worst deck, the coupled one, by 0.038 ps (the note The MNA
+       transient solver).
    * - 10
      - The CI plan added up to 77 to 128 core-minutes, or 39 to 64 minutes on
        two cores, against a limit of 60 minutes. The bench ran once in the
@@ -355,8 +362,11 @@ the whole plan.
        the sign of K moves the far-end delay by about 8 ps.
      - A patch that flips the sign of the mutual inductance, which must fail
        ``solver_linear`` on the coupled deck.
-     - Solver. Not built yet. The patch stands on the pending list until it
-       exists.
+     - Solver, built. The coupled deck drives both lines in phase, with loads
+       of 5 fF and 10 fF. In ``jiskin solver`` its far ends came out at
+       55.97 ps and 56.22 ps in ngspice. With the sign flipped in the solver
+       alone they move by 7.9 ps in delay, and signoff's faults group caught
+       ``tests/faults/k_sign.patch`` with ``solver_linear`` at 57.3.
    * - 17
      - m5w4 and m5eddy have no written model at ff (continuity 2.84% and
        fit_r 1.275). With those two cases alone in the CI bench sample,

@@ -24,8 +24,9 @@ now shows up as a wrong delay or slew.
        frequency domain with no sections
    * - ``jiskin/ladder.py``
      - the stage behind ``jiskin ladder`` and signoff's ``ladder`` bench
-   * - ``decks/ladder_line.sp``, ``decks/segment_ac.sp``
-     - the deck templates of the two ngspice runs
+   * - ``decks/mna_tran.sp``, ``decks/segment_ac.sp``
+     - the deck templates of the two ngspice runs. The line deck is written by
+       the netlist of ``jiskin/mna.py`` (the note The MNA transient solver)
 
 ``jiskin ladder`` reads each written model ``build/fit/CASE_CORNER.json`` and
 the filament reference ``build/rl/CASE_CORNER.csv``. It writes, for each ladder
@@ -261,8 +262,11 @@ node ``b``. It holds R0, L_inf (left out when it is zero) and each R_k in
 parallel with its L_k, all in series, each multiplied by the length once, so
 the corners stay. The return is node 0 of the circuit that uses it.
 
-``segment.line`` writes N equal pi sections, each an instance of the segment of
-length/N with C·len/(2N) to ground at both of its ends. C per unit length is
+``segment.add_line`` puts N equal pi sections into a flat netlist of
+``jiskin/mna.py``, each the elements of the segment of length/N with
+C·len/(2N) to ground at both of its ends. The subcircuit and the line take
+their elements from one list, ``segment.parts``, and the netlist writes the
+ngspice deck, so our solver and ngspice run the same line. C per unit length is
 the stack's at the corner's cap corner (``typ``, ``high``, ``low``).
 ``tests/test_segment_count.py`` holds this writer to the line's Elmore delay on
 the 40 ohm, 1 pF line behind 20 kohm of the second review's case 1, at N = 1
@@ -348,7 +352,7 @@ order its benches. It then synthesises and judges each written model.
      - 8
      - 45.15 / 97.96
      - 45.14 / 97.94
-     - 0.023
+     - 0.024
      - 45.08 / 98.06
      - 0.030
      - -0.001 / -0.003
@@ -366,7 +370,7 @@ order its benches. It then synthesises and judges each written model.
      - 32
      - 64.17 / 109.32
      - 64.17 / 109.35
-     - 0.023
+     - 0.024
      - 64.13 / 109.47
      - 0.027
      - +0.001 / -0.079
@@ -424,6 +428,11 @@ order its benches. It then synthesises and judges each written model.
      - 56.85 / 104.89
      - 0.013
      - +0.002 / +0.018
+
+We ran ``jiskin ladder --corner tt ss ff`` again after the line moved to the
+flat netlist of the solver (the note The MNA transient solver). Every ngspice
+figure of the report moved by 0.001 ps or less, and the writer figure of two
+points went from 0.023 to 0.024. The table gives the second run.
 
 The writer sits at under 0.06 of its bound and the model at under 0.14. The
 largest spread between holding and continuing the reference above 39.8 GHz is

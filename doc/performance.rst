@@ -1,12 +1,17 @@
-Filament solver performance
-===========================
+Solver performance
+==================
 
-This note records what the filament solver costs in time and memory on the
-three cases at corner tt. The figures come from tools/benchmark_filament.py on
-2026-12-22.
+This note records what our two solvers cost. The filament solver gives the
+reference R(f) and L(f), and the MNA solver runs the lines in the transient.
+
+Filament solver
+---------------
+
+We measured the filament solver in time and memory on the three cases at
+corner tt. The figures come from tools/benchmark_filament.py on 2026-12-22.
 
 Method
-------
+~~~~~~
 
 We measure each case on its converged mesh and on the halved mesh of the mesh
 check. Every measurement runs in a fresh Python process, one at a time, with
@@ -26,7 +31,7 @@ ran with a single thread.
   about 59 MB before the solver is built.
 
 Results
--------
+~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +85,7 @@ take tens of milliseconds per frequency, and there the two runs differed by
 about a third.
 
 Cost of a run
--------------
+~~~~~~~~~~~~~
 
 From the table, one sweep of 145 frequencies costs the build plus 145 times the
 time per frequency on the converged mesh. The halving check costs both builds
@@ -113,7 +118,7 @@ The architecture, section Run control and scale, budgets about 0.4 s per
 frequency for the CI sample. We measured about 0.05 s on the converged meshes.
 
 Observations
-------------
+~~~~~~~~~~~~
 
 * Four times the filaments made a solve between 34 and 54 times slower across
   the two runs, below the factor of 64 that N^3 predicts. The small meshes
@@ -131,7 +136,7 @@ Observations
   raised the peak by about 1 MB. We have not changed the solver.
 
 Command and machine
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 From the project folder::
 
@@ -146,3 +151,83 @@ set, which is 3 by default.
   environment.
 * ``numpy.show_config()`` names scipy-openblas 0.3.31.188.0 as BLAS and LAPACK.
   The solve runs in scipy, whose own configuration names scipy-openblas 0.3.30.
+
+MNA solver against ngspice
+--------------------------
+
+The study of where the effect matters runs thousands of line points, so we
+want our solver to take less time per point than ngspice.
+``tools/benchmark_solver.py`` measures this on the 5 mm ladder deck of the
+solver's list.
+
+Method
+~~~~~~
+
+* The deck is the m5w4 tt Foster ladder of ``make ladder`` on 5 mm in 32 pi
+  sections, behind a 100 ps ramp, into 5 fF. The source resistance takes 100
+  values log-spaced from 10 ohm to 10 kohm.
+* Our solver runs the 100 points one after another in one process, with one
+  BLAS thread. Each time covers building the system, the transient and the
+  measurement.
+* ngspice runs the same 100 netlists as decks, one batch process each, at the
+  reference settings of the bench (reltol 1e-5, trtol 1, a largest step of a
+  hundredth of the input slew). Each time covers the process, from its start
+  to its exit. Starting ngspice on an empty deck takes about 9 ms.
+* The script pins nothing itself. We ran it with ``taskset -c 7``, so both
+  simulators shared one core.
+
+Results
+~~~~~~~
+
+We ran the script three times on the same day. The first run shared the
+machine with a signoff faults run and two test runs, and the other two ran on
+a quiet machine. The table gives the third run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Solver (s)
+     - ngspice (s)
+   * - all 100 points
+     - 46.98
+     - 97.50
+   * - per point
+     - 0.470
+     - 0.975
+   * - 10 ohm
+     - 0.173
+     - 0.118
+   * - 327.5 ohm
+     - 0.176
+     - 0.230
+   * - 10 kohm
+     - 2.592
+     - 5.726
+
+ngspice took 2.08 times as long as our solver over the sweep. The second run
+gave 1.86, and the loaded first run 3.84. Our solver took 532,274 steps over
+the 100 points, and its worst figure against ngspice was 0.036 of the
+solver gate (1% or 0.5 ps) in all three runs.
+
+Observations
+~~~~~~~~~~~~
+
+* The high resistances dominate both totals. Their stop time grows with the
+  Elmore delay, while both largest steps stay fixed by the input slew.
+* On the short decks behind a low resistance, ngspice is the faster of the
+  two. At 10 ohm it took 0.118 s against our 0.173 s. In a profile of one
+  point behind 3 kohm, before we stopped computing C x twice per step, about
+  a third of the solver's time went to the LU solves and most of the rest to
+  Python around them.
+* The two run at different largest steps. ngspice takes a hundredth of the
+  slew, and our solver a fiftieth of the 0% to 100% edge, which is about 3.3
+  times longer. We compare the two set-ups that the gate uses, not equal
+  steps.
+
+The command was, from the project folder::
+
+   taskset -c 7 .venv/bin/python tools/benchmark_solver.py
+
+It takes ``--ladder``, ``--count``, ``--least``, ``--most``, ``--slew`` and
+``--sections`` to change the sweep.

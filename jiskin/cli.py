@@ -60,6 +60,14 @@ def ladder(args) -> int:
                      Path(args.out), Path(args.report), args.sections, Path(args.run), Path(args.pending))
 
 
+def solver(args) -> int:
+    from jiskin import solver as stage
+
+    if args.bench:
+        return stage.bench(Path(args.out), Path(args.report), Path(args.run), args.jobs)
+    return stage.run(Path(args.ladders), Path(args.out), Path(args.report), Path(args.run))
+
+
 def pending(args) -> int:
     from jiskin.pending import PendingError, check
 
@@ -132,6 +140,16 @@ def main(argv=None) -> int:
     command.add_argument("--bench", action="store_true",
                          help="signoff bench: solve, fit and synthesise every case at the corner in SIGNOFF_CORNER")
     command.set_defaults(handler=ladder)
+
+    command = commands.add_parser("solver", help="run the fixed linear decks in ngspice and in the own MNA solver")
+    command.add_argument("--ladders", default="build/ladder", help="folder of the written CASE_CORNER.json ladders")
+    command.add_argument("--out", default="build/solver")
+    command.add_argument("--report", default="build/report")
+    command.add_argument("--run", default="build/run/solver", help="folder of the ngspice runs")
+    command.add_argument("--jobs", type=int, help="filament processes of the bench (default: one per core this process may use)")
+    command.add_argument("--bench", action="store_true",
+                         help="signoff bench: solve, fit and synthesise m5w4 at tt afresh, then print the figures")
+    command.set_defaults(handler=solver)
 
     command = commands.add_parser("pending", help="check the list of unmet figures against the gate rule and print it")
     command.add_argument("--pending", default="signoff/pending")

@@ -78,7 +78,7 @@ def read_config(path: Path) -> dict:
 # check of the filament solver, may stand once built as a measured miss.
 GATES = frozenset({
     "stack", "fit_r", "fit_l", "continuity", "ladder_r", "ladder_l", "ladder_writer", "ladder_model",
-    "solver_linear", "bench_full", "driver_playback", "shift", "sta_path", "sdf_wire",
+    "solver_linear", "solver_reference", "bench_full", "driver_playback", "shift", "sta_path", "sdf_wire",
 })
 
 

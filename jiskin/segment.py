@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from jiskin import mna
 from jiskin.char import deck, ngspice
 from jiskin.foster import Ladder
 from jiskin.line import RAMP_START, Point, Timing
@@ -38,47 +39,66 @@ def _word(what: str, text: str) -> None:
         raise SegmentError(f"{what} {text!r} is not a SPICE name of letters, digits and underscores")
 
 
+def parts(ladder: Ladder, length: float) -> list[list[tuple[str, str, float]]]:
+    """The elements of one segment of length m as (letter, suffix, value), in series groups from a to b.
+
+    The elements of a group lie in parallel, so a Foster section is one group of its R and its L.
+    """
+    length = _positive("segment length", length, "m")
+    groups = [[("r", "0", ladder.r0 * length)]]
+    if ladder.l_inf > 0.0:
+        groups.append([("l", "inf", ladder.l_inf * length)])
+    for index, section in enumerate(ladder.sections, start=1):
+        groups.append([("r", str(index), section.resistance * length), ("l", str(index), section.inductance * length)])
+    return groups
+
+
 def subcircuit(ladder: Ladder, length: float, name: str) -> str:
     """One segment of length m from a to b, every R and L of the ladder times the length."""
-    length = _positive("segment length", length, "m")
+    groups = parts(ladder, length)
     _word("subcircuit", name)
 
-    parts = [[("r0", ladder.r0 * length)]]
-    if ladder.l_inf > 0.0:
-        parts.append([("linf", ladder.l_inf * length)])
-    for index, section in enumerate(ladder.sections, start=1):
-        parts.append([(f"r{index}", section.resistance * length), (f"l{index}", section.inductance * length)])
-
-    nodes = ["a"] + [f"n{index}" for index in range(1, len(parts))] + ["b"]
+    nodes = ["a"] + [f"n{index}" for index in range(1, len(groups))] + ["b"]
     lines = [f"* Foster ladder segment of {deck.number(length)} m",
              f".subckt {name} a b",
              "* the return is node 0 of the circuit that uses the segment, where its pi capacitors go"]
-    for start, end, part in zip(nodes, nodes[1:], parts):
-        lines.extend(f"{element} {start} {end} {deck.number(value)}" for element, value in part)
+    for start, end, group in zip(nodes, nodes[1:], groups):
+        lines.extend(f"{letter}{suffix} {start} {end} {deck.number(value)}" for letter, suffix, value in group)
     lines.append(f".ends {name}")
     return "\n".join(lines)
 
 
-def line(ladder: Ladder, capacitance: float, length: float, sections: int, name: str,
-         near: str = "near", far: str = "far") -> str:
-    """N pi sections of length/N from near to far, each with half of its C to ground at either end."""
+def add_line(netlist: mna.Netlist, ladder: Ladder, capacitance: float, length: float, sections: int, name: str,
+             near: str = "near", far: str = "far") -> None:
+    """N pi sections of length/N from near to far, flat, each with half of its C to ground at either end."""
     if isinstance(sections, bool) or not isinstance(sections, (int, np.integer)) or sections < 1:
         raise SegmentError(f"{sections!r} sections; a line takes a whole number of 1 or more")
     capacitance = _positive("line capacitance", capacitance, "F/m")
     length = _positive("line length", length, "m")
+    _word("line", name)
     _word("near node", near)
     _word("far node", far)
 
     piece = length / sections
-    half = deck.number(capacitance * piece / 2.0)
-    lines = [subcircuit(ladder, piece, name)]
+    half = capacitance * piece / 2.0
+    groups = parts(ladder, piece)
     for index in range(1, sections + 1):
         start = near if index == 1 else f"{name}_{index - 1}"
         end = far if index == sections else f"{name}_{index}"
-        lines.append(f"x{name}_{index} {start} {end} {name}")
-        lines.append(f"c{name}_{index}a {start} 0 {half}")
-        lines.append(f"c{name}_{index}b {end} 0 {half}")
-    return "\n".join(lines)
+        nodes = [start] + [f"{name}_{index}_n{inner}" for inner in range(1, len(groups))] + [end]
+        for first, last, group in zip(nodes, nodes[1:], groups):
+            for letter, suffix, value in group:
+                netlist.add(mna.LETTERS[letter](f"{letter}{name}_{index}_{suffix}", first, last, value))
+        netlist.capacitor(f"c{name}_{index}_a", start, "0", half)
+        netlist.capacitor(f"c{name}_{index}_b", end, "0", half)
+
+
+def line(ladder: Ladder, capacitance: float, length: float, sections: int, name: str,
+         near: str = "near", far: str = "far") -> str:
+    """The element lines of add_line, for a deck of one's own."""
+    netlist = mna.Netlist(f"line {name}")
+    add_line(netlist, ladder, capacitance, length, sections, name, near, far)
+    return "\n".join(netlist.element_lines())
 
 
 def _checked_point(point: Point) -> None:
@@ -98,40 +118,38 @@ def settle_span(ladder: Ladder, capacitance: float, point: Point) -> float:
     return elmore + flight
 
 
+def point_netlist(ladder: Ladder, capacitance: float, point: Point, sections: int) -> tuple[mna.Netlist, float]:
+    """The line of a point behind its ideal ramp and into its load, probed at the far end, and its stop time."""
+    _checked_point(point)
+    netlist = mna.Netlist(f"line {point.name}: {sections} pi sections of a Foster ladder behind an ideal ramp")
+    ramp_end = RAMP_START + point.rise
+    netlist.voltage("vin", "in", "0", mna.Pwl((0.0, RAMP_START, ramp_end), (0.0, 0.0, 1.0)))
+    netlist.resistor("rsource", "in", "near", point.source_ohms)
+    add_line(netlist, ladder, capacitance, point.length, sections, "segment")
+    netlist.capacitor("cload", "far", "0", point.load)
+    netlist.probe("far", "far", 0.0, 1.0, [mna.Edge("rise", 0.0, point.source_half)])
+    return netlist, ramp_end + SETTLE * settle_span(ladder, capacitance, point)
+
+
 def run_line(ladder: Ladder, capacitance: float, point: Point, sections: int, folder: Path) -> Timing:
     """Far-end delay and slew of the line in ngspice, behind the point's ideal ramp and into its load."""
-    _checked_point(point)
-    text = line(ladder, capacitance, point.length, sections, "segment")
-    ramp_end = RAMP_START + point.rise
-    span = settle_span(ladder, capacitance, point)
-    stop = ramp_end + SETTLE * span
-    source = deck.render(
-        "ladder_line.sp",
-        point=point.name,
-        sections=sections,
-        start=deck.number(RAMP_START),
-        end=deck.number(ramp_end),
-        source_ohms=deck.number(point.source_ohms),
-        line=text,
-        load=deck.number(point.load),
-        max_step=deck.number(STEP_SHARE * point.slew),
-        stop=deck.number(stop),
-    )
+    netlist, stop = point_netlist(ladder, capacitance, point, sections)
+    source = netlist.deck(stop, STEP_SHARE * point.slew)
     output = ngspice.run(source, Path(folder), name=f"line_{point.name}_{sections}.sp")
-    found = ngspice.records(output, "line", ("t50", "t20", "t80"), source=f"line {point.name} at {sections} sections")
-    if (point.name,) not in found:
-        raise ngspice.SimulationError(f"line {point.name} at {sections} sections: no @line record in the output")
-    times = found[(point.name,)]
+    try:
+        figure = mna.reference_figures(netlist, output)[("far", 1)]
+    except mna.MnaError as error:
+        raise ngspice.SimulationError(f"line {point.name} at {sections} sections: {error}") from None
 
-    # A late 80% crossing means the settle rule is too short for this line
-    latest = ramp_end + SETTLE * span / 2.0
-    if times["t80"] > latest:
-        raise SegmentError(f"line {point.name} at {sections} sections: far end crosses 80% at "
-                           f"{times['t80']:.4g} s, after half the settle span ({latest:.4g} s)")
-    if not times["t20"] < times["t50"] < times["t80"]:
-        raise SegmentError(f"line {point.name} at {sections} sections: crossings out of order, "
-                           f"20% {times['t20']:.4g} s, 50% {times['t50']:.4g} s, 80% {times['t80']:.4g} s")
-    return Timing(times["t50"] - point.source_half, times["t80"] - times["t20"])
+    # A late 80% crossing means the settle rule is too short for this line. The 80% time lies
+    # before the 50% time plus the slew, so we judge that.
+    ramp_end = RAMP_START + point.rise
+    latest = ramp_end + (stop - ramp_end) / 2.0
+    late = point.source_half + figure.delay + figure.slew
+    if late > latest:
+        raise SegmentError(f"line {point.name} at {sections} sections: far end's 50% time plus its slew is "
+                           f"{late:.4g} s, after half the settle span ({latest:.4g} s)")
+    return Timing(figure.delay, figure.slew)
 
 
 def segment_ac(ladder: Ladder, length: float, frequencies, folder: Path) -> tuple[np.ndarray, np.ndarray]:

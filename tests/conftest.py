@@ -6,6 +6,7 @@ from jiskin import xsection
 from jiskin.char.corners import corner
 from jiskin.filament import Solver, frequencies
 from jiskin.fit import read_reference
+from jiskin.foster import Ladder, Section
 from jiskin.kit import open_kit
 from jiskin.rl import CaseResult, corner_conditions, write_csv
 from jiskin.stack import read_stack
@@ -13,6 +14,9 @@ from jiskin.stack import read_stack
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures"
 CASES = ROOT / "tests" / "cases"
+
+# The m5w4 ladder at tt in round figures per metre, its corners near 0.77, 3.9 and 100 GHz
+ROUND_M5W4 = Ladder(8.28e3, 0.246e-6, (Section(0.06e3, 0.0124e-6), Section(2.3e3, 0.094e-6), Section(28.0e3, 0.045e-6)))
 
 
 @pytest.fixture(scope="session")

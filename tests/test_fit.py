@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import asdict
 
 import numpy as np
@@ -387,3 +388,45 @@ def test_m5w4_at_tt_does_not_depend_on_the_eddy_seeds(scale, m5w4_tt_reference, 
 
     assert moved.bands[1].seed.b == pytest.approx(scale * loop_seed(moved.f_mf, moved.bands[1].seed.lextm)[1])
     assert figures(moved) == pytest.approx(nominal, rel=1e-3)
+
+
+# report
+
+CONTINUITY = re.compile(r"  continuity at (f_\w+) (\S+) (\S+): R jumps (\S+)%, L (\S+)%$")
+NOT_APPLICABLE = re.compile(r"  continuity at (f_\w+) (\S+) (\S+) not applicable: (.+)$")
+
+
+def reported(jumps):
+    """The report of a case fit that holds only the given jumps, with an LF model that matches its reference."""
+    frequency = GRID[:7]
+    low = piecewise.Low(8279.0, 4.08e-7, 0.0, 0.0)
+    reference = fit.Reference(frequency, np.full(7, 8279.0), np.full(7, 4.08e-7), FIT[:7], "m5w4_tt.csv")
+    gates = fit.Gates(0.5, 1e9, 0.5, 2e9, tuple(jumps))
+    case_fit = fit.CaseFit(xsection.case("m5w4"), "tt", "typ", 25.0, F_MF, F_HF, [], [],
+                           piecewise.Model(("LF",), (0.0,), (low,)), gates, reference)
+    return [line for line in fit.report([case_fit]).splitlines() if line.startswith("  continuity")]
+
+
+def test_report_continuity_line_gives_the_jump_at_its_edge():
+    jumps = [fit.Jump("f_MF", F_MF, 0.4321, 1.2345, True), fit.Jump("f_HF", F_HF, 1.9876, 0.0123, True)]
+    lines = reported(jumps)
+
+    assert len(lines) == 2
+    for line, item in zip(lines, jumps):
+        found = CONTINUITY.match(line)
+        assert found, line
+        name, at, unit, r_pct, l_pct = found.groups()
+        assert (name, unit) == (item.edge, "GHz")
+        assert float(at) == pytest.approx(item.frequency / 1e9, abs=5e-3), f"{name} printed as {at} {unit}"
+        assert float(r_pct) == pytest.approx(item.resistance_pct, abs=5e-4)
+        assert float(l_pct) == pytest.approx(item.inductance_pct, abs=5e-4)
+
+
+def test_report_continuity_line_of_an_absent_band_gives_its_edge():
+    reason = "HF band absent, its edge 41.00 GHz lies above the grid's top point 39.8 GHz; MF runs on"
+    absent = fit.Jump("f_HF", 41e9, math.nan, math.nan, False, reason)
+    lines = reported([fit.Jump("f_MF", F_MF, 0.4321, 1.2345, True), absent])
+
+    found = NOT_APPLICABLE.match(lines[-1])
+    assert found, lines[-1]
+    assert found.groups() == ("f_HF", "41.00", "GHz", reason)

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -97,3 +99,41 @@ def test_csv_marks_even_points_fit_and_odd_points_unseen(tmp_path):
     assert len(rows) == 146
     assert rows[1].endswith(",fit") and rows[2].endswith(",unseen") and rows[-1].endswith(",fit")
     assert float(rows[-1].split(",")[0]) < 40e9
+
+
+HALVING = re.compile(r"  halved mesh \((\S+) and (\S+) filaments\) at (\S+) points, "
+                     r"largest change (\S+)% at (\S+) (\S+):$")
+HALVING_POINT = re.compile(r"    +(\S+) (\S+)  R (\S+) and (\S+) ohm/mm, L (\S+) and (\S+) nH/mm, change (\S+)%$")
+
+
+def test_report_halving_line_gives_the_worst_point(wire_stack, monkeypatch):
+    points = [rl.MeshPoint(f, 8.3e3 * scale, 4.1e-7, 8.3e3 * scale * (1.0 + change / 100), 4.1e-7)
+              for f, scale, change in ((1e7, 1.0, 0.02), (2.2647e9, 1.3, 0.217), (20e9, 2.6, 0.105),
+                                       (frequencies()[-1], 3.4, 0.061))]
+    case_result = result(mesh=points)
+    case_result.mesh_filaments = 919
+    monkeypatch.setattr(rl.hand, "figures", lambda *args: [])
+    lines = rl.report([case_result], wire_stack).splitlines()
+
+    # summary line
+    found = [HALVING.match(line) for line in lines if "halved mesh" in line]
+    assert len(found) == 1 and found[0], lines
+    filaments, halved, count, change, at, unit = found[0].groups()
+    assert (int(filaments), int(halved), int(count)) == (919, 4 * 919, 4)
+    assert float(change) == pytest.approx(0.217, abs=5e-4)
+    assert unit == "GHz"
+    assert float(at) == pytest.approx(2.2647, abs=5e-4), f"worst change printed at {at} {unit}"
+
+    # one line per point
+    start = lines.index(found[0].string) + 1
+    rows = [HALVING_POINT.match(line) for line in lines[start:start + len(points)]]
+    assert all(rows), lines
+    for row, point in zip(rows, points):
+        at, unit, r, r_halved, l, l_halved, change = row.groups()
+        assert unit == "GHz"
+        assert float(at) == pytest.approx(point.frequency / 1e9, abs=5e-4)
+        assert float(r) == pytest.approx(point.resistance / 1e3, abs=5e-5)
+        assert float(r_halved) == pytest.approx(point.resistance_halved / 1e3, abs=5e-5)
+        assert float(l) == pytest.approx(point.inductance * 1e6, abs=5e-6)
+        assert float(l_halved) == pytest.approx(point.inductance_halved * 1e6, abs=5e-6)
+        assert float(change) == pytest.approx(point.change_pct, abs=5e-4)

@@ -3,20 +3,15 @@ import math
 import numpy as np
 import pytest
 
+from conftest import ROUND_M5W4
 from jiskin import segment
 from jiskin.char import ngspice
-from jiskin.foster import Ladder, Section
+from jiskin.foster import Ladder
 from jiskin.line import Point
 
 MM = 1e-3
-NH = 1e-9
 
-# m5w4 at tt in round figures per mm, the sections' corners near 0.77, 3.9 and 100 GHz
-M5W4 = Ladder(8.28 / MM, 0.246 * NH / MM, (
-    Section(0.06 / MM, 0.0124 * NH / MM),
-    Section(2.3 / MM, 0.094 * NH / MM),
-    Section(28.0 / MM, 0.045 * NH / MM),
-))
+M5W4 = ROUND_M5W4
 
 # A short resistive line: 500 ohm and 0.2 pF on 1 mm
 RC_OHMS = 500.0
@@ -72,17 +67,38 @@ def test_ladder_without_l_inf_writes_no_series_inductor():
 def test_line_puts_half_of_each_section_capacitance_at_either_end():
     capacitance = 0.19e-15 / 1e-6
     text = segment.line(M5W4, capacitance, 5 * MM, 4, "wire", near="drive", far="load")
+    rows = [line.split() for line in text.splitlines()]
 
     assert "m=" not in text
-    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
-    assert instances == [["xwire_1", "drive", "wire_1", "wire"], ["xwire_2", "wire_1", "wire_2", "wire"],
-                         ["xwire_3", "wire_2", "wire_3", "wire"], ["xwire_4", "wire_3", "load", "wire"]]
-    capacitors = [line.split() for line in text.splitlines() if line.startswith("c")]
+    assert not [row for row in rows if row[0].startswith("x")]
+    series = [row for row in rows if row[0].endswith("_0")]
+    assert [row[0] for row in series] == ["rwire_1_0", "rwire_2_0", "rwire_3_0", "rwire_4_0"]
+    assert [row[1] for row in series] == ["drive", "wire_1", "wire_2", "wire_3"]
+    last = [row for row in rows if row[0] in ("rwire_4_3", "lwire_4_3")]
+    assert [row[2] for row in last] == ["load", "load"]
+
+    capacitors = [row for row in rows if row[0].startswith("c")]
     assert len(capacitors) == 8
     for capacitor in capacitors:
         assert capacitor[2] == "0"
-        assert float(capacitor[3]) == pytest.approx(capacitance * 5 * MM / 8, rel=1e-6)
+        assert float(capacitor[3]) == pytest.approx(capacitance * 5 * MM / 8, rel=1e-12)
     assert [capacitor[1] for capacitor in capacitors[:2]] == ["drive", "wire_1"]
+    assert [capacitor[1] for capacitor in capacitors[-2:]] == ["wire_3", "load"]
+
+
+def test_line_of_each_section_chains_the_segment_elements():
+    text = segment.line(M5W4, 0.19e-9, 2 * MM, 1, "wire")
+    rows = [line.split() for line in text.splitlines() if not line.startswith("c")]
+
+    assert [row[0] for row in rows] == ["rwire_1_0", "lwire_1_inf", "rwire_1_1", "lwire_1_1", "rwire_1_2",
+                                        "lwire_1_2", "rwire_1_3", "lwire_1_3"]
+    assert [row[1:3] for row in rows] == [["near", "wire_1_n1"], ["wire_1_n1", "wire_1_n2"],
+                                          ["wire_1_n2", "wire_1_n3"], ["wire_1_n2", "wire_1_n3"],
+                                          ["wire_1_n3", "wire_1_n4"], ["wire_1_n3", "wire_1_n4"],
+                                          ["wire_1_n4", "far"], ["wire_1_n4", "far"]]
+    assert float(rows[0][3]) == pytest.approx(16.56, rel=1e-12)
+    assert float(rows[1][3]) == pytest.approx(0.492e-9, rel=1e-12)
+    assert float(rows[7][3]) == pytest.approx(0.09e-9, rel=1e-12)
 
 
 @pytest.mark.parametrize("length", [0.0, -1 * MM, math.nan, math.inf])
@@ -120,6 +136,14 @@ def test_run_line_fails_when_the_far_end_stops_short_of_80_percent(tmp_path, mon
     # Stop between the far end's 50% and 80% crossings
     monkeypatch.setattr(segment, "SETTLE", 1.2)
     point = Point("rc", 1 * MM, 0.1e-15, 1.0, 5e-12)
-    with pytest.raises(ngspice.SimulationError, match="t80") as failure:
+    with pytest.raises(ngspice.SimulationError, match="far_1_slew") as failure:
         segment.run_line(RC_LINE, RC_FARADS / MM, point, 8, tmp_path)
-    assert "t50" not in str(failure.value)
+    assert "far_1_delay" not in str(failure.value)
+
+
+def test_run_line_fails_when_the_far_end_settles_late(tmp_path, monkeypatch):
+    # Stop past the 80% crossing but before twice the time that the late rule allows
+    monkeypatch.setattr(segment, "SETTLE", 3.0)
+    point = Point("rc", 1 * MM, 0.1e-15, 1.0, 5e-12)
+    with pytest.raises(segment.SegmentError, match="after half the settle span"):
+        segment.run_line(RC_LINE, RC_FARADS / MM, point, 8, tmp_path)
