@@ -220,8 +220,10 @@ Findings of the design review of the architecture
        filament sample added (16 min 51 s), the model note that of a run
        with the fit bench and its faults added (19 min 3 s), and the ladder
        note that of a run with the ladder bench and its fault added
-       (21 min 30 s). The bench part of the budget belongs to the Bench
-       stage, and its timed run stands on the pending list until it exists.
+       (21 min 30 s), and the solver note that of a run with the solver
+       bench and its fault added (23 min 13 s). The bench part of the budget
+       belongs to the Bench stage, and its timed run stands on the pending
+       list until it exists.
    * - 11
      - The delay shift is -0.005 ps for clkbuf_4 on 1 mm and -0.003 ps for
        inv_2 on 5 mm. With a floor of 0.1 ps the shift gate always rests on
@@ -365,8 +367,9 @@ the whole plan.
      - Solver, built. The coupled deck drives both lines in phase, with loads
        of 5 fF and 10 fF. In ``jiskin solver`` its far ends came out at
        55.97 ps and 56.22 ps in ngspice. With the sign flipped in the solver
-       alone they move by 7.9 ps in delay, and signoff's faults group caught
-       ``tests/faults/k_sign.patch`` with ``solver_linear`` at 57.3.
+       alone they move by 7.9 ps in delay. In the signoff run inside CI on
+       commit feb64eb, ``tests/faults/k_sign.patch`` was caught with
+       ``solver_linear`` at 57.28.
    * - 17
      - m5w4 and m5eddy have no written model at ff (continuity 2.84% and
        fit_r 1.275). With those two cases alone in the CI bench sample,

@@ -166,13 +166,14 @@ Method
 * The deck is the m5w4 tt Foster ladder of ``make ladder`` on 5 mm in 32 pi
   sections, behind a 100 ps ramp, into 5 fF. The source resistance takes 100
   values log-spaced from 10 ohm to 10 kohm.
-* Our solver runs the 100 points one after another in one process, with one
-  BLAS thread. Each time covers building the system, the transient and the
+* Our solver runs the 100 points one after another in one process. The
+  script sets one BLAS thread before numpy loads. Each time covers building the system, the transient and the
   measurement.
 * ngspice runs the same 100 netlists as decks, one batch process each, at the
   reference settings of the bench (reltol 1e-5, trtol 1, a largest step of a
   hundredth of the input slew). Each time covers the process, from its start
-  to its exit. Starting ngspice on an empty deck takes about 9 ms.
+  to its exit. In a loop of 20 ngspice runs of a deck with one source and
+  one resistor, pinned to the same core, each run took about 9 ms.
 * The script pins nothing itself. We ran it with ``taskset -c 7``, so both
   simulators shared one core.
 
@@ -216,10 +217,10 @@ Observations
 * The high resistances dominate both totals. Their stop time grows with the
   Elmore delay, while both largest steps stay fixed by the input slew.
 * On the short decks behind a low resistance, ngspice is the faster of the
-  two. At 10 ohm it took 0.118 s against our 0.173 s. In a profile of one
-  point behind 3 kohm, before we stopped computing C x twice per step, about
-  a third of the solver's time went to the LU solves and most of the rest to
-  Python around them.
+  two. At 10 ohm it took 0.118 s against our 0.173 s. We profiled
+  ``mna.transient`` with cProfile on one point behind 3 kohm, 9,276 steps.
+  Of its 1.11 s, 0.35 s went to the LU solves and the rest to the Python
+  around them, so a solver step costs about 120 us under the profiler.
 * The two run at different largest steps. ngspice takes a hundredth of the
   slew, and our solver a fiftieth of the 0% to 100% edge, which is about 3.3
   times longer. We compare the two set-ups that the gate uses, not equal

@@ -44,17 +44,19 @@ delay and slew. ``mna.read`` reads such a deck back, and a test holds the
 round trip to the same values.
 
 * Element names start with their SPICE letter and are lower case. Values are
-  written with ``repr``, so ngspice reads the same doubles that the solver
-  uses.
+  written with ``repr``, the shortest text that Python reads back to the same
+  double. ngspice's parser can land one unit in the last place away, a part
+  in 1e16.
 * ``K`` couples two inductors with M = k sqrt(L1 L2), each dotted at its
   first node as in SPICE. k may be negative, but not 0 and not 1 or more in
   size.
 * A current source drives its current from its first node through itself to
   its second, as in SPICE.
 * Every node needs a DC path to ground through resistors, inductors or
-  voltage sources. A floating node, a zero or negative R, C or L, an unknown
-  element and a PWL whose times do not rise each stop with a message that
-  names the deck and the node or element.
+  voltage sources. A floating node, a zero or negative R, C or L and an
+  unknown element each stop with a message that names the deck and the node
+  or element. A PWL whose times do not rise stops with the two times, and
+  with the deck and line when ``mna.read`` meets it.
 
 The ladder lines of step 3 come from the same writer. ``segment.add_line``
 puts the pi sections into a netlist, and ``segment.run_line`` runs that
@@ -284,9 +286,20 @@ Planted fault
 
 ``tests/faults/k_sign.patch`` stamps every mutual inductance with the wrong
 sign in the solver and leaves the ngspice deck as it is. Its ``[[fault]]``
-entry ``k_sign`` expects spec row ``solver_linear`` to fail. In a run of
-signoff's faults group on this step's working tree, the patched copy gave
-``solver_linear`` 57.3, and every other planted fault was caught as before.
+entry ``k_sign`` expects spec row ``solver_linear`` to fail. In the signoff
+run inside CI on commit feb64eb, the patched copy gave ``solver_linear``
+57.28 on the coupled deck, and every other planted fault was caught as
+before. We regenerated the patch against the final ``jiskin/mna.py`` after
+that run, with the same one-line change, because its context had moved.
+
+Cost in CI
+----------
+
+``.ci/run`` on a clean clone of commit feb64eb, pinned to two cores with
+``taskset``, took 23 min 13 s and ended SIGNOFF OPEN, against 19 min 20 s on
+the commit before this step. Its spec check, which now also runs the solver
+bench once, took 223 s against 174 s. The nine fault entries took 242 s
+against 183 s, since the new entry runs the solver bench in a patched copy.
 
 Speed
 -----

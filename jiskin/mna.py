@@ -7,13 +7,14 @@ import scipy.sparse as sparse
 import scipy.sparse.linalg as sparse_linalg
 
 from jiskin.char import deck
+from jiskin.line import HIGH, LOW
 
 GROUND = "0"
 NODE = re.compile(r"[a-z0-9_]+")
 NAME = re.compile(r"[a-z][a-z0-9_]*")
 
-# Levels of the delay and slew crossings, as shares of the probe's swing
-LOW, MIDDLE, HIGH = 0.2, 0.5, 0.8
+# Level of the delay crossing as a share of the probe's swing, between the slew levels LOW and HIGH
+MIDDLE = 0.5
 
 # Local truncation error bound of one step, per state variable
 RELTOL = 1e-4
@@ -36,8 +37,10 @@ CACHE = 16
 # Reference decks for ngspice, design review finding 9
 REFERENCE_OPTIONS = "reltol=1e-5 trtol=1"
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15, "a": 1e-18}
+# A unit after a scale suffix is ignored, as ngspice does; any other trailing letter is refused
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:(meg|mil|[tgkmunpfa])[a-z]*)?")
 
 
 class MnaError(ValueError):
@@ -60,7 +63,7 @@ def _node(what: str, node) -> str:
 
 
 def text_number(value: float) -> str:
-    """A value as the deck writes it, read back by ngspice to the same double."""
+    """A value as the deck writes it, the shortest text that Python reads back to the same double."""
     return repr(float(value))
 
 
@@ -92,18 +95,6 @@ class Pwl:
         """Durations of the segments along which the value changes."""
         return [later - earlier for earlier, later, before, after
                 in zip(self.times, self.times[1:], self.values, self.values[1:]) if after != before]
-
-    def crossing(self, level: float, after: float = 0.0) -> float:
-        """First time at or after the given one at which the waveform passes the level on a sloped segment."""
-        for start, end, before, later in zip(self.times, self.times[1:], self.values, self.values[1:]):
-            if end < after or before == later:
-                continue
-            share = (level - before) / (later - before)
-            if 0.0 <= share <= 1.0:
-                time = start + share * (end - start)
-                if time >= after:
-                    return time
-        raise MnaError(f"PWL never passes {level!r} after {after!r} s")
 
     def text(self) -> str:
         pairs = " ".join(f"{text_number(time)} {text_number(value)}" for time, value in zip(self.times, self.values))

@@ -93,14 +93,6 @@ def add_line(netlist: mna.Netlist, ladder: Ladder, capacitance: float, length: f
         netlist.capacitor(f"c{name}_{index}_b", end, "0", half)
 
 
-def line(ladder: Ladder, capacitance: float, length: float, sections: int, name: str,
-         near: str = "near", far: str = "far") -> str:
-    """The element lines of add_line, for a deck of one's own."""
-    netlist = mna.Netlist(f"line {name}")
-    add_line(netlist, ladder, capacitance, length, sections, name, near, far)
-    return "\n".join(netlist.element_lines())
-
-
 def _checked_point(point: Point) -> None:
     _word("point", point.name)
     _positive(f"point {point.name} length", point.length, "m")

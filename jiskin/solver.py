@@ -151,9 +151,6 @@ class DeckResult:
     rejected: int = 0
     factorisations: int = 0
 
-    def worst(self) -> Figure:
-        return max(self.figures, key=lambda figure: figure.excess)
-
     def halving(self) -> tuple[float, Figure, str]:
         change, figure, which = -1.0, None, ""
         for item in self.figures:
@@ -170,6 +167,8 @@ def reference(deck: Deck, step: float, folder: Path) -> dict:
 
 
 def judge(deck: Deck, spice: dict, halved: dict, solved: dict) -> list[Figure]:
+    if not deck.netlist.probes:
+        raise StageError(f"{deck.name}: no probe, so no figure to judge")
     figures = []
     for probe in deck.netlist.probes:
         for number, edge in enumerate(probe.edges, start=1):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from jiskin import xsection
+from jiskin import mna, segment, xsection
 from jiskin.char.corners import corner
 from jiskin.filament import Solver, frequencies
 from jiskin.fit import read_reference
@@ -37,6 +37,13 @@ def tt_models(kit, tt):
 @pytest.fixture(scope="session")
 def inv_netlist():
     return FIXTURES / "sky130_fd_sc_hd__inv_2.spice"
+
+
+def line_text(ladder, capacitance, length, sections, name, near="near", far="far") -> str:
+    """The element lines of a line from segment.add_line, for a deck of a test's own."""
+    netlist = mna.Netlist(f"line {name}")
+    segment.add_line(netlist, ladder, capacitance, length, sections, name, near, far)
+    return "\n".join(netlist.element_lines())
 
 
 def solved_reference(name, corner_name, stack, folder):

@@ -484,3 +484,119 @@ def test_reference_figures_read_each_measure():
 def test_reference_figures_refuse_a_missing_or_garbled_measure(output, message):
     with pytest.raises(MnaError, match=re.escape(message)):
         mna.reference_figures(two_edge_probe(), output)
+
+
+# SPICE numbers
+
+@pytest.mark.parametrize("word, value", [
+    ("1k", 1e3), ("2.5meg", 2.5e6), ("10pf", 10e-12), ("3f", 3e-15), ("1a", 1e-18), ("1mil", 25.4e-6),
+    ("1m", 1e-3), ("-4.7e-3", -4.7e-3), (".5n", 0.5e-9), ("1e3", 1e3), ("7ms", 7e-3),
+])
+def test_parse_number_reads_the_scale_suffixes(word, value):
+    assert mna.parse_number(word) == pytest.approx(value, rel=1e-15)
+
+
+@pytest.mark.parametrize("word", ["1e", "1x", "1ohm", "k1", "", "1.2.3", "1e-"])
+def test_parse_number_refuses_an_unknown_suffix_or_garbled_number(word):
+    with pytest.raises(MnaError, match="is not a SPICE number"):
+        mna.parse_number(word)
+
+
+# Further errors, each with its message
+
+def test_probe_on_an_unused_node():
+    netlist = driven()
+    netlist.capacitor("cload", "out", "0", 1e-15)
+    netlist.probe("far", "far", 0.0, 1.0, [Edge("rise", 0.0, 50 * PS)])
+    with pytest.raises(MnaError, match="bad deck: probe far is on node far, which no element uses"):
+        netlist.check()
+
+
+def test_netlist_without_a_source():
+    netlist = Netlist("sourceless")
+    netlist.resistor("rload", "out", "0", 1e3)
+    with pytest.raises(MnaError, match="sourceless: no source"):
+        netlist.check()
+
+
+def test_netlist_whose_sources_never_change():
+    netlist = Netlist("steady")
+    netlist.voltage("vdd", "in", "0", Pwl((0.0, 1 * NS), (1.8, 1.8)))
+    netlist.resistor("rload", "in", "0", 1e3)
+    with pytest.raises(MnaError, match="steady: no source changes its value"):
+        mna.transient(netlist, 2 * NS)
+
+
+def test_empty_netlist():
+    with pytest.raises(MnaError, match="empty: no elements"):
+        Netlist("empty").check()
+
+
+@pytest.mark.parametrize("stop, step", [(1 * NS, 0.0), (1 * NS, 1 * NS), (1 * NS, 2 * NS), (1 * NS, -1 * PS)])
+def test_deck_refuses_a_largest_step_outside_the_run(stop, step):
+    with pytest.raises(MnaError, match="must lie between 0 and the stop time"):
+        rc_step(10 * PS).deck(stop, step)
+
+
+def test_deck_refuses_a_title_of_two_lines():
+    netlist = rc_step(10 * PS)
+    netlist.title = "two\nlines"
+    with pytest.raises(MnaError, match="a title is one line"):
+        netlist.deck(1 * NS, 1 * PS)
+
+
+def test_transient_refuses_a_stop_at_zero():
+    with pytest.raises(MnaError, match="rc step: stop time 0.0 s is not positive"):
+        mna.transient(rc_step(10 * PS), 0.0)
+
+
+def test_transient_refuses_an_unknown_node_to_record():
+    with pytest.raises(MnaError, match="rc step: no node nowhere to record"):
+        mna.transient(rc_step(10 * PS), 1 * NS, nodes=["nowhere"])
+
+
+def test_singular_dc_matrix_names_the_deck():
+    # Two ideal sources in parallel pass the path check but leave G singular
+    netlist = Netlist("parallel sources")
+    netlist.voltage("vfirst", "in", "0", Pwl((0.0, 100 * PS), (0.0, 1.0)))
+    netlist.voltage("vsecond", "in", "0", Pwl((0.0, 100 * PS), (0.0, 1.0)))
+    netlist.resistor("rload", "in", "0", 1e3)
+    with pytest.raises(MnaError, match="parallel sources: singular DC matrix"):
+        mna.transient(netlist, 1 * NS)
+
+
+def test_step_floor_names_the_deck(monkeypatch):
+    # With no room below the largest step, the first rejection ends the run
+    monkeypatch.setattr(mna, "LEAST_STEP", 1.0)
+    netlist = coupled(0.5)
+    with pytest.raises(MnaError, match=r"coupled pair k 0.5: step fell below .* s at"):
+        mna.transient(netlist, 2 * NS)
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("* dot card\nvin in 0 pwl(0 0 1n 1)\n.tran 1p 1n\n", "dot card, line 3: .tran is not a card of a flat linear deck"),
+    ("* short\nvin in 0 pwl(0 0 1n 1)\nrload in\n", "short, line 3: rload needs two nodes and a value"),
+    ("* long\nvin in 0 pwl(0 0 1n 1)\nrload in 0 1k 2k\n", "long, line 3: rload takes two nodes and one value"),
+    ("* constant source\nvin in 0 1.8\nrload in 0 1k\n", "constant source, line 2: a source takes pwl"),
+    ("* garbled\nvin in 0 pwl(0 0 1n 1)\nrload in 0 1x\n", "garbled, line 3: '1x' is not a SPICE number"),
+    ("* bad node\nvin in 0 pwl(0 0 1n 1)\nrload in- 0 1k\n", "bad node, line 3: .*node 'in-' is not a node name"),
+])
+def test_read_refuses_a_malformed_card(deck, message):
+    with pytest.raises(MnaError, match=message):
+        mna.read(deck)
+
+
+def test_probe_high_not_above_low():
+    with pytest.raises(MnaError, match="probe out: high level 0.5 is not above low level 0.5"):
+        Netlist("levels").probe("out", "out", 0.5, 0.5, [Edge("rise", 0.0, 0.0)])
+
+
+def test_pwl_before_zero():
+    with pytest.raises(MnaError, match=re.escape("PWL starts at -1e-12 s, before 0")):
+        Pwl((-1e-12, 1e-9), (0.0, 1.0))
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "1k", None])
+def test_element_value_not_a_finite_number(value):
+    with pytest.raises(MnaError, match="rload is .*not a (finite )?number"):
+        driven().resistor("rload", "out", "0", value)

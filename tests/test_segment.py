@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import ROUND_M5W4
+from conftest import ROUND_M5W4, line_text
 from jiskin import segment
 from jiskin.char import ngspice
 from jiskin.foster import Ladder
@@ -66,7 +66,7 @@ def test_ladder_without_l_inf_writes_no_series_inductor():
 
 def test_line_puts_half_of_each_section_capacitance_at_either_end():
     capacitance = 0.19e-15 / 1e-6
-    text = segment.line(M5W4, capacitance, 5 * MM, 4, "wire", near="drive", far="load")
+    text = line_text(M5W4, capacitance, 5 * MM, 4, "wire", near="drive", far="load")
     rows = [line.split() for line in text.splitlines()]
 
     assert "m=" not in text
@@ -87,7 +87,7 @@ def test_line_puts_half_of_each_section_capacitance_at_either_end():
 
 
 def test_line_of_each_section_chains_the_segment_elements():
-    text = segment.line(M5W4, 0.19e-9, 2 * MM, 1, "wire")
+    text = line_text(M5W4, 0.19e-9, 2 * MM, 1, "wire")
     rows = [line.split() for line in text.splitlines() if not line.startswith("c")]
 
     assert [row[0] for row in rows] == ["rwire_1_0", "lwire_1_inf", "rwire_1_1", "lwire_1_1", "rwire_1_2",
@@ -110,13 +110,13 @@ def test_segment_refuses_a_bad_length(length):
 @pytest.mark.parametrize("sections", [0, -2, 1.5, True])
 def test_line_refuses_a_bad_section_count(sections):
     with pytest.raises(segment.SegmentError, match="sections"):
-        segment.line(M5W4, 0.19e-9, 5 * MM, sections, "wire")
+        line_text(M5W4, 0.19e-9, 5 * MM, sections, "wire")
 
 
 @pytest.mark.parametrize("capacitance", [0.0, -0.19e-9, math.nan])
 def test_line_refuses_a_bad_capacitance(capacitance):
     with pytest.raises(segment.SegmentError, match="capacitance"):
-        segment.line(M5W4, capacitance, 5 * MM, 4, "wire")
+        line_text(M5W4, capacitance, 5 * MM, 4, "wire")
 
 
 def test_run_line_on_an_rc_line_gives_the_hand_delay(tmp_path):

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from jiskin import segment
+from conftest import line_text
 from jiskin.char import deck, ngspice
 from jiskin.foster import Ladder
 
@@ -19,7 +19,7 @@ VDD = 1.8
 
 def pi_sections(count: int) -> str:
     ladder = Ladder(WIRE_OHMS / WIRE_LENGTH, 0.0)
-    return segment.line(ladder, WIRE_FARADS / WIRE_LENGTH, WIRE_LENGTH, count, "wire")
+    return line_text(ladder, WIRE_FARADS / WIRE_LENGTH, WIRE_LENGTH, count, "wire")
 
 
 def capacitance_after(count: int) -> str:

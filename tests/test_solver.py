@@ -184,3 +184,10 @@ def test_run_with_a_garbled_ladder_fails(tmp_path, capsys):
 
     assert status == 1
     assert "not a ladder record" in capsys.readouterr().err
+
+
+def test_judge_refuses_a_deck_without_a_probe():
+    deck = one_probe_deck()
+    deck.netlist.probes.clear()
+    with pytest.raises(StageError, match="one: no probe, so no figure to judge"):
+        solver.judge(deck, {}, {}, {})

@@ -5,8 +5,8 @@ import time
 from pathlib import Path
 
 # One BLAS thread, set before numpy loads, so that the solver runs on one core as ngspice does
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-os.environ.setdefault("OMP_NUM_THREADS", "1")
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
 
 import numpy as np  # noqa: E402
 
