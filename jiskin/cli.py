@@ -81,13 +81,18 @@ def pending(args) -> int:
     return 0
 
 
-def wire_options(command, out: str) -> None:
-    """Options that the wire stages share."""
-    command.add_argument("--corner", nargs="*", help="corners (default: tt)")
-    command.add_argument("--cases", nargs="*", help="cases (default: every case)")
+def output_options(command, out: str) -> None:
+    """Options that every wire stage takes."""
     command.add_argument("--out", default=out)
     command.add_argument("--report", default="build/report")
-    command.add_argument("--jobs", type=int, help="solver processes (default: one per core this process may use)")
+    command.add_argument("--jobs", type=int, help="filament solver processes (default: one per core this process may use)")
+
+
+def wire_options(command, out: str) -> None:
+    """Options of the wire stages that run over corners and cases."""
+    command.add_argument("--corner", nargs="*", help="corners (default: tt)")
+    command.add_argument("--cases", nargs="*", help="cases (default: every case)")
+    output_options(command, out)
 
 
 def main(argv=None) -> int:
@@ -143,10 +148,8 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("solver", help="run the fixed linear decks in ngspice and in the own MNA solver")
     command.add_argument("--ladders", default="build/ladder", help="folder of the written CASE_CORNER.json ladders")
-    command.add_argument("--out", default="build/solver")
-    command.add_argument("--report", default="build/report")
+    output_options(command, "build/solver")
     command.add_argument("--run", default="build/run/solver", help="folder of the ngspice runs")
-    command.add_argument("--jobs", type=int, help="filament processes of the bench (default: one per core this process may use)")
     command.add_argument("--bench", action="store_true",
                          help="signoff bench: solve, fit and synthesise m5w4 at tt afresh, then print the figures")
     command.set_defaults(handler=solver)

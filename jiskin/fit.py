@@ -236,6 +236,15 @@ class Jump:
         return float(np.max([self.resistance_pct, self.inductance_pct]))
 
 
+def excess_misses(row: str, r_excess: float, r_at: float, l_excess: float, l_at: float) -> list[tuple[str, str]]:
+    """The rows ROW_r and ROW_l whose excess is not within 1, as their figure and the frequency of the worst point."""
+    found = []
+    for name, excess, at in (("r", r_excess, r_at), ("l", l_excess, l_at)):
+        if not excess <= 1.0:
+            found.append((f"{row}_{name} {excess:.3f}", f"at {at / 1e9:.3g} GHz"))
+    return found
+
+
 @dataclass(frozen=True)
 class Gates:
     r_excess: float
@@ -252,11 +261,7 @@ class Gates:
 
     def missed(self) -> list[tuple[str, str]]:
         """Each miss as its figure (row name and value) and where it lies."""
-        found = []
-        if not self.r_excess <= 1.0:
-            found.append((f"fit_r {self.r_excess:.3f}", f"at {self.r_at / 1e9:.3g} GHz"))
-        if not self.l_excess <= 1.0:
-            found.append((f"fit_l {self.l_excess:.3f}", f"at {self.l_at / 1e9:.3g} GHz"))
+        found = excess_misses("fit", self.r_excess, self.r_at, self.l_excess, self.l_at)
         for jump in self.jumps:
             if jump.applicable and not jump.pct <= JUMP_PCT:
                 found.append((f"continuity {jump.pct:.2f}%", f"at {jump.edge} {jump.frequency / 1e9:.3g} GHz"))

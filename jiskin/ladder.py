@@ -123,11 +123,7 @@ class CaseLadder:
 
     def missed(self) -> list[tuple[str, str]]:
         """Each miss of the ladder itself as its figure and where it lies; the writer gate is not the ladder's."""
-        found = []
-        if not self.r_excess <= 1.0:
-            found.append((f"ladder_r {self.r_excess:.3f}", f"at {self.r_at / 1e9:.3g} GHz"))
-        if not self.l_excess <= 1.0:
-            found.append((f"ladder_l {self.l_excess:.3f}", f"at {self.l_at / 1e9:.3g} GHz"))
+        found = fit.excess_misses("ladder", self.r_excess, self.r_at, self.l_excess, self.l_at)
         for result in self.points:
             excess, which = result.model
             if not excess <= 1.0:

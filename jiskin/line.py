@@ -81,7 +81,7 @@ POINTS = (
 
 @dataclass(frozen=True)
 class Timing:
-    """Far-end delay from the source's 50% to the far end's 50%, and far-end slew from 20% to 80%, in s."""
+    """Delay from the input's 50% to the node's 50%, and slew from 20% to 80% of the node, in s."""
 
     delay: float
     slew: float

@@ -7,13 +7,13 @@ import scipy.sparse as sparse
 import scipy.sparse.linalg as sparse_linalg
 
 from jiskin.char import deck
-from jiskin.line import HIGH, LOW
+from jiskin.line import HIGH, LOW, Timing
 
 GROUND = "0"
 NODE = re.compile(r"[a-z0-9_]+")
 NAME = re.compile(r"[a-z][a-z0-9_]*")
 
-# Level of the delay crossing as a share of the probe's swing, between the slew levels LOW and HIGH
+# Delay level as a share of the swing
 MIDDLE = 0.5
 
 # Local truncation error bound of one step, per state variable
@@ -39,7 +39,7 @@ REFERENCE_OPTIONS = "reltol=1e-5 trtol=1"
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
-# A unit after a scale suffix is ignored, as ngspice does; any other trailing letter is refused
+# Refuse any trailing letter but a unit after a scale suffix, which ngspice ignores
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:(meg|mil|[tgkmunpfa])[a-z]*)?")
 
 
@@ -199,12 +199,6 @@ class Probe:
 
     def level(self, share: float) -> float:
         return self.low + share * (self.high - self.low)
-
-
-@dataclass(frozen=True)
-class Timing:
-    delay: float
-    slew: float
 
 
 @dataclass

@@ -129,7 +129,7 @@ def run_line(ladder: Ladder, capacitance: float, point: Point, sections: int, fo
     source = netlist.deck(stop, STEP_SHARE * point.slew)
     output = ngspice.run(source, Path(folder), name=f"line_{point.name}_{sections}.sp")
     try:
-        figure = mna.reference_figures(netlist, output)[("far", 1)]
+        timing = mna.reference_figures(netlist, output)[("far", 1)]
     except mna.MnaError as error:
         raise ngspice.SimulationError(f"line {point.name} at {sections} sections: {error}") from None
 
@@ -137,11 +137,11 @@ def run_line(ladder: Ladder, capacitance: float, point: Point, sections: int, fo
     # before the 50% time plus the slew, so we judge that.
     ramp_end = RAMP_START + point.rise
     latest = ramp_end + (stop - ramp_end) / 2.0
-    late = point.source_half + figure.delay + figure.slew
+    late = point.source_half + timing.delay + timing.slew
     if late > latest:
         raise SegmentError(f"line {point.name} at {sections} sections: far end's 50% time plus its slew is "
                            f"{late:.4g} s, after half the settle span ({latest:.4g} s)")
-    return Timing(figure.delay, figure.slew)
+    return timing
 
 
 def segment_ac(ladder: Ladder, length: float, frequencies, folder: Path) -> tuple[np.ndarray, np.ndarray]:

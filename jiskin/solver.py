@@ -8,10 +8,10 @@ from jiskin import fit, foster, line, mna, rl, segment, xsection
 from jiskin.char import ngspice
 from jiskin.char.run import workers
 from jiskin.kit import KitError
-from jiskin.ladder import StageError, capacitance, read_ladder, timing_excess
+from jiskin.ladder import PS, StageError, capacitance, describe, read_ladder, timing_excess
 from jiskin.stack import StackError, read_stack
 
-# Gate of spec row solver_linear: a share of the ngspice figure or an absolute floor in s
+# Gate of spec row solver_linear, a share of the ngspice figure or a floor in s
 SHARE = 0.01
 FLOOR = 0.5e-12
 
@@ -45,8 +45,6 @@ CURRENT_LINE_OHMS = 1e3
 CURRENT_LINE_FARADS = 0.2e-12
 CURRENT_LOAD_OHMS = 1e3
 CURRENT_SECTIONS = 10
-
-PS = 1e12
 
 
 @dataclass(frozen=True)
@@ -106,7 +104,7 @@ def current_deck() -> Deck:
     segment.add_line(netlist, wire, CURRENT_LINE_FARADS / 1e-3, 1e-3, CURRENT_SECTIONS, "ladder", near="in", far="far")
     netlist.resistor("rload", "far", "0", CURRENT_LOAD_OHMS)
 
-    # Settled levels by hand: the whole current flows through the ladder and the load
+    # Settled levels by hand, the whole current through the ladder and the load
     edges = [mna.Edge("rise", 0.0, CURRENT_START + CURRENT_EDGE / 2.0),
              mna.Edge("fall", CURRENT_FALL, CURRENT_FALL + CURRENT_EDGE / 2.0)]
     netlist.probe("in", "in", 0.0, CURRENT_AMPS * (CURRENT_LINE_OHMS + CURRENT_LOAD_OHMS), edges)
@@ -129,9 +127,9 @@ class Figure:
     probe: str
     edge: int
     sense: str
-    spice: mna.Timing
-    halved: mna.Timing
-    solver: mna.Timing
+    spice: line.Timing
+    halved: line.Timing
+    solver: line.Timing
     excess: float
     which: str
 
@@ -202,10 +200,6 @@ def m5w4_ladder(stack, folder: Path, jobs: int | None) -> foster.Ladder:
                          f"so the solver decks have no ladder")
     reference = fit.read_reference(folder / f"{CASE}_{CORNER}.csv")
     return foster.synthesise(result.model, reference.frequency, foster.SECTIONS, f"{CASE} at {CORNER}")
-
-
-def describe(timing: mna.Timing) -> str:
-    return f"delay {timing.delay * PS:.3f} ps, slew {timing.slew * PS:.3f} ps"
 
 
 def report(results: list[DeckResult], wire: foster.Ladder, per_metre: float) -> str:

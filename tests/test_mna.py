@@ -7,6 +7,7 @@ import pytest
 
 from jiskin import mna
 from jiskin.char import ngspice
+from jiskin.line import Timing
 from jiskin.mna import Edge, Limits, MnaError, Netlist, Pwl, Result
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -470,7 +471,7 @@ out_2_slew          =  1.386300e-10 targ=  2.400000e-09 trig=  2.261370e-09
 def test_reference_figures_read_each_measure():
     figures = mna.reference_figures(two_edge_probe(), MEASURES)
 
-    assert figures == {("out", 1): mna.Timing(1e-10, 1.386294e-10), ("out", 2): mna.Timing(2e-10, 1.3863e-10)}
+    assert figures == {("out", 1): Timing(1e-10, 1.386294e-10), ("out", 2): Timing(2e-10, 1.3863e-10)}
 
 
 @pytest.mark.parametrize("output, message", [

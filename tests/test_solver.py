@@ -4,7 +4,7 @@ import pytest
 from conftest import ROUND_M5W4
 from jiskin import mna, solver
 from jiskin.ladder import StageError
-from jiskin.line import RAMP_START, SLEW_SHARE
+from jiskin.line import RAMP_START, SLEW_SHARE, Timing
 
 PS = 1e-12
 
@@ -21,7 +21,7 @@ def one_probe_deck() -> solver.Deck:
     return solver.Deck("one", netlist, 2e-9, 30 * PS)
 
 
-def judged(spice: mna.Timing, solved: mna.Timing, halved: mna.Timing | None = None) -> solver.Figure:
+def judged(spice: Timing, solved: Timing, halved: Timing | None = None) -> solver.Figure:
     key = ("far", 1)
     figures = solver.judge(one_probe_deck(), {key: spice}, {key: halved or spice}, {key: solved})
     assert len(figures) == 1
@@ -30,7 +30,7 @@ def judged(spice: mna.Timing, solved: mna.Timing, halved: mna.Timing | None = No
 
 @pytest.mark.parametrize("delay, passes", [(101.1, False), (100.9, True), (98.9, False), (99.1, True)])
 def test_solver_delay_against_one_percent(delay, passes):
-    figure = judged(mna.Timing(100 * PS, 200 * PS), mna.Timing(delay * PS, 200 * PS))
+    figure = judged(Timing(100 * PS, 200 * PS), Timing(delay * PS, 200 * PS))
 
     assert (figure.excess <= 1.0) is passes
     assert figure.which == "delay"
@@ -39,7 +39,7 @@ def test_solver_delay_against_one_percent(delay, passes):
 
 @pytest.mark.parametrize("slew, passes", [(20.55, False), (20.45, True), (19.45, False)])
 def test_solver_slew_against_the_half_picosecond_floor(slew, passes):
-    figure = judged(mna.Timing(100 * PS, 20 * PS), mna.Timing(100 * PS, slew * PS))
+    figure = judged(Timing(100 * PS, 20 * PS), Timing(100 * PS, slew * PS))
 
     assert (figure.excess <= 1.0) is passes
     assert figure.which == "slew"
@@ -48,7 +48,7 @@ def test_solver_slew_against_the_half_picosecond_floor(slew, passes):
 
 @pytest.mark.parametrize("got, which", [((100.8, 400.8), "delay"), ((100.4, 403.2), "slew")])
 def test_solver_figure_is_the_worse_of_delay_and_slew(got, which):
-    figure = judged(mna.Timing(100 * PS, 400 * PS), mna.Timing(got[0] * PS, got[1] * PS))
+    figure = judged(Timing(100 * PS, 400 * PS), Timing(got[0] * PS, got[1] * PS))
 
     assert figure.which == which
     assert figure.excess == pytest.approx(0.8, rel=1e-6)
@@ -56,8 +56,8 @@ def test_solver_figure_is_the_worse_of_delay_and_slew(got, which):
 
 @pytest.mark.parametrize("delay, slew, which", [(0.03, 0.01, "delay"), (0.01, 0.03, "slew")])
 def test_halving_takes_the_larger_move(delay, slew, which):
-    spice = mna.Timing(100 * PS, 200 * PS)
-    figure = judged(spice, spice, mna.Timing((100 - delay) * PS, (200 + slew) * PS))
+    spice = Timing(100 * PS, 200 * PS)
+    figure = judged(spice, spice, Timing((100 - delay) * PS, (200 + slew) * PS))
 
     moved, name = figure.halving
     assert name == which
@@ -66,8 +66,8 @@ def test_halving_takes_the_larger_move(delay, slew, which):
 
 @pytest.mark.parametrize("order", [(0.02, 0.04), (0.04, 0.02)])
 def test_deck_halving_takes_the_probe_that_moves_most(order):
-    spice = mna.Timing(100 * PS, 200 * PS)
-    figures = [solver.Figure(f"p{index}", 1, "rise", spice, mna.Timing((100 + move) * PS, 200 * PS), spice, 0.0,
+    spice = Timing(100 * PS, 200 * PS)
+    figures = [solver.Figure(f"p{index}", 1, "rise", spice, Timing((100 + move) * PS, 200 * PS), spice, 0.0,
                              "delay") for index, move in enumerate(order)]
     change, figure, which = solver.DeckResult(one_probe_deck(), figures).halving()
 
@@ -79,17 +79,17 @@ def test_deck_halving_takes_the_probe_that_moves_most(order):
 @pytest.mark.parametrize("missing", ["spice", "halved", "solved"])
 def test_judge_refuses_a_missing_figure(missing):
     key = ("far", 1)
-    sets = {"spice": {key: mna.Timing(1e-10, 2e-10)}, "halved": {key: mna.Timing(1e-10, 2e-10)},
-            "solved": {key: mna.Timing(1e-10, 2e-10)}}
+    sets = {"spice": {key: Timing(1e-10, 2e-10)}, "halved": {key: Timing(1e-10, 2e-10)},
+            "solved": {key: Timing(1e-10, 2e-10)}}
     sets[missing] = {}
     with pytest.raises(StageError, match="no figure for probe far edge 1"):
         solver.judge(one_probe_deck(), sets["spice"], sets["halved"], sets["solved"])
 
 
 def test_bench_prints_every_figure_and_one_halving_per_deck():
-    spice = mna.Timing(100 * PS, 200 * PS)
-    figures = [judged(spice, mna.Timing(100.5 * PS, 200 * PS), mna.Timing(100.01 * PS, 200 * PS)),
-               judged(spice, mna.Timing(100 * PS, 201 * PS), mna.Timing(100 * PS, 200.02 * PS))]
+    spice = Timing(100 * PS, 200 * PS)
+    figures = [judged(spice, Timing(100.5 * PS, 200 * PS), Timing(100.01 * PS, 200 * PS)),
+               judged(spice, Timing(100 * PS, 201 * PS), Timing(100 * PS, 200.02 * PS))]
     text = solver.bench_text([solver.DeckResult(one_probe_deck(), figures)])
 
     values = [line.split(" = ") for line in text.splitlines() if not line.startswith("#")]
