@@ -10,7 +10,7 @@ CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__clkbuf_4
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/jiskin_$(corner).lib)
 # Keep the two stages apart, so that a change to the wire code does not characterise afresh
-WIRE_DECKS := decks/mna_tran.sp decks/segment_ac.sp
+WIRE_DECKS := decks/mna_tran.sp decks/segment_ac.sp $(wildcard decks/driver_*.sp)
 CHAR_SOURCES := jiskin/cli.py jiskin/kit.py $(filter-out $(WIRE_DECKS),$(wildcard jiskin/char/*.py decks/*.sp))
 RL_SOURCES := jiskin/cli.py jiskin/kit.py jiskin/char/corners.py jiskin/char/run.py \
 	$(addprefix jiskin/,stack.py xsection.py gmd.py filament.py edges.py hand.py plots.py rl.py)
@@ -20,15 +20,18 @@ LADDER_SOURCES := $(FIT_SOURCES) jiskin/char/deck.py jiskin/char/ngspice.py \
 	$(addprefix jiskin/,foster.py line.py segment.py ladder.py mna.py) decks/mna_tran.sp
 
 SOLVER_SOURCES := $(LADDER_SOURCES) jiskin/solver.py
+DRIVER_SOURCES := $(LADDER_SOURCES) $(CHAR_SOURCES) $(addprefix jiskin/,table.py thevenin.py driver.py playback.py) \
+	$(wildcard decks/driver_*.sp)
 
 RL_CORNERS := tt ss ff
 RL_REPORTS := $(RL_CORNERS:%=build/report/rl_%.txt)
 FIT_REPORTS := $(RL_CORNERS:%=build/report/fit_%.txt)
 LADDER_REPORTS := $(RL_CORNERS:%=build/report/ladder_%.txt)
+DRIVER_REPORTS := $(RL_CORNERS:%=build/report/driver_%.txt)
 
-.PHONY: all venv netlists lib stack rl fit ladder solver test signoff pending clean
+.PHONY: all venv netlists lib stack rl fit ladder solver driver test signoff pending clean
 
-all: lib stack rl fit ladder solver
+all: lib stack rl fit ladder solver driver
 
 venv: $(BIN)/jiskin
 
@@ -80,6 +83,12 @@ solver: build/report/solver.txt
 
 build/report/solver.txt: $(LADDER_REPORTS) $(SOLVER_SOURCES)
 	$(BIN)/jiskin solver
+
+# The table and Thevenin models of each driver at every corner, played back against the transistors
+driver: $(DRIVER_REPORTS)
+
+$(DRIVER_REPORTS) &: $(NETLISTS) $(DRIVER_SOURCES)
+	$(BIN)/jiskin driver --corner $(RL_CORNERS)
 
 # Characterise afresh, then sign off once. signoff exits 0 on PASS and OPEN only.
 test: venv netlists

@@ -18,12 +18,12 @@ holds findings 16 to 20, from a review of the plan as it was changed after the
 Filament and Model stages were built.
 
 So far we have built the first stage, which we call the spine, and the Stack,
-Cross-section, Filament, Model and Ladder stages, and the linear part of the
-Solver stage. The spine characterises sky130_fd_sc_hd__inv_2 and
+Cross-section, Filament, Model and Ladder stages, the linear part of the
+Solver stage and the driver models of inv_2 and clkbuf_4. The spine characterises sky130_fd_sc_hd__inv_2 and
 sky130_fd_sc_hd__clkbuf_4 at the tt corner in ngspice and writes the result
 as Liberty, and ``signoff run`` judges it in CI. The later stages are those
 of the architecture, section Flow. They are the other cells and corners of
-Characterise, the driver models of Solver, Bench and STA. For most rows the
+Characterise, the driver models of the other four cells, Bench and STA. For most rows the
 covering test belongs to one of those later stages. In that case the table
 names the stage, and the test stands on the pending list until it exists.
 Findings 1 to 3 are met by the Model stage, and findings 9 and 16 by the
@@ -135,8 +135,13 @@ Findings of the design review of the architecture
      - Driver playback of xor2_1 with A rising at B = 0 and at B = 1 into
        1 mm of m5w4, in spec row ``driver_playback``.
      - Solver, in its driver models, with xor2_1 characterised in the
-       Characterise stage. The playback stands on the pending list until it
-       exists.
+       Characterise stage. The driver models of inv_2 and clkbuf_4 are built,
+       and spec row ``driver_playback`` plays them back at every corner (the
+       note Driver models). It will take the xor2_1 playback of both B states
+       as two more table models once xor2_1 is characterised. The build picks
+       the one gate node on the output from the netlist and stops where it
+       finds two, so xor2_1 cannot get a table keyed on the NOR node. Until
+       then the playback stands on the pending list as ``todo:review:5``.
    * - 6
      - On 5 mm the far-end slews reach about 4 ns for inv_2, 11 ns for
        a21oi_2 and 17 ns for xor2_1 at tt, and up to 50 ns at ss. The plan

@@ -8,8 +8,9 @@ The fourth step of the method runs the ladder lines, and later the driver
 models, in our own transient solver, because the study of where the effect
 matters needs thousands of points. ngspice runs the same netlists as the
 reference. This note covers the linear part, which takes R, C, L, K and PWL
-voltage and current sources. The driver models plug into the same solver in
-the next step.
+voltage and current sources. The table current source of the driver models
+is an element of the same solver, and the note Driver models describes it and
+its Newton loop.
 
 .. list-table:: Parts
    :header-rows: 1
@@ -337,9 +338,10 @@ messages, and ``tests/test_solver.py`` holds the stage.
 What was not run
 ----------------
 
-* The driver models, the bench and the shift points are later steps.
-* The solver runs linear decks only, so it has no Newton loop and no limit on
-  Newton iterations yet.
+* The bench and the shift points are later steps.
+* The deck list of row ``solver_linear`` is linear. The table current source
+  and its Newton loop are held to ngspice by their own tests and, as a
+  reported figure, by the driver playback (the note Driver models).
 * We ran the deck list on m5w4 at tt only, as the architecture fixes it. The
   solver has not run the ladders of the other cases and corners.
 * The two backward Euler steps after a corner are first order. The coupled

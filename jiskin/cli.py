@@ -68,6 +68,15 @@ def solver(args) -> int:
     return stage.run(Path(args.ladders), Path(args.out), Path(args.report), Path(args.run))
 
 
+def driver(args) -> int:
+    from jiskin import playback
+
+    if args.bench:
+        return playback.bench(Path(args.run), Path(args.netlists), args.jobs)
+    return playback.run(args.corner or ["tt"], args.cells or list(playback.CELLS), Path(args.netlists),
+                        Path(args.out), Path(args.report), Path(args.run), args.jobs)
+
+
 def pending(args) -> int:
     from jiskin.pending import PendingError, check
 
@@ -153,6 +162,19 @@ def main(argv=None) -> int:
     command.add_argument("--bench", action="store_true",
                          help="signoff bench: solve, fit and synthesise m5w4 at tt afresh, then print the figures")
     command.set_defaults(handler=solver)
+
+    command = commands.add_parser("driver", help="build the table and Thevenin driver models and play them back")
+    command.add_argument("--corner", nargs="*", help="corners (default: tt)")
+    command.add_argument("--cells", nargs="*", help="full or short cell names (default: inv_2 and clkbuf_4)")
+    command.add_argument("--netlists", default="build/extracted")
+    command.add_argument("--out", default="build/driver")
+    command.add_argument("--report", default="build/report")
+    command.add_argument("--run", default="build/run/driver", help="folder of the ngspice runs")
+    command.add_argument("--jobs", type=int, help="worker processes (default: one per core this process may use)")
+    command.add_argument("--bench", action="store_true",
+                         help="signoff bench: build both models at the corner in SIGNOFF_CORNER and print the "
+                              "playback figures; the models and the report go under --run")
+    command.set_defaults(handler=driver)
 
     command = commands.add_parser("pending", help="check the list of unmet figures against the gate rule and print it")
     command.add_argument("--pending", default="signoff/pending")

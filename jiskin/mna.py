@@ -8,6 +8,7 @@ import scipy.sparse.linalg as sparse_linalg
 
 from jiskin.char import deck
 from jiskin.line import HIGH, LOW, Timing
+from jiskin.table import Table
 
 GROUND = "0"
 NODE = re.compile(r"[a-z0-9_]+")
@@ -34,8 +35,18 @@ LEAST_STEP = 2.0 ** -30
 # Factorisations kept at once, keyed by the step coefficient
 CACHE = 16
 
+# Newton iterations of the table sources, per time point and at the DC point
+NEWTON_LIMIT = 50
+DC_NEWTON_LIMIT = 500
+# Halvings of one Newton step whose iterate leaves its table cell without lowering the residual
+DAMPING_LIMIT = 30
+# Newton converges when no node moves by more than this and the table currents agree within AMP_TOLERANCE
+NEWTON_VOLTS = 1e-9
+
 # Reference decks for ngspice, design review finding 9
 REFERENCE_OPTIONS = "reltol=1e-5 trtol=1"
+# Numbers per line of a written table source
+LINE_NUMBERS = 8
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
@@ -69,10 +80,15 @@ def text_number(value: float) -> str:
 
 @dataclass(frozen=True)
 class Pwl:
-    """A piecewise-linear waveform, held at its first value before its first time and at its last after."""
+    """A piecewise-linear waveform, held at its first value before its first time and at its last after.
+
+    A sampled waveform, such as a node recorded from ngspice, has no corners of its own: the solver
+    takes no restart at its points, and its whole moving span counts as one edge for the largest step.
+    """
 
     times: tuple
     values: tuple
+    sampled: bool = False
 
     def __post_init__(self):
         times = tuple(_value("PWL time", time) for time in self.times)
@@ -92,9 +108,15 @@ class Pwl:
         return float(np.interp(time, self.times, self.values))
 
     def edges(self) -> list[float]:
-        """Durations of the segments along which the value changes."""
-        return [later - earlier for earlier, later, before, after
-                in zip(self.times, self.times[1:], self.values, self.values[1:]) if after != before]
+        """Durations of the segments along which the value changes, or of the moving span if sampled."""
+        moving = [(earlier, later) for earlier, later, before, after
+                  in zip(self.times, self.times[1:], self.values, self.values[1:]) if after != before]
+        if self.sampled and moving:
+            return [moving[-1][1] - moving[0][0]]
+        return [later - earlier for earlier, later in moving]
+
+    def corners(self) -> list[float]:
+        return [] if self.sampled else [time for time in self.times if time > 0.0]
 
     def text(self) -> str:
         pairs = " ".join(f"{text_number(time)} {text_number(value)}" for time, value in zip(self.times, self.values))
@@ -159,8 +181,47 @@ class CurrentSource:
     letter = "i"
 
 
-KINDS = (Resistor, Capacitor, Inductor, Coupling, VoltageSource, CurrentSource)
-LETTERS = {kind.letter: kind for kind in KINDS}
+@dataclass(frozen=True)
+class TableCurrent:
+    """A current into output from ground, read from a table over the control and output voltages."""
+
+    name: str
+    control: str
+    output: str
+    table: Table
+    letter = "b"
+
+    def line(self) -> str:
+        """The ngspice B-source, a sum over output points of a hat in v(output) times a row in v(control).
+
+        That sum is the bilinear interpolation of the table. Each hat has two zero points beyond its
+        neighbours where the axis has them, so that ngspice's pwl, which continues its end segments,
+        continues the edge cells linearly outside the axes as the solver does.
+        """
+        table = self.table
+        second = table.second
+        terms = []
+        for j in range(len(second)):
+            around = range(max(0, j - 2), min(len(second), j + 3))
+            hat = [number for k in around for number in (second[k], 1.0 if k == j else 0.0)]
+            row = [number for i, point in enumerate(table.first) for number in (point, table.values[i][j])]
+            terms.append(f"pwl(v({self.output}), {_numbers(hat)})*pwl(v({self.control}), {_numbers(row)})")
+        words = f"{self.name} 0 {self.output} i = {' + '.join(terms)}".split(" ")
+        lines = [[]]
+        for word in words:
+            if len(lines[-1]) >= 2 * LINE_NUMBERS:
+                lines.append([])
+            lines[-1].append(word)
+        return "\n+ ".join(" ".join(line) for line in lines)
+
+
+def _numbers(values) -> str:
+    return ", ".join(text_number(value) for value in values)
+
+
+KINDS = (Resistor, Capacitor, Inductor, Coupling, VoltageSource, CurrentSource, TableCurrent)
+# Kinds that a flat deck is read back into
+LETTERS = {kind.letter: kind for kind in KINDS if kind is not TableCurrent}
 
 
 @dataclass(frozen=True)
@@ -228,6 +289,14 @@ class Netlist:
             if not 0.0 < abs(k) < 1.0:
                 raise MnaError(f"{self.title}: coupling {name} is {k!r}; a coupling lies strictly between -1 "
                                f"and 1 and is not 0")
+        elif isinstance(element, TableCurrent):
+            _node(f"{self.title}: {name} control node", element.control)
+            _node(f"{self.title}: {name} output node", element.output)
+            if element.output == GROUND or element.control == element.output:
+                raise MnaError(f"{self.title}: table source {name} drives {element.output} from control "
+                               f"{element.control}; its output is neither ground nor its control")
+            if not isinstance(element.table, Table):
+                raise MnaError(f"{self.title}: table source {name} has no table")
         else:
             _node(f"{self.title}: {name} node", element.a)
             _node(f"{self.title}: {name} node", element.b)
@@ -271,17 +340,25 @@ class Netlist:
         """Every node but ground, in order of first use."""
         seen = {}
         for element in self.elements:
-            if not isinstance(element, Coupling):
-                for node in (element.a, element.b):
-                    if node != GROUND:
-                        seen.setdefault(node, None)
+            if isinstance(element, TableCurrent):
+                ends = (element.control, element.output)
+            elif isinstance(element, Coupling):
+                ends = ()
+            else:
+                ends = (element.a, element.b)
+            for node in ends:
+                if node != GROUND:
+                    seen.setdefault(node, None)
         return list(seen)
+
+    def drivers(self) -> list[TableCurrent]:
+        return [element for element in self.elements if isinstance(element, TableCurrent)]
 
     def sources(self) -> list:
         return [element for element in self.elements if isinstance(element, (VoltageSource, CurrentSource))]
 
     def check(self) -> None:
-        """Every node needs a path to ground through resistors, inductors and voltage sources."""
+        """Every node needs a path to ground through resistors, inductors, voltage sources or table outputs."""
         nodes = self.nodes()
         if not nodes:
             raise MnaError(f"{self.title}: no elements")
@@ -296,6 +373,8 @@ class Netlist:
         for element in self.elements:
             if isinstance(element, (Resistor, Inductor, VoltageSource)):
                 parent[root(element.a)] = root(element.b)
+            elif isinstance(element, TableCurrent):
+                parent[root(element.output)] = root(GROUND)
         floating = [node for node in nodes if root(node) != root(GROUND)]
         if floating:
             raise MnaError(f"{self.title}: node {floating[0]} has no DC path to ground"
@@ -314,12 +393,14 @@ class Netlist:
         return min(edges) / EDGE_STEPS
 
     def corners(self) -> list[float]:
-        return sorted({time for source in self.sources() for time in source.wave.times if time > 0.0})
+        return sorted({time for source in self.sources() for time in source.wave.corners()})
 
     def element_lines(self) -> list[str]:
         lines = []
         for element in self.elements:
-            if isinstance(element, Coupling):
+            if isinstance(element, TableCurrent):
+                lines.append(element.line())
+            elif isinstance(element, Coupling):
                 lines.append(f"{element.name} {element.first} {element.second} {text_number(element.value)}")
             elif isinstance(element, (VoltageSource, CurrentSource)):
                 lines.append(f"{element.name} {element.a} {element.b} {element.wave.text()}")
@@ -336,22 +417,29 @@ class Netlist:
         self.check()
         if "\n" in self.title:
             raise MnaError("a title is one line")
-        # Measure delay and slew as trig and targ differences, which ngspice keeps to seven digits of
-        # the difference, not of the absolute time
-        measures = []
-        for probe in self.probes:
-            node = f"v({probe.node})"
-            for number, edge in enumerate(probe.edges, start=1):
-                first, last = (LOW, HIGH) if edge.sense == "rise" else (HIGH, LOW)
-                crossing = f"{edge.sense}=1 td={text_number(edge.after)}"
-                name = f"{probe.name}_{number}"
-                measures.append(f"meas tran {name}_delay trig at={text_number(edge.reference)} "
-                                f"targ {node} val={text_number(probe.level(MIDDLE))} {crossing}")
-                measures.append(f"meas tran {name}_slew trig {node} val={text_number(probe.level(first))} {crossing} "
-                                f"targ {node} val={text_number(probe.level(last))} {crossing}")
         return deck.render("mna_tran.sp", title=self.title, options=REFERENCE_OPTIONS,
                            elements="\n".join(self.element_lines()), step=text_number(max_step),
-                           stop=text_number(stop), measures="\n".join(measures))
+                           stop=text_number(stop), measures="\n".join(measure_lines(self.probes)))
+
+
+def measure_lines(probes) -> list[str]:
+    """ngspice measures of the delay and slew of each probe's edges.
+
+    Delay and slew are trig and targ differences, which ngspice keeps to seven digits of the
+    difference, not of the absolute time.
+    """
+    measures = []
+    for probe in probes:
+        node = f"v({probe.node})"
+        for number, edge in enumerate(probe.edges, start=1):
+            first, last = (LOW, HIGH) if edge.sense == "rise" else (HIGH, LOW)
+            crossing = f"{edge.sense}=1 td={text_number(edge.after)}"
+            name = f"{probe.name}_{number}"
+            measures.append(f"meas tran {name}_delay trig at={text_number(edge.reference)} "
+                            f"targ {node} val={text_number(probe.level(MIDDLE))} {crossing}")
+            measures.append(f"meas tran {name}_slew trig {node} val={text_number(probe.level(first))} {crossing} "
+                            f"targ {node} val={text_number(probe.level(last))} {crossing}")
+    return measures
 
 
 def parse_number(word: str) -> float:
@@ -444,6 +532,7 @@ class System:
     sources: list
     states: np.ndarray
     tolerance_floor: np.ndarray
+    drivers: list = field(default_factory=list)
 
     def b(self, time: float) -> np.ndarray:
         vector = np.zeros(self.size)
@@ -482,6 +571,7 @@ def assemble(netlist: Netlist) -> System:
 
     inductance = {}
     sources = []
+    drivers = []
     for element in netlist.elements:
         if isinstance(element, Resistor):
             two_port(g_rows, g_cols, g_values, element.a, element.b, 1.0 / element.value)
@@ -504,6 +594,8 @@ def assemble(netlist: Netlist) -> System:
             row = branch_rows[element.name]
             branch(row, element.a, element.b)
             sources.append((np.array([row]), np.array([1.0]), element.wave))
+        elif isinstance(element, TableCurrent):
+            drivers.append(Driver(element.name, index[element.output], at(element.control), element.table))
         elif isinstance(element, CurrentSource):
             rows, signs = [], []
             for node, sign in ((at(element.a), -1.0), (at(element.b), 1.0)):
@@ -521,7 +613,137 @@ def assemble(netlist: Netlist) -> System:
     currents = [branch_rows[name] for name in inductance]
     states = np.array(charged + currents, dtype=int)
     floor = np.array([VOLT_TOLERANCE] * len(charged) + [AMP_TOLERANCE] * len(currents))
-    return System(size, index, g, c, sources, states, floor)
+    return System(size, index, g, c, sources, states, floor, drivers)
+
+
+@dataclass(frozen=True)
+class Driver:
+    """A table source by its rows: output, control (None for ground) and its table."""
+
+    name: str
+    output: int
+    control: int | None
+    table: Table
+
+    def point(self, x: np.ndarray) -> tuple[float, float]:
+        return (0.0 if self.control is None else float(x[self.control])), float(x[self.output])
+
+    def cell(self, x: np.ndarray) -> tuple[int, int]:
+        return self.table.cell(*self.point(x), extend=True)
+
+
+def _drive(drivers: list, x: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Table currents at a solution, with their slopes over the control and the output voltage."""
+    values, by_control, by_output = (np.empty(len(drivers)) for _ in range(3))
+    for number, driver in enumerate(drivers):
+        values[number], by_control[number], by_output[number] = driver.table.slope(*driver.point(x), extend=True)
+    return values, by_control, by_output
+
+
+def _cells(drivers: list, x: np.ndarray) -> list:
+    return [driver.cell(x) for driver in drivers]
+
+
+def _settle(title: str, drivers: list, x_linear: np.ndarray, response: np.ndarray, currents: np.ndarray,
+            time: float) -> tuple[np.ndarray, np.ndarray]:
+    """Solution of one step with its table currents, by Newton on those currents.
+
+    The linear part is solved once; the response holds the solution for a unit current into each
+    driver's output, so the solution is x_linear + response @ currents. A step whose iterate leaves
+    its table cell is halved until the residual falls, because the slope jumps at cell edges.
+    """
+    rows = {number: (driver.control, driver.output) for number, driver in enumerate(drivers)}
+    x = x_linear + response @ currents
+    values, by_control, by_output = _drive(drivers, x)
+    residual = currents - values
+    for _ in range(NEWTON_LIMIT):
+        jacobian = np.eye(len(drivers))
+        for number, (control, output) in rows.items():
+            jacobian[number] -= by_output[number] * response[output]
+            if control is not None:
+                jacobian[number] -= by_control[number] * response[control]
+        delta = np.linalg.solve(jacobian, -residual)
+        cells = _cells(drivers, x)
+        scale = 1.0
+        for _ in range(DAMPING_LIMIT):
+            trial = currents + scale * delta
+            x_trial = x_linear + response @ trial
+            trial_values, trial_control, trial_output = _drive(drivers, x_trial)
+            trial_residual = trial - trial_values
+            if _cells(drivers, x_trial) == cells or np.max(np.abs(trial_residual)) < np.max(np.abs(residual)):
+                break
+            scale *= 0.5
+        else:
+            raise MnaError(f"{title}: Newton step of the table sources found no lower residual after "
+                           f"{DAMPING_LIMIT} halvings at {time:.6g} s")
+        moved = np.max(np.abs((x_trial - x)[[row for pair in rows.values() for row in pair if row is not None]]))
+        currents, x, residual = trial, x_trial, trial_residual
+        by_control, by_output = trial_control, trial_output
+        if moved <= NEWTON_VOLTS and np.max(np.abs(residual)) <= AMP_TOLERANCE:
+            return x, currents
+    raise MnaError(f"{title}: table sources not converged in {NEWTON_LIMIT} Newton steps at {time:.6g} s")
+
+
+def _operating_point(title: str, system: System) -> np.ndarray:
+    """DC solution at t = 0, by damped Newton on the whole system when it holds table sources."""
+    b = system.b(0.0)
+    if not system.drivers:
+        try:
+            return sparse_linalg.splu(system.g.tocsc()).solve(b)
+        except RuntimeError as error:
+            raise MnaError(f"{title}: singular DC matrix: {error}") from None
+
+    drivers = system.drivers
+    outputs = [driver.output for driver in drivers]
+
+    def residual_at(x):
+        values, by_control, by_output = _drive(drivers, x)
+        residual = system.g @ x - b
+        np.subtract.at(residual, outputs, values)
+        return residual, by_control, by_output
+
+    x = np.zeros(system.size)
+    residual, by_control, by_output = residual_at(x)
+    for _ in range(DC_NEWTON_LIMIT):
+        rows, cols, entries = [], [], []
+        for number, driver in enumerate(drivers):
+            rows.append(driver.output)
+            cols.append(driver.output)
+            entries.append(-by_output[number])
+            if driver.control is not None:
+                rows.append(driver.output)
+                cols.append(driver.control)
+                entries.append(-by_control[number])
+        jacobian = system.g + sparse.csc_matrix((entries, (rows, cols)), shape=(system.size, system.size))
+        try:
+            delta = sparse_linalg.splu(jacobian.tocsc()).solve(-residual)
+        except RuntimeError as error:
+            raise MnaError(f"{title}: singular DC matrix with the table sources: {error}") from None
+        cells = _cells(drivers, x)
+        scale = 1.0
+        for _ in range(DAMPING_LIMIT):
+            trial = x + scale * delta
+            trial_residual, trial_control, trial_output = residual_at(trial)
+            if _cells(drivers, trial) == cells or np.max(np.abs(trial_residual)) < np.max(np.abs(residual)):
+                break
+            scale *= 0.5
+        else:
+            raise MnaError(f"{title}: DC Newton step found no lower residual after {DAMPING_LIMIT} halvings")
+        moved = np.max(np.abs(trial - x))
+        x, residual, by_control, by_output = trial, trial_residual, trial_control, trial_output
+        if moved <= NEWTON_VOLTS and np.max(np.abs(residual)) <= AMP_TOLERANCE:
+            return x
+    raise MnaError(f"{title}: DC point not converged in {DC_NEWTON_LIMIT} Newton steps")
+
+
+def _inside(title: str, drivers: list, x: np.ndarray, time: float) -> None:
+    for driver in drivers:
+        control, output = driver.point(x)
+        if not driver.table.inside(control, output):
+            table = driver.table
+            raise MnaError(f"{title}: table source {driver.name} leaves its table at {time:.6g} s, with control "
+                           f"{control:.4f} V and output {output:.4f} V against axes {table.first[0]:.4f} to "
+                           f"{table.first[-1]:.4f} V and {table.second[0]:.4f} to {table.second[-1]:.4f} V")
 
 
 @dataclass
@@ -560,23 +782,37 @@ def transient(netlist: Netlist, stop: float, nodes=None, limits: Limits | None =
     cache = {}
     factorisations = 0
 
-    def solver(alpha):
+    drivers = system.drivers
+    injection = np.zeros((system.size, len(drivers)))
+    for number, driver in enumerate(drivers):
+        injection[driver.output, number] = 1.0
+
+    def factor(alpha):
         nonlocal factorisations
         if alpha not in cache:
             if len(cache) >= CACHE:
                 cache.pop(next(iter(cache)))
             try:
-                cache[alpha] = sparse_linalg.splu((system.g + alpha * system.c).tocsc())
+                lu = sparse_linalg.splu((system.g + alpha * system.c).tocsc())
             except RuntimeError as error:
                 raise MnaError(f"{netlist.title}: singular matrix at step coefficient {alpha:.4g}: {error}") from None
+            cache[alpha] = (lu, lu.solve(injection) if drivers else None)
             factorisations += 1
-        return cache[alpha].solve
+        return cache[alpha]
 
-    # DC point with the sources at t = 0
-    try:
-        x = sparse_linalg.splu(system.g.tocsc()).solve(system.b(0.0))
-    except RuntimeError as error:
-        raise MnaError(f"{netlist.title}: singular DC matrix: {error}") from None
+    def solve(alpha, rhs, when):
+        lu, response = factor(alpha)
+        x_linear = lu.solve(rhs)
+        if not drivers:
+            return x_linear
+        x_next, found = _settle(netlist.title, drivers, x_linear, response, currents, when)
+        settled[:] = found
+        return x_next
+
+    x = _operating_point(netlist.title, system)
+    _inside(netlist.title, drivers, x, 0.0)
+    currents = _drive(drivers, x)[0] if drivers else np.zeros(0)
+    settled = currents.copy()
     y = np.zeros(system.size)
     cx = system.c @ x
 
@@ -599,12 +835,12 @@ def transient(netlist: Netlist, stop: float, nodes=None, limits: Limits | None =
         next_time = time + clipped
         if euler > 0:
             alpha = 1.0 / clipped
-            x_next = solver(alpha)(system.b(next_time) + alpha * cx)
+            x_next = solve(alpha, system.b(next_time) + alpha * cx, next_time)
             cx_next = system.c @ x_next
             y_next = alpha * (cx_next - cx)
         else:
             alpha = 2.0 / clipped
-            x_next = solver(alpha)(system.b(next_time) + alpha * cx + y)
+            x_next = solve(alpha, system.b(next_time) + alpha * cx + y, next_time)
             cx_next = system.c @ x_next
             y_next = alpha * (cx_next - cx) - y
 
@@ -632,6 +868,9 @@ def transient(netlist: Netlist, stop: float, nodes=None, limits: Limits | None =
         steps += 1
         time = next_time
         x, y, cx = x_next, y_next, cx_next
+        if drivers:
+            _inside(netlist.title, drivers, x, time)
+            currents = settled.copy()
         times.append(time)
         samples.append(x[where].copy())
         history.append((time, x[system.states].copy()))
@@ -715,11 +954,16 @@ def measure(netlist: Netlist, result: Result) -> dict:
     return figures
 
 
-MEASURE = re.compile(r"^([a-z0-9_]+)\s+=\s+(\S+)(?:\s+targ=|\s*$)")
+MEASURE = re.compile(r"^([a-z0-9_]+)\s*=\s*(\S+)(?:\s+(?:targ|at)=|\s*$)")
 
 
 def reference_figures(netlist: Netlist, output: str) -> dict:
     """Delay and slew of every probe's edges from the measure lines of ngspice on the netlist's deck."""
+    return probe_figures(netlist.title, netlist.probes, output)
+
+
+def measured_values(title: str, output: str) -> dict:
+    """Every measure that ngspice printed, by name; a repeated name or a garbled value is an error."""
     values = {}
     for line in output.splitlines():
         match = MEASURE.match(line.strip().lower())
@@ -729,23 +973,28 @@ def reference_figures(netlist: Netlist, output: str) -> dict:
         try:
             value = float(text)
         except ValueError:
-            raise MnaError(f"{netlist.title}: ngspice measure {name} is {text!r}, not a number") from None
+            raise MnaError(f"{title}: ngspice measure {name} is {text!r}, not a number") from None
         if name in values:
-            raise MnaError(f"{netlist.title}: ngspice printed measure {name} twice")
+            raise MnaError(f"{title}: ngspice printed measure {name} twice")
         values[name] = value
+    return values
 
+
+def probe_figures(title: str, probes, output: str) -> dict:
+    """Delay and slew of the probes' edges from the measure lines that measure_lines wrote."""
+    values = measured_values(title, output)
     figures = {}
-    for probe in netlist.probes:
+    for probe in probes:
         for number in range(1, len(probe.edges) + 1):
             found = []
             for figure in ("delay", "slew"):
                 name = f"{probe.name}_{number}_{figure}"
                 if name not in values:
-                    raise MnaError(f"{netlist.title}: ngspice gave no measure {name}")
+                    raise MnaError(f"{title}: ngspice gave no measure {name}")
                 if not math.isfinite(values[name]):
-                    raise MnaError(f"{netlist.title}: ngspice measure {name} is {values[name]}")
+                    raise MnaError(f"{title}: ngspice measure {name} is {values[name]}")
                 found.append(values[name])
             if found[1] <= 0.0:
-                raise MnaError(f"{netlist.title}: ngspice slew of probe {probe.name} edge {number} is {found[1]!r} s")
+                raise MnaError(f"{title}: ngspice slew of probe {probe.name} edge {number} is {found[1]!r} s")
             figures[(probe.name, number)] = Timing(*found)
     return figures

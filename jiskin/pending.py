@@ -82,6 +82,11 @@ GATES = frozenset({
 })
 
 
+# Figures of a built bench that it does not print yet. The wire bench of step 5 joins the driver
+# playback in bench "bench", whose command prints playback_excess alone today.
+UNPRINTED = {"bench": frozenset({"full_excess", "shift_excess", "sdf_wire_excess"})}
+
+
 def gate_problems(rows: list[Row], config: dict, name: str) -> list[str]:
     """Gates may stand on the list only while their bench is not built; other built rows only as a miss."""
     benches = {bench["name"] for bench in config.get("bench", [])}
@@ -98,7 +103,9 @@ def gate_problems(rows: list[Row], config: dict, name: str) -> list[str]:
             if spec is None:
                 problems.append(f"line {row.line}: {row.key} names no [[spec]] row")
                 continue
-            bench = spec["figure"].split(".", 1)[0]
+            bench, _, figure = spec["figure"].partition(".")
+            if figure in UNPRINTED.get(bench, ()):
+                bench = None
             if bench in benches and parts[2] in GATES:
                 problems.append(f"line {row.line}: {row.key} is a gate whose bench {bench} is built, so it must be met")
             elif bench in benches and not row.reason.startswith(MISSED):

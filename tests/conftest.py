@@ -68,3 +68,16 @@ def m5w4_tt_reference(wire_stack, tmp_path_factory):
 @pytest.fixture(scope="session")
 def m5w4_ss_reference(wire_stack, tmp_path_factory):
     return solved_reference("m5w4", "ss", wire_stack, tmp_path_factory.mktemp("reference"))
+
+
+def agrees(ours: float, reference: float) -> bool:
+    """Within 1% or 0.5 ps, whichever is looser."""
+    return abs(ours - reference) <= max(0.01 * abs(reference), 0.5e-12)
+
+
+def assert_figures_agree(ours: dict, reference: dict):
+    assert ours.keys() == reference.keys()
+    for key in ours:
+        for figure in ("delay", "slew"):
+            mine, theirs = getattr(ours[key], figure), getattr(reference[key], figure)
+            assert agrees(mine, theirs), f"{key} {figure}: {mine:.5g} s against ngspice {theirs:.5g} s"

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import assert_figures_agree
 from jiskin import mna
 from jiskin.char import ngspice
 from jiskin.line import Timing
@@ -13,19 +14,6 @@ from jiskin.mna import Edge, Limits, MnaError, Netlist, Pwl, Result
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
 NS = 1e-9
-
-
-def agrees(ours: float, reference: float) -> bool:
-    """Within 1% or 0.5 ps, whichever is looser."""
-    return abs(ours - reference) <= max(0.01 * abs(reference), 0.5 * PS)
-
-
-def assert_figures_agree(ours: dict, reference: dict):
-    assert ours.keys() == reference.keys()
-    for key in ours:
-        for figure in ("delay", "slew"):
-            mine, theirs = getattr(ours[key], figure), getattr(reference[key], figure)
-            assert agrees(mine, theirs), f"{key} {figure}: {mine:.5g} s against ngspice {theirs:.5g} s"
 
 
 def rising_crossings(result: Result, node: str, level: float, count: int) -> list:

@@ -123,3 +123,25 @@ def test_every_figure_is_unlisted_without_a_row():
     from jiskin.pending import unlisted
 
     assert unlisted(["fit_r 1.275"], None) == ["fit_r 1.275"]
+
+
+def test_rows_that_the_shared_bench_does_not_print_yet_stay_unbuilt():
+    config = read_config(ROOT / "signoff" / "jiskin.toml")
+    assert gate_problems(rows(("jiskin:spec:shift", "not built yet; no study points")), config, "jiskin") == []
+    problems = gate_problems(rows(("jiskin:spec:driver_playback", "not built yet")), config, "jiskin")
+    assert "is a gate whose bench bench is built" in problems[0]
+
+
+def test_shared_bench_prints_every_figure_but_the_unprinted_ones():
+    from jiskin.ladder import describe
+    from jiskin.line import Timing
+    from jiskin.pending import UNPRINTED
+    from jiskin.playback import Playback, bench_text
+
+    figure = Timing(100e-12, 50e-12)
+    text = bench_text([Playback("inv_2", "rise", "10fF", "out", figure, figure, figure)], "tt")
+    printed = {line.split(" = ")[0] for line in text.splitlines() if not line.startswith("#")}
+    config = read_config(ROOT / "signoff" / "jiskin.toml")
+    wanted = {spec["figure"].split(".", 1)[1] for spec in config["spec"] if spec["figure"].startswith("bench.")}
+    assert printed == wanted - UNPRINTED["bench"]
+    assert describe(figure) in text
