@@ -166,11 +166,12 @@ Thevenin baseline
 
 The fit meets the delay and the slew at the load and leaves the delay slope
 over the load free. A resistance that met the slope as well would need a slew
-of twice the slope times the load. Below about 20 fF the cells' slews fall
-short of that, and near 1 pF the slew of inv_2 at tt grows only 1.43 times as
-fast as its delay on the rise and 1.32 times on the fall, in the Thevenin
-sweep of the model file, where an RC gives twice. No single resistance meets all three at
-those ends of the sweep. The resistance therefore follows the load, and the
+of at least twice the slope times the load. In the Thevenin sweeps of the six
+model files, the cells' slews fall to 0.66 to 0.98 of that from about 12 fF
+up, because the output of a cell is not an exponential, so no single
+resistance meets all three there. Near 1 pF the slew of inv_2 at tt grows
+only 1.43 times as fast as its delay on the rise and 1.32 times on the fall,
+where an RC gives twice. The resistance therefore follows the load, and the
 report gives it at each lumped load. On the rise of inv_2 at tt it is
 4571.4 ohm into 10 fF and 3790.5 ohm into 1 pF.
 
@@ -213,7 +214,7 @@ gives the bias points of the small-signal runs, for inv_2 as well.
 The recording load is 10 fF, the lightest of the playback loads. There the
 slews run from 32 to 87 ps in the reports, so the slew bound is the 2 ps floor
 or little above it, 4.4 ps at most. The cell's own output and Miller
-capacitance, 2.0 to 4.0 fF, is a fifth to two fifths of the load. The
+capacitance, 1.9 to 4.0 fF, is a fifth to two fifths of the load. The
 recorded wave is fixed, so in playback the control node does not feel the
 load back through the cell. The playback shows the cost of that at the
 heavier loads. Into 100 fF the table model of clkbuf_4 runs late in delay by
@@ -280,6 +281,12 @@ which continues its end segments, continues the edge cells linearly beyond the
 axes as the solver does. No instance in a playback deck carries ``m=``, so each
 instance stands for one cell.
 
+Every parameter of a subcircuit must be given. The defaults (``start`` of
+-1 s, ``ramp`` of -1 s, ``r`` of 0) give falling PWL times or a resistor of
+zero, which ngspice mends with a warning, and our ngspice runner fails a run
+on either warning. ``tests/test_driver.py`` runs an instance with each
+parameter left out.
+
 In the solver
 -------------
 
@@ -307,7 +314,9 @@ path to ground.
   the time, both voltages and the axes.
 * The recorded control of clkbuf_4 is a sampled PWL. It has no corners, so the
   step takes no backward Euler restart at its samples and need not land on
-  them, and its whole moving span counts as one edge for the largest step.
+  them. Its edge for the largest step is its 20% to 80% time between its
+  first and last value, over 0.6, since the recorded node drifts by
+  microvolts long after its edge.
 
 The step control and the measurement are those of the note The MNA transient
 solver, section Method. In the solver the receiver at the far end is its pin A
@@ -380,9 +389,11 @@ here from the same run of ``jiskin driver --corner tt ss ff``.
   a run, the fastest measured slew over 0.6 names the edge. A run whose step
   was coarser than a fiftieth of it runs once more at half of what it asks,
   and one that still breaks the rule stops the playback.
-* Every probe must end within 1% of the supply of its rail. The output of the
-  table model must stay inside the table's output axis, which ngspice does not
-  check by itself, so the deck measures its highest and lowest value.
+* Every probe of the transistor run must end within 1% of the supply of its
+  rail. The model runs are judged on their edges alone (section Planted
+  fault), and the output of the table model must stay inside the table's
+  output axis, which ngspice does not check by itself, so the deck measures
+  its highest and lowest value.
 
 The bench, ``jiskin driver --bench``, builds both models afresh at the corner
 that signoff names and plays them back in ngspice alone. It prints
@@ -412,19 +423,19 @@ at each corner, the figure of the first line of the table below.
      - 36
      - 0.941 (clkbuf_4 fall 10fF out)
      - 0.168 (clkbuf_4 fall 5mm out)
-     - 0.943 (clkbuf_4 fall 10fF out)
+     - 0.947 (clkbuf_4 fall 10fF out)
      - 0.152 (clkbuf_4 fall 5mm out)
    * - ss
      - 36
      - 0.828 (clkbuf_4 fall 10fF out)
      - 0.150 (clkbuf_4 fall 5mm out)
-     - 0.832 (clkbuf_4 fall 10fF out)
+     - 0.837 (clkbuf_4 fall 10fF out)
      - 0.135 (clkbuf_4 fall 5mm out)
    * - ff
      - 36
      - 0.782 (clkbuf_4 fall 10fF out)
      - 0.143 (clkbuf_4 fall 5mm out)
-     - 0.785 (clkbuf_4 fall 10fF out)
+     - 0.784 (clkbuf_4 fall 10fF out)
      - 0.125 (clkbuf_4 fall 5mm out)
 
 The next table gives, for each cell, corner and load, the worst excess over
@@ -572,14 +583,14 @@ Only the table model in ngspice is gated. The other three columns are reported.
      - 10fF
      - 0.941 (fall out slew)
      - 0.001
-     - 0.943
+     - 0.947
      - 0.001
    * - clkbuf_4
      - tt
      - 100fF
      - 0.550 (rise out delay)
      - 0.002
-     - 0.551
+     - 0.550
      - 0.002
    * - clkbuf_4
      - tt
@@ -614,14 +625,14 @@ Only the table model in ngspice is gated. The other three columns are reported.
      - 10fF
      - 0.828 (fall out slew)
      - 0.001
-     - 0.832
+     - 0.837
      - 0.002
    * - clkbuf_4
      - ss
      - 100fF
      - 0.715 (rise out delay)
      - 0.001
-     - 0.717
+     - 0.716
      - 0.002
    * - clkbuf_4
      - ss
@@ -635,7 +646,7 @@ Only the table model in ngspice is gated. The other three columns are reported.
      - 1mm
      - 0.419 (rise out delay)
      - 0.057
-     - 0.426
+     - 0.425
      - 0.038
    * - clkbuf_4
      - ss
@@ -656,7 +667,7 @@ Only the table model in ngspice is gated. The other three columns are reported.
      - 10fF
      - 0.782 (fall out slew)
      - 0.000
-     - 0.785
+     - 0.784
      - 0.001
    * - clkbuf_4
      - ff
@@ -677,7 +688,7 @@ Only the table model in ngspice is gated. The other three columns are reported.
      - 1mm
      - 0.501 (fall out delay)
      - 0.069
-     - 0.552
+     - 0.551
      - 0.060
    * - clkbuf_4
      - ff
@@ -705,7 +716,7 @@ Only the table model in ngspice is gated. The other three columns are reported.
   load it meets the sweep's delay and slew at that load by construction, so
   its figures there, 0.032 or under, show how closely the sweep and its pchip
   reading match the playback run, not how good the model is.
-* The solver figures follow those of ngspice, with the table model at 0.943
+* The solver figures follow those of ngspice, with the table model at 0.947
   against 0.941 at tt. On the lines the solver takes the receiver as its pin
   capacitance where ngspice runs its transistors, so those columns do not
   compare the solvers alone.
@@ -758,9 +769,16 @@ Tests
   midpoint and the worst playback in both orders, and holds the playback
   gate just past and inside 5% and 2 ps. It compares the tt table of inv_2 at
   two points with a separate ngspice ``.op`` of the transistors within 1%,
-  and the Thevenin resistance of inv_2's fall at 1 pF with the slopes of the
+  and the Thevenin resistance of inv_2's fall at 1 pF, from the model's own
+  sweep of the transistors at 0.5, 1 and 2 pF, with the slopes of the
   committed Liberty, R ln 4 against the transition slope within 10% and R
   against the delay slope within a factor of 1.6.
+* ``tests/test_playback.py`` measures synthetic waves that finish, stall
+  below 20%, between 20% and 50% and between 50% and 80%, holds the lower
+  bounds of an unfinished edge just past and inside 1 and in both orders,
+  refuses garbled waves, capacitance records and recorded edges, and holds
+  the delivered charge of an RC step and the effective capacitance of a line
+  to hand values.
 * ``tests/test_thevenin.py`` holds the ramp response, the crossings, the fit
   and the effective capacitance to hand values and their error paths.
 * ``tests/test_pending.py`` checks that the bench prints the figures of every

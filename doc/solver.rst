@@ -87,7 +87,9 @@ mutual inductances in the branch rows of C.
   up to four times. A step whose estimate is under an eighth of the bound
   doubles, up to the largest step.
 * Steps are the largest step over a power of two, except where a corner
-  clips one. The largest step is a fiftieth of the shortest source edge.
+  clips one. The largest step is a fiftieth of the shortest source edge. A
+  sampled wave, such as a recorded node, counts its 20% to 80% time over 0.6
+  as its one edge.
 * The matrix is sparse. Each LU factorisation of G + alpha C is kept,
   sixteen at most, keyed by alpha, so a step size that comes back reuses it.
 * A run stops with an error that names the deck after 2,000,000 steps or

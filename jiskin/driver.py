@@ -39,8 +39,8 @@ DENSITY_FLOOR = 1e-6
 AC_FREQUENCY = 100e6
 AC_LEVELS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 
-# Each edge is recorded into the lightest playback load, where the bound is the 2 ps floor and the
-# cell's own capacitance is a fifth to two fifths of the load. Both the internal control node, on
+# Each edge is recorded into the lightest playback load, where the bounds are tightest, at most
+# 4.4 ps, and the cell's own capacitance is a fifth to two fifths of the load. Both the internal control node, on
 # which the output acts back through the cell, and the bias points of the small-signal runs come
 # from that run.
 RECORD_LOAD = 10e-15
@@ -595,11 +595,14 @@ def subcircuits(model: Model) -> str:
             lines.append(f".subckt {model.subcircuit(edge)} {arc.related} {output}")
             control = arc.related
         else:
-            # The recorded control starts at the input's 50% time, which the instance gives as start
-            lines.append(f".subckt {model.subcircuit(edge)} {output} params: start=0")
+            # The instance gives the input's 50% time as start. The default of -1 s puts the recorded points
+            # before the first one at t = 0, which ngspice flags as falling times and our runs refuse.
+            lines.append(f".subckt {model.subcircuit(edge)} {output} params: start=-1")
             control = model.control.node
-            pairs = " ".join(f"{{start+{mna.text_number(time)}}} {mna.text_number(value)}"
-                             for time, value in zip(item.control_wave.times, item.control_wave.values))
+            wave = item.control_wave
+            pairs = " ".join([f"0 {mna.text_number(wave.values[0])}"] + [
+                f"{{start+{mna.text_number(time)}}} {mna.text_number(value)}"
+                for time, value in zip(wave.times[1:], wave.values[1:])])
             lines.append(_wrapped(f"vcontrol {control} 0 pwl({pairs})"))
         source = mna.TableCurrent("bdrive", control, output, model.table)
         lines.append(source.line())
@@ -607,8 +610,9 @@ def subcircuits(model: Model) -> str:
         lines.append(f"cmiller {control} {output} {mna.text_number(item.miller_capacitance)}")
         lines.append(f".ends {model.subcircuit(edge)}")
         low, high = (0.0, model.vdd) if edge == "rise" else (model.vdd, 0.0)
-        # The instance gives the ramp's start after t = 0, its length and the resistance
-        lines.append(f".subckt {model.subcircuit(edge, 'thevenin')} {output} params: start=1e-10 ramp=1e-10 r=1e3")
+        # The instance gives the ramp's start after t = 0, its length and the resistance. The defaults
+        # make falling PWL times and a resistor of zero, so an instance that leaves one out fails.
+        lines.append(f".subckt {model.subcircuit(edge, 'thevenin')} {output} params: start=-1 ramp=-1 r=0")
         lines.append(f"vsource source 0 pwl(0 {mna.text_number(low)} {{start}} {mna.text_number(low)} "
                      f"{{start+ramp}} {mna.text_number(high)})")
         lines.append(f"rsource source {output} {{r}}")

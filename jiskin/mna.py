@@ -108,12 +108,21 @@ class Pwl:
         return float(np.interp(time, self.times, self.values))
 
     def edges(self) -> list[float]:
-        """Durations of the segments along which the value changes, or of the moving span if sampled."""
+        """Durations of the segments along which the value changes. A sampled wave has one edge, its 20%
+        to 80% time between its first and last value over 0.6, since a recorded node drifts by
+        microvolts long after its edge, so its moving span would overstate the edge."""
         moving = [(earlier, later) for earlier, later, before, after
                   in zip(self.times, self.times[1:], self.values, self.values[1:]) if after != before]
-        if self.sampled and moving:
+        if not self.sampled or not moving:
+            return [later - earlier for earlier, later in moving]
+        times, values = np.array(self.times), np.array(self.values)
+        swing = values[-1] - values[0]
+        if swing == 0.0:
             return [moving[-1][1] - moving[0][0]]
-        return [later - earlier for earlier, later in moving]
+        # The running greatest share rises, as interpolation needs, and crosses each level where the wave first does
+        share = np.maximum.accumulate((values - values[0]) / swing)
+        low, high = (float(np.interp(level, share, times)) for level in (LOW, HIGH))
+        return [(high - low) / (HIGH - LOW)] if high > low else [moving[-1][1] - moving[0][0]]
 
     def corners(self) -> list[float]:
         return [] if self.sampled else [time for time in self.times if time > 0.0]

@@ -15,10 +15,10 @@ from jiskin.char.netlist import NetlistError, pin_nodes
 from jiskin.char.run import workers
 from jiskin.driver import (CELLS, GENERATOR, INPUT_SLEW, OPTIONS, RAMP, RECEIVER, RECEIVER_PIN, RECORD_LOAD, SETTLED,
                            SETTLED_AT, STEPS_PER_EDGE, DriverError, Model, build, input_edge, input_half, input_wave,
-                           settle_time, write_model)
+                           read_model, settle_time, write_model)
 from jiskin.kit import KitError, open_kit
 from jiskin.ladder import capacitance as line_capacitance
-from jiskin.ladder import describe, timing_excess
+from jiskin.ladder import StageError, describe, timing_excess
 from jiskin.char.bounds import excess as share_of
 from jiskin.line import HIGH, LOW, Timing
 from jiskin.stack import StackError, read_stack
@@ -117,6 +117,8 @@ class Playback:
     thevenin_solver: Timing | None = None
     table_complete: bool = True
     thevenin_complete: bool = True
+    table_delay_exact: bool = False
+    thevenin_delay_exact: bool = False
 
     def complete(self, kind: str) -> bool:
         return getattr(self, f"{kind}_complete", True)
@@ -127,9 +129,14 @@ class Playback:
         figure = getattr(self, kind)
         if self.complete(kind):
             return timing_excess(figure, self.transistor, SHARE, FLOOR)
+        exact = getattr(self, f"{kind}_delay_exact", False)
         bounds = [(share_of(got - wanted, max(SHARE * abs(wanted), FLOOR)), f"{name} at least")
                   for name, got, wanted in (("delay", figure.delay, self.transistor.delay),
-                                            ("slew", figure.slew, self.transistor.slew)) if got > wanted]
+                                            ("slew", figure.slew, self.transistor.slew))
+                  if got > wanted and not (name == "delay" and exact)]
+        if exact:
+            wanted = self.transistor.delay
+            bounds.append((share_of(figure.delay - wanted, max(SHARE * abs(wanted), FLOOR)), "delay"))
         worst = max(bounds, default=(0.0, ""))
         if not worst[0] > 1.0:
             raise DriverError(f"{self.cell} output {self.edge} into {self.load} at {self.probe}: the {kind} model never "
@@ -139,11 +146,12 @@ class Playback:
 
 @dataclass(frozen=True)
 class Edge:
-    """Delay and slew of one probe's edge. An edge that a model never finished has lower bounds of both,
-    taken from the end of the run, and is not complete."""
+    """Delay and slew of one probe's edge. An edge that a model never finished is not complete, and has
+    lower bounds from the end of the run of its slew and, unless it crossed 50%, of its delay."""
 
     timing: Timing
     complete: bool = True
+    delay_exact: bool = True
 
 
 def wave_edge(times: np.ndarray, values: np.ndarray, probe: mna.Probe, title: str) -> Edge:
@@ -161,7 +169,7 @@ def wave_edge(times: np.ndarray, values: np.ndarray, probe: mna.Probe, title: st
     first, last = ("t20", "t80") if edge.sense == "rise" else ("t80", "t20")
     delay = (found["t50"] if found["t50"] is not None else end) - edge.reference
     slew = end - found[first] if found[first] is not None and found[last] is None else 0.0
-    return Edge(Timing(delay, slew), complete=False)
+    return Edge(Timing(delay, slew), complete=False, delay_exact=found["t50"] is not None)
 
 
 def read_waves(path: Path, count: int) -> tuple[np.ndarray, list[np.ndarray]]:
@@ -376,7 +384,8 @@ def play(model: Model, model_file: Path, load: Load, edge: str, wire: Wire, netl
         table, baseline = found[(f"table_{name}", 1)], found[(f"thevenin_{name}", 1)]
         results.append(Playback(
             model.short, edge, load.name, name, reference[(name, 1)].timing, table.timing, baseline.timing,
-            solved.get(("table", name)), solved.get(("thevenin", name)), table.complete, baseline.complete))
+            solved.get(("table", name)), solved.get(("thevenin", name)), table.complete, baseline.complete,
+            table.delay_exact, baseline.delay_exact))
     return results
 
 
@@ -466,16 +475,21 @@ def stage(corner: str, cells, netlists: Path, out: Path, report_folder: Path, ru
           solver: bool) -> list[Playback]:
     with ProcessPoolExecutor(max_workers=jobs or workers()) as pool:
         built = models_at(corner, cells, netlists, run_folder / corner, pool)
-        files = {model.stem: write_model(model, out)[1] for model in built}
+        # Play back the models as read from their files, so that what is judged is what was written
+        files, played = {}, []
+        for model in built:
+            path, spice = write_model(model, out)
+            files[model.stem] = spice
+            played.append(read_model(path))
         line = wire(corner, netlists, run_folder / corner)
-        results = play_all(built, files, line, netlists, run_folder / corner, pool, solver)
+        results = play_all(played, files, line, netlists, run_folder / corner, pool, solver)
     report_folder.mkdir(parents=True, exist_ok=True)
-    (report_folder / f"driver_{corner}.txt").write_text(report(corner, built, line, results))
+    (report_folder / f"driver_{corner}.txt").write_text(report(corner, played, line, results))
     return results
 
 
 ERRORS = (DriverError, TableError, thevenin.TheveninError, mna.MnaError, ngspice.SimulationError, NetlistError,
-          KitError, StackError, rl.RunError, segment.SegmentError, ValueError)
+          KitError, StackError, StageError, rl.RunError, segment.SegmentError, ValueError)
 
 
 def run(corners: list[str], cells, netlists: Path, out: Path, report_folder: Path, run_folder: Path,
@@ -504,13 +518,14 @@ def bench_text(results: list[Playback], corner: str) -> str:
 def bench(run_folder: Path, netlists: Path, jobs: int | None) -> int:
     """jiskin driver --bench: build both models at signoff's corner afresh and play them back in ngspice.
 
-    The models and the report go under the run folder, so that the stage's own files stay as make wrote them.
+    The models, the report and the ngspice runs go under the bench folder of the run folder, so that the
+    stage's own files stay as make wrote them.
     """
     try:
         conditions = rl.signoff_conditions()
         corner = find_corner(conditions.corner)
-        results = stage(corner.name, CELLS, netlists, run_folder / "models", run_folder, run_folder, jobs,
-                        solver=False)
+        folder = run_folder / "bench"
+        results = stage(corner.name, CELLS, netlists, folder / "models", folder, folder, jobs, solver=False)
     except ERRORS as error:
         print(f"jiskin driver --bench: {error}", file=sys.stderr)
         return 1

@@ -13,10 +13,6 @@ MIDDLE = 0.5
 CROSSING_TOLERANCE = 1e-18
 
 
-# The 20% to 80% slew of a step through RC is tau times this
-STEP_SLEW = math.log((1.0 - LOW) / (1.0 - HIGH))
-
-
 class TheveninError(ValueError):
     pass
 
@@ -49,17 +45,7 @@ def crossing(share: float, ramp: float, tau: float) -> float:
 
     # Past the ramp the response lags 1 by less than exp(-(t - ramp) / tau), so this end is beyond the crossing
     end = ramp + tau * (1.0 - math.log1p(-share))
-    return brentq(lambda time: _level(time, ramp, tau) - share, 0.0, end, xtol=CROSSING_TOLERANCE)
-
-
-def _lag(time: float, ramp: float, tau: float) -> float:
-    """Derivative of a crossing time over tau at a fixed ramp, from the implicit function theorem."""
-    if tau == 0.0:
-        return 1.0
-    if time <= ramp:
-        scaled = time / tau
-        return 1.0 - scaled * math.exp(-scaled) / -math.expm1(-scaled)
-    return 1.0 + (time - ramp / -math.expm1(-ramp / tau)) / tau
+    return brentq(lambda time: ramp_response(time, ramp, tau) - share, 0.0, end, xtol=CROSSING_TOLERANCE)
 
 
 @dataclass(frozen=True)
@@ -85,10 +71,6 @@ class Source:
         tau = self.resistance * load
         return crossing(HIGH, self.ramp, tau) - crossing(LOW, self.ramp, tau)
 
-    def derivative(self, load: float) -> float:
-        """Delay over load in s/F, with start and ramp held."""
-        tau = self.resistance * load
-        return self.resistance * _lag(crossing(MIDDLE, self.ramp, tau), self.ramp, tau)
 
 
 def _numbers(name: str, values) -> tuple:
@@ -141,10 +123,6 @@ class Sweep:
     def slew_at(self, load: float) -> float:
         return float(self._slew(self._inside(load)))
 
-    def slope_at(self, load: float) -> float:
-        """Delay over load in s/F."""
-        return float(self._delay(self._inside(load), 1))
-
     def slew_slope_at(self, load: float) -> float:
         """Slew over load in s/F."""
         return float(self._slew(self._inside(load), 1))
@@ -174,10 +152,9 @@ def intrinsic_ramp(sweep: Sweep) -> float:
 def fit(sweep: Sweep, load: float) -> Source:
     """The cell's own ramp, behind the resistance and from the start that give the sweep's slew and delay at the load.
 
-    Delay and slew are met exactly at the load and the delay slope is left free: a resistance that
-    also met the slope would need a slew of twice the slope times the load, which the cells miss at
-    both ends of the sweep (below about 20 fF, and near 1 pF, where the rising slew of inv_2 at tt grows
-    only 1.4 times as fast as its delay in the Thevenin sweep).
+    Delay and slew are met exactly at the load and the delay slope is left free. A resistance that
+    also met the slope would need a slew of at least twice the slope times the load, and from about
+    12 fF up the slews of inv_2 and clkbuf_4 are only 0.66 to 0.98 of that in their Thevenin sweeps.
     """
     load = float(load)
     delay, slew = sweep.delay_at(load), sweep.slew_at(load)

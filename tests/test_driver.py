@@ -339,6 +339,24 @@ def test_subcircuits_of_each_edge_and_kind(internal):
         assert parameters == ["start", "ramp", "r"]
 
 
+@pytest.mark.parametrize("kind, parameters", [
+    ("table", "start=0.3e-9"), ("table", ""),
+    ("thevenin", "start=0.3e-9 ramp=50e-12 r=2e3"), ("thevenin", "start=0.3e-9 ramp=50e-12"),
+    ("thevenin", "start=0.3e-9 r=2e3"), ("thevenin", "ramp=50e-12 r=2e3"), ("thevenin", "")])
+def test_subcircuit_instance_without_its_parameters_fails(tmp_path, kind, parameters):
+    model = hand_model(internal=True)
+    (tmp_path / "model.sp").write_text(driver.subcircuits(model))
+    deck = (f"* {kind} instance with {parameters or 'no parameters'}\n.include {tmp_path / 'model.sp'}\n"
+            f"x1 out {model.subcircuit('rise', kind)} {parameters}\ncload out 0 10f\n"
+            ".control\ntran 1p 2n\n.endc\n.end\n")
+    whole = parameters.count("=") == (1 if kind == "table" else 3)
+    if whole:
+        ngspice.run(deck, tmp_path / "run")
+    else:
+        with pytest.raises(ngspice.SimulationError):
+            ngspice.run(deck, tmp_path / "run")
+
+
 # Saturated current against a separate operating point
 
 def operating_point(tt, models, netlist, folder) -> dict:
@@ -401,19 +419,27 @@ def liberty_row(text, cell_name, kind, slew):
     return loads * 1e-12, row * 1e-9
 
 
-def test_thevenin_resistance_against_the_liberty_slopes():
+def test_thevenin_resistance_of_the_model_sweep_against_the_liberty_slopes(tt, tt_models, inv_netlist, tmp_path,
+                                                                            monkeypatch):
+    load = 1e-12
+    monkeypatch.setattr(driver, "THEVENIN_LOADS", (0.5e-12, load, 2e-12))
+    setting = driver.Setting(INV, INV.arcs[0], tt, inv_netlist, tt_models, tmp_path / "driver")
+    resistance = thevenin.fit(driver.thevenin_sweep(setting)["fall"], load).resistance
+
     text = LIBERTY.read_text()
     loads, delay = liberty_row(text, INV.name, "cell_fall", 0.1)
     _, slew = liberty_row(text, INV.name, "fall_transition", 0.1)
-    load = 1e-12
     index = int(np.argmin(np.abs(loads - load)))
     assert loads[index] == pytest.approx(load, rel=1e-9)
-    source = thevenin.fit(thevenin.Sweep(loads, delay, slew), load)
-
     span = loads[index + 1] - loads[index - 1]
     slew_slope = (slew[index + 1] - slew[index - 1]) / span
     delay_slope = (delay[index + 1] - delay[index - 1]) / span
-    assert source.resistance * math.log(4.0) == pytest.approx(slew_slope, rel=0.10)
+
+    assert resistance * math.log(4.0) == pytest.approx(slew_slope, rel=0.10)
     # The cell's output is not an exponential, so its delay slope at 1 pF is about 1.5 times R ln 2,
     # close to R itself, where an RC would give R ln 2
-    assert 1 / 1.6 < delay_slope / source.resistance < 1.6
+    assert 1 / 1.6 < delay_slope / resistance < 1.6
+
+    # A doubled resistance misses both
+    assert 2.0 * resistance * math.log(4.0) != pytest.approx(slew_slope, rel=0.10)
+    assert not 1 / 1.6 < delay_slope / (2.0 * resistance) < 1.6

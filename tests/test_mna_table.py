@@ -298,7 +298,9 @@ SAMPLE_VALUES = (0.0, 0.0, 0.4, 1.5, 1.8, 1.8)
 def test_sampled_wave_has_no_corners_and_one_edge():
     wave = Pwl(SAMPLE_TIMES, SAMPLE_VALUES, sampled=True)
     assert wave.corners() == []
-    assert wave.edges() == [pytest.approx(2 * NS, rel=1e-15)]
+    # 20% at 1.45 ns and 80% at 1.5 ns + 0.5 ns (0.8 - 2/9) / (11/18), over 0.6
+    eighty = 1.5 * NS + 0.5 * NS * (0.8 - 2.0 / 9.0) / (11.0 / 18.0)
+    assert wave.edges() == [pytest.approx((eighty - 1.45 * NS) / 0.6, rel=1e-12)]
     assert wave.at(1.75 * NS) == pytest.approx(0.95, rel=1e-12)
 
 
@@ -314,12 +316,23 @@ def test_sampled_wave_that_never_moves_has_no_edge():
     assert Pwl((0.0, 1 * NS, 2 * NS), (0.7, 0.7, 0.7), sampled=True).edges() == []
 
 
-def test_netlist_steps_by_the_sampled_span():
+def test_netlist_steps_by_the_sampled_edge():
     netlist = Netlist("sampled drive")
-    netlist.voltage("vin", "in", "0", Pwl(SAMPLE_TIMES, SAMPLE_VALUES, sampled=True))
+    wave = Pwl(SAMPLE_TIMES, SAMPLE_VALUES, sampled=True)
+    netlist.voltage("vin", "in", "0", wave)
     netlist.resistor("rload", "in", "0", 1e3)
     assert netlist.corners() == []
-    assert netlist.largest_step() == pytest.approx(2 * NS / mna.EDGE_STEPS, rel=1e-15)
+    assert netlist.largest_step() == pytest.approx(wave.edges()[0] / mna.EDGE_STEPS, rel=1e-15)
+
+
+def test_sampled_edge_ignores_a_late_drift():
+    drifting = Pwl(SAMPLE_TIMES + (9 * NS,), SAMPLE_VALUES + (1.8001,), sampled=True)
+    assert drifting.edges()[0] == pytest.approx(Pwl(SAMPLE_TIMES, SAMPLE_VALUES, sampled=True).edges()[0], rel=1e-3)
+
+
+def test_falling_sampled_wave_has_the_same_edge():
+    falling = Pwl(SAMPLE_TIMES, tuple(1.8 - value for value in SAMPLE_VALUES), sampled=True)
+    assert falling.edges() == pytest.approx(Pwl(SAMPLE_TIMES, SAMPLE_VALUES, sampled=True).edges(), rel=1e-12)
 
 
 # Damping of the Newton steps

@@ -61,6 +61,15 @@ def test_deck_error_fails_the_run(tmp_path):
         ngspice.run(DECK.format(measure="").replace("r2 out 0 1k", "r2 out 0 1k\n.include absent.spice"), tmp_path)
 
 
+@pytest.mark.parametrize("change, message", [
+    (("v1 in 0 1", "v1 in 0 pwl(0 0 2n 1 1n 0)"), "non-increasing PWL"),
+    (("r1 in out 1k", "r1 in out 0"), "too small"),
+], ids=["falling pwl", "zero resistor"])
+def test_deck_that_ngspice_mends_with_a_warning_fails(tmp_path, change, message):
+    with pytest.raises(ngspice.SimulationError, match=message):
+        ngspice.run(DECK.format(measure="tran 1n 10n").replace(*change), tmp_path)
+
+
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.SimulationError, match="not on PATH"):

@@ -66,16 +66,6 @@ def test_crossing_refuses_a_bad_share_or_ramp(share, ramp):
         crossing(share, ramp, 1 * PS)
 
 
-# Source
-
-@pytest.mark.parametrize("load", [10 * FF, 100 * FF, 1000 * FF])
-def test_derivative_matches_a_difference_of_the_delay(load):
-    # RC is a fifth, twice and twenty times the ramp, so the 50% crossing falls on and past it
-    step = 1e-4 * load
-    difference = (DRIVER.delay(load + step) - DRIVER.delay(load - step)) / (2 * step)
-    assert DRIVER.derivative(load) == pytest.approx(difference, rel=1e-6)
-
-
 # intrinsic_ramp
 
 def test_intrinsic_ramp_runs_the_slew_straight_back_to_no_load():
@@ -155,7 +145,7 @@ def test_sweep_reads_its_end_loads_and_nothing_past_them():
     assert SWEEP.slew_at(LOADS[0]) == pytest.approx(SWEEP.slew[0], rel=1e-12)
     for load in (LOADS[-1] * (1 + 1e-12), LOADS[0] * (1 - 1e-12)):
         with pytest.raises(TheveninError, match="outside the sweep"):
-            SWEEP.slope_at(load)
+            SWEEP.slew_slope_at(load)
 
 
 def test_sweep_record_round_trips_through_json():

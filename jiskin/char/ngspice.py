@@ -10,8 +10,10 @@ set ng_nomodcheck
 set num_threads=1
 """
 
-# ngspice keeps going after a failed measure or a missing vector and only says so in its output.
-FAILURE = re.compile(r"^\s*(error|fatal)\b|\bfailed!?\s*$|no such (vector|variable)|out of interval|timestep too small", re.I)
+# ngspice keeps going after a failed measure, a missing vector, a PWL whose times fall or a resistor of zero,
+# and only says so in its output.
+FAILURE = re.compile(r"^\s*(error|fatal)\b|\bfailed!?\s*$|no such (vector|variable)|out of interval|timestep too small|"
+                     r"non-increasing pwl|too small, set to", re.I)
 
 
 class SimulationError(RuntimeError):
