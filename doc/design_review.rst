@@ -225,8 +225,10 @@ Findings of the design review of the architecture
        filament sample added (16 min 51 s), the model note that of a run
        with the fit bench and its faults added (19 min 3 s), and the ladder
        note that of a run with the ladder bench and its fault added
-       (21 min 30 s), and the solver note that of a run with the solver
-       bench and its fault added (23 min 13 s). The bench part of the budget
+       (21 min 30 s), the solver note that of a run with the solver bench
+       and its fault added (23 min 13 s), and the driver note that of a run
+       with the driver bench and its fault added (26 min 8 s). The bench
+       part of the budget
        belongs to the Bench stage, and its timed run stands on the pending
        list until it exists.
    * - 11

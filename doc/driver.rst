@@ -408,7 +408,8 @@ All tables of this section come from the same run of
 ``jiskin driver --corner tt ss ff`` as the tables of section Design, printed
 by ``tools/driver_table.py``. A whole ``signoff run signoff/jiskin.toml`` on
 the same tree passed row ``driver_playback`` at 0.9407, at tt, over 36 values
-at each corner, the figure of the first line of the table below.
+at each corner, the figure of the first line of the table below, and the run
+inside CI on commit f2a3920 gave the same.
 
 .. list-table:: Worst excess per corner
    :header-rows: 1
@@ -748,7 +749,17 @@ over a table that may be wrong.
 
 In the whole signoff run named in section Results, the entry was caught by
 ``driver_playback`` at 718.58 at ff, with all 108 values over the bound,
-from 108.13 up.
+from 108.13 up. The run inside CI on commit f2a3920 gave the same figures.
+
+Cost in CI
+----------
+
+``.ci/run`` on a clean clone of commit f2a3920, pinned to two cores with
+``taskset``, took 26 min 8 s and ended SIGNOFF OPEN, with the spec benches at
+305 s and the fault entries at 314 s. The run of the solver step took
+23 min 13 s on commit feb64eb. The driver bench builds and plays back both
+models at three corners inside the spec check, and the ``driver_axes`` entry
+does it again in the patched copy.
 
 Tests
 -----
