@@ -19,13 +19,13 @@ CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_4")
 RECEIVER = "sky130_fd_sc_hd__inv_2"
 RECEIVER_PIN = "A"
 
-# Input edge of every run, the bench's: 100 ps from 20% to 80% on a straight ramp
+# Input edge of every run, as the bench's, a straight ramp of 100 ps from 20% to 80%
 INPUT_SLEW = 100e-12
 RAMP = INPUT_SLEW / 0.6
 START = 0.2e-9
 
-# DC sweep: both voltages from a quarter of the supply below ground to a quarter above the supply,
-# on a fine grid of which the table takes every eighth point at first
+# The DC sweep takes both voltages from a quarter of the supply below ground to a quarter above the
+# supply, on a fine grid of which the table takes every eighth point at first
 MARGIN = 0.25
 FINE_STEPS = 192
 START_STRIDE = 8
@@ -50,7 +50,7 @@ RECORD_SHARE = 1e-3
 # Lumped loads of the Thevenin sweep, over every effective capacitance of the playback loads
 THEVENIN_LOADS = tuple(float(value) for value in np.geomspace(3e-15, 3e-12, 16))
 
-# The step rule of the playback decks, as the characterisation's: a fiftieth of the fastest edge
+# Largest step of the playback decks, a fiftieth of the fastest edge as in the characterisation
 STEPS_PER_EDGE = 50
 # Settled levels are read a little before the stop time, since ngspice refuses a find at the stop itself
 SETTLED = 0.01

@@ -24,7 +24,7 @@ from jiskin.line import HIGH, LOW, Timing
 from jiskin.stack import StackError, read_stack
 from jiskin.table import TableError
 
-# Playback loads: lumped, and m5w4 DC R plus C lines ending in an inv_2 receiver
+# Lumped playback loads, and m5w4 DC R plus C lines ending in an inv_2 receiver
 LUMPED = (10e-15, 100e-15, 1e-12)
 LENGTHS = (1e-3, 3e-3, 5e-3)
 LINE_CASE = "m5w4"
