@@ -56,15 +56,15 @@ I(v_ctl, v_out), where v_ctl is the node that switches the output devices
   with voltage sources. Each runs from a quarter of the supply below ground to
   a quarter above the supply in 192 steps, at tt from -0.45 V to 2.25 V in
   steps of 14.1 mV.
-* The table is a subset of that grid whose every midpoint holds the swept
-  current within 1% or 1 uA, whichever is larger. It starts at every eighth
-  point. The midpoints lie halfway along each row and each column between
-  table points and at the centre of each cell. A midpoint along a row or a
-  column that misses halves its interval. A cell centre that misses halves
-  the intervals of its cell that an edge midpoint halves, or else both, and
-  we check again, for up to eight rounds. An interval of two fine steps
-  cannot be halved, so a miss that needs one stops the build and asks for a
-  finer sweep.
+* The table is a subset of that grid whose every swept point holds the swept
+  current within 1% or 1 uA, whichever is larger. Its midpoints, halfway
+  along each row and each column between table points and at the centre of
+  each cell, are among those points. It starts at every eighth point. A
+  point on a table row or column that misses halves its interval there. A
+  point inside a cell that misses halves the intervals of its cell that a
+  point on an edge halves, or else both, and we check again, for up to eight
+  rounds. An interval of two fine steps cannot be halved, so a miss that
+  needs one stops the build and asks for a finer sweep.
 * One table serves both output edges of the arc. The capacitances belong to
   each edge.
 * The capacitances come from small-signal runs at 100 MHz with two copies of
@@ -82,9 +82,9 @@ I(v_ctl, v_out), where v_ctl is the node that switches the output devices
 
 The tables below come from ``jiskin driver --corner tt ss ff`` on the working
 tree of this step, as ``make driver`` runs it, and ``tools/driver_table.py``
-prints them from the three reports. The worst midpoint is a share of the
-1% or 1 uA bound, over the number of midpoints checked. The output
-capacitance is the capacitor to ground.
+prints them from the three reports. The worst midpoint and the worst swept
+point are shares of the 1% or 1 uA bound, the second over all 37,249 points
+of the sweep. The output capacitance is the capacitor to ground.
 
 .. list-table:: Table models, capacitances in fF
    :header-rows: 1
@@ -94,54 +94,63 @@ capacitance is the capacitor to ground.
      - Control node
      - Table
      - Worst midpoint
+     - Worst swept point
      - Output / Miller, rise
      - Output / Miller, fall
    * - inv_2
      - tt
      - A
      - 46 x 51
-     - 0.975 over 6845
+     - 0.9749
+     - 0.9749 over 37249
      - 0.788 / 1.370
      - 0.963 / 1.071
    * - inv_2
      - ss
      - A
-     - 39 x 39
-     - 0.986 over 4408
+     - 38 x 38
+     - 0.9867
+     - 0.9867 over 37249
      - 0.938 / 1.341
      - 1.136 / 1.026
    * - inv_2
      - ff
      - A
      - 44 x 52
-     - 0.970 over 6673
+     - 0.9697
+     - 0.9739 over 37249
      - 0.639 / 1.391
      - 0.742 / 1.154
    * - clkbuf_4
      - tt
      - a_27_47 (internal)
      - 43 x 56
-     - 0.975 over 7027
+     - 0.9749
+     - 0.9749 over 37249
      - 1.135 / 2.630
      - 1.688 / 1.759
    * - clkbuf_4
      - ss
      - a_27_47 (internal)
      - 38 x 45
-     - 0.972 over 4965
+     - 0.9718
+     - 0.9941 over 37249
      - 1.398 / 2.557
      - 1.949 / 1.692
    * - clkbuf_4
      - ff
      - a_27_47 (internal)
      - 46 x 54
-     - 1.000 over 7253
+     - 0.9998
+     - 0.9998 over 37249
      - 0.894 / 2.665
      - 1.315 / 1.926
 
-Every table holds its midpoints. clkbuf_4 at ff comes closest, at 0.99982 of
-the bound in its model file, and the table sizes run from 38 to 56 points an
-axis.
+Every table holds every swept point. clkbuf_4 at ff comes closest, at 0.99982
+of the bound in its model file, and the table sizes run from 38 to 56 points
+an axis. On clkbuf_4 at ss the worst swept point, 0.9941, lies off the
+midpoints, whose worst is 0.9718, so a check at the midpoints alone would not
+have seen it.
 
 Thevenin baseline
 ~~~~~~~~~~~~~~~~~
@@ -220,7 +229,7 @@ load back through the cell. The playback shows the cost of that at the
 heavier loads. Into 100 fF the table model of clkbuf_4 runs late in delay by
 8.7 ps on the rise and 7.2 ps on the fall at tt, and by 16.4 ps on the rise
 at ss, 0.371 to 0.715 of the bound over the corners. inv_2, whose control is
-its input, stays at 0.107 or under there.
+its input, stays at 0.108 or under there.
 
 Written files
 -------------
@@ -235,7 +244,7 @@ Written files
      - the generator, the cell, the arc and its sense, the corner and its
        supply, the control node and whether it is a pin, the input slew, the
        table (control axis, output axis and current in A) with its worst
-       midpoint, and for each output edge the output and Miller capacitance,
+       swept point and worst midpoint, and for each output edge the output and Miller capacitance,
        the recorded control wave (null for a pin) and the Thevenin sweep of 16
        loads with their delay and slew
    * - ``build/driver/CELL_ARC_CORNER.sp``
@@ -406,10 +415,11 @@ Results
 
 All tables of this section come from the same run of
 ``jiskin driver --corner tt ss ff`` as the tables of section Design, printed
-by ``tools/driver_table.py``. A whole ``signoff run signoff/jiskin.toml`` on
-the same tree passed row ``driver_playback`` at 0.9407, at tt, over 36 values
-at each corner, the figure of the first line of the table below, and the run
-inside CI on commit f2a3920 gave the same.
+by ``tools/driver_table.py``. The run inside CI on commit f2a3920 passed row
+``driver_playback`` at 0.9407, at tt, over 36 values at each corner. That
+commit refined its tables at the midpoints alone, and its ss table of inv_2
+had one point more on each axis than the one here. The worst figure of each
+corner in the table below agrees with that run's to three decimals.
 
 .. list-table:: Worst excess per corner
    :header-rows: 1
@@ -498,16 +508,16 @@ Only the table model in ngspice is gated. The other three columns are reported.
    * - inv_2
      - ss
      - 10fF
-     - 0.663 (fall out slew)
+     - 0.687 (fall out slew)
      - 0.032
-     - 0.681
+     - 0.703
      - 0.032
    * - inv_2
      - ss
      - 100fF
-     - 0.107 (fall out delay)
+     - 0.108 (fall out delay)
      - 0.001
-     - 0.107
+     - 0.108
      - 0.001
    * - inv_2
      - ss
@@ -540,9 +550,9 @@ Only the table model in ngspice is gated. The other three columns are reported.
    * - inv_2
      - ff
      - 10fF
-     - 0.580 (fall out slew)
+     - 0.576 (fall out slew)
      - 0.018
-     - 0.593
+     - 0.591
      - 0.018
    * - inv_2
      - ff
@@ -747,9 +757,9 @@ The table model's output starts at its rail by an ``.ic`` line, as the
 transistors' output does, so that ngspice's operating point does not hunt
 over a table that may be wrong.
 
-In the whole signoff run named in section Results, the entry was caught by
+In the run inside CI on commit f2a3920, the entry was caught by
 ``driver_playback`` at 718.58 at ff, with all 108 values over the bound,
-from 108.13 up. The run inside CI on commit f2a3920 gave the same figures.
+from 108.13 up.
 
 Cost in CI
 ----------
@@ -776,8 +786,9 @@ Tests
 * ``tests/test_driver.py`` finds the control node of both cells from their
   netlists and refuses a stage driven from two gates, refuses a missing,
   short, garbled or shifted DC sweep, refines a synthetic table where its kink
-  lies, takes a midpoint just past and just inside its bound, picks the worst
-  midpoint and the worst playback in both orders, and holds the playback
+  lies, takes a midpoint and a swept point off the midpoints just past and
+  just inside the bound, picks the worst swept point and the worst playback
+  in both orders, reads the table bilinearly at every swept point, and holds the playback
   gate just past and inside 5% and 2 ps. It compares the tt table of inv_2 at
   two points with a separate ngspice ``.op`` of the transistors within 1%,
   and the Thevenin resistance of inv_2's fall at 1 pF, from the model's own
@@ -816,8 +827,8 @@ What was not run
   forces it, so the output cannot act back on it at any load.
 * The capacitances are constants, the mean over nine bias points at one
   frequency. Their spread over the edge is not reported.
-* The table is judged at the midpoints of the fine grid alone. Between the
-  points of the 192-step sweep nothing is checked.
+* The table is judged at every point of the 192-step sweep. Between those
+  points nothing is checked.
 * The lines are DC R plus C of m5w4 only. Ladder lines behind a driver belong
   to the wire bench.
 * The playback decks do not run again at half the step, as the decks of the

@@ -31,7 +31,7 @@ FINE_STEPS = 192
 START_STRIDE = 8
 REFINE_LIMIT = 8
 
-# Each midpoint of the table must hold the swept current within this share or floor
+# Each swept point of the table must hold the swept current within this share or floor
 DENSITY_SHARE = 0.01
 DENSITY_FLOOR = 1e-6
 
@@ -213,7 +213,7 @@ def read_sweep(path: Path, axis: np.ndarray) -> np.ndarray:
 
 @dataclass(frozen=True)
 class Density:
-    """Worst midpoint of the table against the swept current, as a share of its bound."""
+    """Worst swept point of the table, as a share of its bound, and the worst of its midpoints."""
 
     worst: float
     control: float
@@ -221,72 +221,75 @@ class Density:
     swept: float
     interpolated: float
     checked: int
+    midpoint: float
 
     def describe(self) -> str:
-        return (f"worst midpoint {self.worst:.4f} of the bound at control {self.control:.4f} V, output "
-                f"{self.output:.4f} V: {self.swept * 1e6:.3f} uA swept against {self.interpolated * 1e6:.3f} uA "
-                f"interpolated, over {self.checked} midpoints")
+        return (f"worst midpoint {self.midpoint:.4f} of the bound, worst swept point {self.worst:.4f} at control "
+                f"{self.control:.4f} V, output {self.output:.4f} V: {self.swept * 1e6:.3f} uA swept against "
+                f"{self.interpolated * 1e6:.3f} uA interpolated, over {self.checked} swept points")
 
 
 def density_bound(current: float) -> float:
     return max(DENSITY_SHARE * abs(current), DENSITY_FLOOR)
 
 
-def midpoints(rows: list[int], columns: list[int]) -> list[tuple[int, int, int | None, int | None]]:
+def midpoints(rows: list[int], columns: list[int]) -> list[tuple[int, int]]:
     """Fine-grid midpoints of the table, halfway along each row and each column between table points and
-    at each cell's centre, with the row interval and the column interval that each one splits if it misses."""
-    found = []
-    for a, (low, high) in enumerate(zip(rows, rows[1:])):
-        for b, (left, right) in enumerate(zip(columns, columns[1:])):
-            middle, centre = (low + high) // 2, (left + right) // 2
-            found.append((middle, left, a, None))
-            found.append((low, centre, None, b))
-            found.append((middle, centre, a, b))
-        middle = (low + high) // 2
-        found.append((middle, columns[-1], a, None))
-    for b, (left, right) in enumerate(zip(columns, columns[1:])):
-        found.append((rows[-1], (left + right) // 2, None, b))
-    return found
+    at each cell's centre."""
+    middles = [(low + high) // 2 for low, high in zip(rows, rows[1:])]
+    centres = [(left + right) // 2 for left, right in zip(columns, columns[1:])]
+    return ([(row, column) for row in middles for column in columns + centres]
+            + [(row, column) for row in rows for column in centres])
+
+
+def interpolated(table: Table, axis: np.ndarray) -> np.ndarray:
+    """The table read bilinearly at every point of the fine grid, rows by control voltage."""
+    along = np.array([np.interp(axis, table.second, row) for row in table.grid])
+    return np.array([np.interp(axis, table.first, column) for column in along.T]).T
 
 
 def refine(axis: np.ndarray, currents: np.ndarray) -> tuple[Table, Density]:
-    """A table on the fine grid whose every midpoint holds the swept current.
+    """A table on the fine grid whose every swept point, midpoints among them, holds the swept current.
 
-    Intervals start at START_STRIDE fine steps. A midpoint along a row or a column that misses halves
-    its interval. A cell centre that misses halves the intervals of its cell that an edge midpoint
-    already halves, or else both of them that are longer than two fine steps. An interval of two fine
-    steps cannot be halved and checked again, so a miss that needs one stops the build.
+    Intervals start at START_STRIDE fine steps. A point on a table row or column that misses halves
+    its interval along that row or column. A point inside a cell that misses halves the intervals of
+    its cell that a point on its edges already halves, or else both of them that are longer than two
+    fine steps. An interval of two fine steps cannot be halved and checked again, so a miss that needs
+    one stops the build.
     """
     count = len(axis)
     if (count - 1) % START_STRIDE:
         raise DriverError(f"a fine axis of {count} points does not split into intervals of {START_STRIDE}")
     rows = list(range(0, count, START_STRIDE))
     columns = list(rows)
+    bounds = np.maximum(DENSITY_SHARE * np.abs(currents), DENSITY_FLOOR)
     for _ in range(REFINE_LIMIT):
         table = Table(axis[rows], axis[columns], currents[np.ix_(rows, columns)])
-        worst = None
-        split_rows, split_columns, centres = set(), set(), []
-        checks = midpoints(rows, columns)
-        for row, column, row_interval, column_interval in checks:
-            swept = currents[row, column]
-            interpolated = table.at(axis[row], axis[column])
-            ratio = abs(interpolated - swept) / density_bound(swept)
-            if worst is None or ratio > worst.worst:
-                worst = Density(ratio, axis[row], axis[column], swept, interpolated, len(checks))
-            if ratio > 1.0:
-                place = (f"the table misses its midpoint at control {axis[row]:.4f} V, output {axis[column]:.4f} V "
-                         f"by {ratio:.3f} of the bound")
-                if row_interval is None or column_interval is None:
-                    interval, points, chosen = ((row_interval, rows, split_rows) if column_interval is None
-                                                else (column_interval, columns, split_columns))
-                    if points[interval + 1] - points[interval] <= 2:
-                        raise DriverError(f"{place} on an interval of two sweep steps; sweep finer")
-                    chosen.add(interval)
-                else:
-                    centres.append((row_interval, column_interval, place))
+        read = interpolated(table, axis)
+        ratios = np.abs(read - currents) / bounds
+        row, column = np.unravel_index(int(np.argmax(ratios)), ratios.shape)
+        middle = max(ratios[point] for point in midpoints(rows, columns))
+        worst = Density(float(ratios[row, column]), float(axis[row]), float(axis[column]), float(currents[row, column]),
+                        float(read[row, column]), int(ratios.size), float(middle))
 
-        # A centre that misses halves the intervals of its cell that an edge midpoint halves, or else
-        # both, leaving out an interval that is down to two sweep steps
+        split_rows, split_columns, centres = set(), set(), []
+        on_rows, on_columns = set(rows), set(columns)
+        for row, column in zip(*np.nonzero(ratios > 1.0)):
+            place = (f"the table misses the swept current at control {axis[row]:.4f} V, output {axis[column]:.4f} V "
+                     f"by {ratios[row, column]:.3f} of the bound")
+            row_interval = int(np.searchsorted(rows, row, side="right")) - 1
+            column_interval = int(np.searchsorted(columns, column, side="right")) - 1
+            if row in on_rows or column in on_columns:
+                interval, points, chosen = ((column_interval, columns, split_columns) if row in on_rows
+                                            else (row_interval, rows, split_rows))
+                if points[interval + 1] - points[interval] <= 2:
+                    raise DriverError(f"{place} on an interval of two sweep steps; sweep finer")
+                chosen.add(interval)
+            else:
+                centres.append((row_interval, column_interval, place))
+
+        # A point inside a cell that misses halves the intervals of its cell that a point on an edge
+        # halves, or else both, leaving out an interval that is down to two sweep steps
         for row_interval, column_interval, place in centres:
             wanted = [(interval, points, chosen) for interval, points, chosen
                       in ((row_interval, rows, split_rows), (column_interval, columns, split_columns))
@@ -305,7 +308,7 @@ def refine(axis: np.ndarray, currents: np.ndarray) -> tuple[Table, Density]:
             rows.insert(interval + 1, (rows[interval] + rows[interval + 1]) // 2)
         for interval in sorted(split_columns, reverse=True):
             columns.insert(interval + 1, (columns[interval] + columns[interval + 1]) // 2)
-    raise DriverError(f"the table still misses midpoints after {REFINE_LIMIT} rounds of refinement")
+    raise DriverError(f"the table still misses swept points after {REFINE_LIMIT} rounds of refinement")
 
 
 def capacitances(setting: Setting, control: Control, trajectories: dict) -> dict:
@@ -343,11 +346,13 @@ def capacitances(setting: Setting, control: Control, trajectories: dict) -> dict
         raise ngspice.SimulationError(f"{folder}: {len(found)} capacitance records for {len(biases)} biases")
     result = {}
     for edge, pairs in values.items():
+        for total, miller in pairs:
+            if not 0.0 <= miller < total:
+                raise DriverError(f"{setting.cell.name} output {edge}: Miller capacitance {miller:.4g} F against a "
+                                  f"whole output capacitance of {total:.4g} F at one bias point; the first must "
+                                  f"lie in [0, the second)")
         total = float(np.mean([pair[0] for pair in pairs]))
         miller = float(np.mean([pair[1] for pair in pairs]))
-        if not 0.0 <= miller < total:
-            raise DriverError(f"{setting.cell.name} output {edge}: Miller capacitance {miller:.4g} F against a "
-                              f"whole output capacitance of {total:.4g} F; the first must lie in [0, the second)")
         result[edge] = (total - miller, miller)
     return result
 
@@ -411,6 +416,21 @@ class Recorded:
         return mna.Pwl(tuple(times), self.values, sampled=True)
 
 
+def read_waves(path: Path, count: int) -> tuple[np.ndarray, list[np.ndarray]]:
+    """A wrdata file of count vectors, each written beside its own copy of the time."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ngspice.SimulationError(f"{path}: unreadable waves: {error}") from None
+    if data.shape[1] != 2 * count or data.shape[0] < 3 or not np.all(np.isfinite(data)):
+        raise ngspice.SimulationError(f"{path}: not a finite record of {count} waves")
+    times = data[:, 0]
+    if any(not np.array_equal(times, data[:, 2 * number]) for number in range(count)):
+        raise ngspice.SimulationError(f"{path}: the waves do not share their time points")
+    keep = np.concatenate(([True], np.diff(times) > 0.0))
+    return times[keep], [data[keep, 2 * number + 1] for number in range(count)]
+
+
 def trajectory(setting: Setting, control: Control, output_edge: str) -> tuple[Recorded, list]:
     """The control node on the input edge that gives this output edge, with its times from the input's 50%
     crossing, and the control and output voltages where the output crosses each of AC_LEVELS."""
@@ -435,15 +455,7 @@ def trajectory(setting: Setting, control: Control, output_edge: str) -> tuple[Re
     if settled is None or abs(settled - rail) > SETTLED * corner.vdd:
         raise ngspice.SimulationError(f"{folder}: output {output_edge} not settled at {stop:.4g} s ({settled!r} V)")
     path = folder / "trajectory.txt"
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ngspice.SimulationError(f"{path}: unreadable record: {error}") from None
-    # wrdata writes each vector beside its own copy of the time
-    if data.shape[1] != 4 or data.shape[0] < 3 or not np.all(np.isfinite(data)) or not np.array_equal(data[:, 0], data[:, 2]):
-        raise ngspice.SimulationError(f"{path}: not a finite record of time, control and output")
-    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0.0))
-    times, control_values, output_values = data[keep, 0], data[keep, 1], data[keep, 3]
+    times, (control_values, output_values) = read_waves(path, 2)
 
     biases = []
     for share in AC_LEVELS:
@@ -539,7 +551,7 @@ def record(model: Model) -> dict:
         "table": model.table.record(),
         "density": {"worst": model.density.worst, "control": model.density.control, "output": model.density.output,
                     "swept": model.density.swept, "interpolated": model.density.interpolated,
-                    "checked": model.density.checked},
+                    "checked": model.density.checked, "midpoint": model.density.midpoint},
         "edges": {
             edge: {
                 "output_capacitance": item.output_capacitance,
@@ -603,7 +615,7 @@ def subcircuits(model: Model) -> str:
             pairs = " ".join([f"0 {mna.text_number(wave.values[0])}"] + [
                 f"{{start+{mna.text_number(time)}}} {mna.text_number(value)}"
                 for time, value in zip(wave.times[1:], wave.values[1:])])
-            lines.append(_wrapped(f"vcontrol {control} 0 pwl({pairs})"))
+            lines.append(mna.continued(f"vcontrol {control} 0 pwl({pairs})"))
         source = mna.TableCurrent("bdrive", control, output, model.table)
         lines.append(source.line())
         lines.append(f"coutput {output} 0 {mna.text_number(item.output_capacitance)}")
@@ -618,14 +630,6 @@ def subcircuits(model: Model) -> str:
         lines.append(f"rsource source {output} {{r}}")
         lines.append(f".ends {model.subcircuit(edge, 'thevenin')}")
     return "\n".join(lines) + "\n"
-
-
-def _wrapped(text: str) -> str:
-    words = text.split(" ")
-    lines = [words[:2 * mna.LINE_NUMBERS]]
-    for start in range(2 * mna.LINE_NUMBERS, len(words), 2 * mna.LINE_NUMBERS):
-        lines.append(words[start:start + 2 * mna.LINE_NUMBERS])
-    return "\n+ ".join(" ".join(line) for line in lines)
 
 
 def write_model(model: Model, out: Path) -> tuple[Path, Path]:

@@ -215,13 +215,14 @@ class TableCurrent:
             hat = [number for k in around for number in (second[k], 1.0 if k == j else 0.0)]
             row = [number for i, point in enumerate(table.first) for number in (point, table.values[i][j])]
             terms.append(f"pwl(v({self.output}), {_numbers(hat)})*pwl(v({self.control}), {_numbers(row)})")
-        words = f"{self.name} 0 {self.output} i = {' + '.join(terms)}".split(" ")
-        lines = [[]]
-        for word in words:
-            if len(lines[-1]) >= 2 * LINE_NUMBERS:
-                lines.append([])
-            lines[-1].append(word)
-        return "\n+ ".join(" ".join(line) for line in lines)
+        return continued(f"{self.name} 0 {self.output} i = {' + '.join(terms)}")
+
+
+def continued(card: str) -> str:
+    """A long card split into continuation lines of at most 2 LINE_NUMBERS words each."""
+    words = card.split(" ")
+    step = 2 * LINE_NUMBERS
+    return "\n+ ".join(" ".join(words[start:start + step]) for start in range(0, len(words), step))
 
 
 def _numbers(values) -> str:
@@ -653,6 +654,21 @@ def _cells(drivers: list, x: np.ndarray) -> list:
     return [driver.cell(x) for driver in drivers]
 
 
+def _damped(drivers: list, x: np.ndarray, residual: np.ndarray, trial):
+    """The first of the halved Newton steps whose iterate stays in its table cells or lowers the largest
+    residual, or None when DAMPING_LIMIT halvings find none. trial(scale) gives the iterate's solution and
+    residual first, then whatever else its caller keeps."""
+    cells = _cells(drivers, x)
+    largest = np.max(np.abs(residual))
+    scale = 1.0
+    for _ in range(DAMPING_LIMIT):
+        found = trial(scale)
+        if _cells(drivers, found[0]) == cells or np.max(np.abs(found[1])) < largest:
+            return found
+        scale *= 0.5
+    return None
+
+
 def _settle(title: str, drivers: list, x_linear: np.ndarray, response: np.ndarray, currents: np.ndarray,
             time: float) -> tuple[np.ndarray, np.ndarray]:
     """Solution of one step with its table currents, by Newton on those currents.
@@ -662,6 +678,7 @@ def _settle(title: str, drivers: list, x_linear: np.ndarray, response: np.ndarra
     its table cell is halved until the residual falls, because the slope jumps at cell edges.
     """
     rows = {number: (driver.control, driver.output) for number, driver in enumerate(drivers)}
+    nodes = [row for pair in rows.values() for row in pair if row is not None]
     x = x_linear + response @ currents
     values, by_control, by_output = _drive(drivers, x)
     residual = currents - values
@@ -672,22 +689,19 @@ def _settle(title: str, drivers: list, x_linear: np.ndarray, response: np.ndarra
             if control is not None:
                 jacobian[number] -= by_control[number] * response[control]
         delta = np.linalg.solve(jacobian, -residual)
-        cells = _cells(drivers, x)
-        scale = 1.0
-        for _ in range(DAMPING_LIMIT):
-            trial = currents + scale * delta
-            x_trial = x_linear + response @ trial
+
+        def trial(scale):
+            stepped = currents + scale * delta
+            x_trial = x_linear + response @ stepped
             trial_values, trial_control, trial_output = _drive(drivers, x_trial)
-            trial_residual = trial - trial_values
-            if _cells(drivers, x_trial) == cells or np.max(np.abs(trial_residual)) < np.max(np.abs(residual)):
-                break
-            scale *= 0.5
-        else:
+            return x_trial, stepped - trial_values, stepped, trial_control, trial_output
+
+        found = _damped(drivers, x, residual, trial)
+        if found is None:
             raise MnaError(f"{title}: Newton step of the table sources found no lower residual after "
                            f"{DAMPING_LIMIT} halvings at {time:.6g} s")
-        moved = np.max(np.abs((x_trial - x)[[row for pair in rows.values() for row in pair if row is not None]]))
-        currents, x, residual = trial, x_trial, trial_residual
-        by_control, by_output = trial_control, trial_output
+        moved = np.max(np.abs((found[0] - x)[nodes]))
+        x, residual, currents, by_control, by_output = found
         if moved <= NEWTON_VOLTS and np.max(np.abs(residual)) <= AMP_TOLERANCE:
             return x, currents
     raise MnaError(f"{title}: table sources not converged in {NEWTON_LIMIT} Newton steps at {time:.6g} s")
@@ -728,18 +742,11 @@ def _operating_point(title: str, system: System) -> np.ndarray:
             delta = sparse_linalg.splu(jacobian.tocsc()).solve(-residual)
         except RuntimeError as error:
             raise MnaError(f"{title}: singular DC matrix with the table sources: {error}") from None
-        cells = _cells(drivers, x)
-        scale = 1.0
-        for _ in range(DAMPING_LIMIT):
-            trial = x + scale * delta
-            trial_residual, trial_control, trial_output = residual_at(trial)
-            if _cells(drivers, trial) == cells or np.max(np.abs(trial_residual)) < np.max(np.abs(residual)):
-                break
-            scale *= 0.5
-        else:
+        found = _damped(drivers, x, residual, lambda scale: (x + scale * delta, *residual_at(x + scale * delta)))
+        if found is None:
             raise MnaError(f"{title}: DC Newton step found no lower residual after {DAMPING_LIMIT} halvings")
-        moved = np.max(np.abs(trial - x))
-        x, residual, by_control, by_output = trial, trial_residual, trial_control, trial_output
+        moved = np.max(np.abs(found[0] - x))
+        x, residual, by_control, by_output = found
         if moved <= NEWTON_VOLTS and np.max(np.abs(residual)) <= AMP_TOLERANCE:
             return x
     raise MnaError(f"{title}: DC point not converged in {DC_NEWTON_LIMIT} Newton steps")

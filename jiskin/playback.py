@@ -15,7 +15,7 @@ from jiskin.char.netlist import NetlistError, pin_nodes
 from jiskin.char.run import workers
 from jiskin.driver import (CELLS, GENERATOR, INPUT_SLEW, OPTIONS, RAMP, RECEIVER, RECEIVER_PIN, RECORD_LOAD, SETTLED,
                            SETTLED_AT, STEPS_PER_EDGE, DriverError, Model, build, input_edge, input_half, input_wave,
-                           read_model, settle_time, write_model)
+                           read_model, read_waves, settle_time, write_model)
 from jiskin.kit import KitError, open_kit
 from jiskin.ladder import capacitance as line_capacitance
 from jiskin.ladder import StageError, describe, timing_excess
@@ -36,6 +36,7 @@ FLOOR = 2e-12
 
 # A deck whose fastest edge asks for a finer step runs once more at half of what it asks
 STEP_PASSES = 2
+
 
 @dataclass(frozen=True)
 class Load:
@@ -158,7 +159,7 @@ def wave_edge(times: np.ndarray, values: np.ndarray, probe: mna.Probe, title: st
     """The probe's edge from a recorded wave, by linear interpolation between the points as ngspice measures."""
     edge = probe.edges[0]
     found = {}
-    for label, share in (("t20", LOW), ("t50", 0.5), ("t80", HIGH)):
+    for label, share in (("t20", LOW), ("t50", mna.MIDDLE), ("t80", HIGH)):
         try:
             found[label] = mna.crossing(times, values, probe.level(share), edge.sense, edge.after, title)
         except mna.MnaError:
@@ -170,21 +171,6 @@ def wave_edge(times: np.ndarray, values: np.ndarray, probe: mna.Probe, title: st
     delay = (found["t50"] if found["t50"] is not None else end) - edge.reference
     slew = end - found[first] if found[first] is not None and found[last] is None else 0.0
     return Edge(Timing(delay, slew), complete=False, delay_exact=found["t50"] is not None)
-
-
-def read_waves(path: Path, count: int) -> tuple[np.ndarray, list[np.ndarray]]:
-    """A wrdata file of count vectors, each written beside its own copy of the time."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ngspice.SimulationError(f"{path}: unreadable waves: {error}") from None
-    if data.shape[1] != 2 * count or data.shape[0] < 3 or not np.all(np.isfinite(data)):
-        raise ngspice.SimulationError(f"{path}: not a finite record of {count} waves")
-    times = data[:, 0]
-    if any(not np.array_equal(times, data[:, 2 * number]) for number in range(count)):
-        raise ngspice.SimulationError(f"{path}: the waves do not share their time points")
-    keep = np.concatenate(([True], np.diff(times) > 0.0))
-    return times[keep], [data[keep, 2 * number + 1] for number in range(count)]
 
 
 def run_deck(title: str, includes: list[Path], circuit: list[str], probe_list: list, extra: list[str],
@@ -337,10 +323,9 @@ def play(model: Model, model_file: Path, load: Load, edge: str, wire: Wire, netl
     circuit = [f"vin in 0 {wave.text()}", f"xdriver {pins} {cell.name}"] + load_lines("")
     transistor_probes = probes(load, edge, corner.vdd)
     includes = [driver_netlist] + ([receiver_netlist] if load.line and receiver_netlist != driver_netlist else [])
-    found, values = run_deck(title, includes, circuit, transistor_probes, level_lines(transistor_probes, stop), stop,
-                             corner, models, folder / "transistors")
+    reference, values = run_deck(title, includes, circuit, transistor_probes, level_lines(transistor_probes, stop),
+                                 stop, corner, models, folder / "transistors")
     settled_levels(title, transistor_probes, values, edge, corner.vdd)
-    reference = found
 
     # Both models in one deck, each on its own copy of the load
     source = source_for(model, edge, load, wire)

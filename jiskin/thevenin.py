@@ -6,8 +6,7 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from jiskin.line import HIGH, LOW
-
-MIDDLE = 0.5
+from jiskin.mna import MIDDLE
 
 # Absolute tolerance of a threshold crossing, in s
 CROSSING_TOLERANCE = 1e-18
@@ -68,9 +67,12 @@ class Source:
         return self.start + crossing(MIDDLE, self.ramp, self.resistance * load)
 
     def slew(self, load: float) -> float:
-        tau = self.resistance * load
-        return crossing(HIGH, self.ramp, tau) - crossing(LOW, self.ramp, tau)
+        return slew_of(self.ramp, self.resistance * load)
 
+
+def slew_of(ramp: float, tau: float) -> float:
+    """20% to 80% time of the ramp response."""
+    return crossing(HIGH, ramp, tau) - crossing(LOW, ramp, tau)
 
 
 def _numbers(name: str, values) -> tuple:
@@ -161,7 +163,7 @@ def fit(sweep: Sweep, load: float) -> Source:
     ramp = intrinsic_ramp(sweep)
 
     def miss(tau):
-        return crossing(HIGH, ramp, tau) - crossing(LOW, ramp, tau) - slew
+        return slew_of(ramp, tau) - slew
 
     if not miss(0.0) < 0.0:
         raise TheveninError(f"slew {slew!r} s at load {load!r} F is not above that of the cell's own ramp, "

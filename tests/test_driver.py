@@ -179,6 +179,29 @@ def test_midpoint_against_its_bound(swept, factor, refined):
         assert (density.control, density.output) == (AXIS[4], AXIS[0])
 
 
+@pytest.mark.parametrize("factor, refined", [(1 + 1e-3, True), (1 - 1e-3, False)], ids=["past", "inside"])
+def test_swept_point_off_the_midpoints_against_its_bound(factor, refined):
+    # Fine point (2, 0) is a quarter of the first control interval, which no midpoint sees
+    swept = 1e-3
+    currents = np.full((len(AXIS), len(AXIS)), swept + factor * driver.density_bound(swept))
+    currents[2, 0] = swept
+    table, density = driver.refine(AXIS, currents)
+    assert fine_indices(table.first) == (sorted(COARSE + [4, 2]) if refined else COARSE)
+    if not refined:
+        assert density.worst == pytest.approx(factor, rel=1e-6)
+        assert (density.control, density.output) == (AXIS[2], AXIS[0])
+        assert density.midpoint == pytest.approx(0.0, abs=1e-9)
+
+
+def test_interpolated_grid_is_the_bilinear_table_at_every_point():
+    control, output = grid()
+    currents = 1e-4 * np.sin(3 * control) * np.cos(2 * output)
+    table, _ = driver.refine(AXIS, currents)
+    read = driver.interpolated(table, AXIS)
+    for row, column in ((0, 0), (7, 191), (101, 55), (192, 192), (150, 3)):
+        assert read[row, column] == pytest.approx(table.at(AXIS[row], AXIS[column]), rel=1e-12, abs=1e-18)
+
+
 @pytest.mark.parametrize("first, second", [(0.5, 0.8), (0.8, 0.5)])
 def test_density_names_the_larger_miss_in_either_order(first, second):
     level = 1e-3
@@ -257,7 +280,7 @@ def hand_model(internal: bool) -> Model:
     """A model of round figures, with a pin control as inv_2's or an internal one with its wave as clkbuf_4's."""
     table = Table((0.0, 0.9, 1.8), (0.0, 0.9, 1.8),
                   ((4.1e-4, 2.2e-4, 0.0), (1.5e-4, -0.4e-4, -2.6e-4), (0.0, -5.3e-4, -6.4e-4)))
-    density = Density(0.42, 0.9, 0.45, -1.1e-4, -1.1046e-4, 120)
+    density = Density(0.42, 0.9, 0.45, -1.1e-4, -1.1046e-4, 120, 0.42)
     sweep = thevenin.Sweep((1e-14, 1e-13, 1e-12), (2.5e-11, 6e-11, 4e-10), (3e-11, 1.3e-10, 1.1e-9))
     if internal:
         name, arc, control = CLKBUF.name, Arc("A", "X", "positive_unate"), Control("a_27_47", pin=False)

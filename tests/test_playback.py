@@ -156,7 +156,7 @@ def write_waves(path, lines):
 
 
 def test_waves_read_back_without_the_repeated_point(tmp_path):
-    times, (first, second) = playback.read_waves(write_waves(tmp_path / "waves.txt", wave_lines()), 2)
+    times, (first, second) = driver.read_waves(write_waves(tmp_path / "waves.txt", wave_lines()), 2)
     assert times.tolist() == pytest.approx([0.0, 1e-10, 2e-10, 3e-10], rel=1e-9)
     assert first.tolist() == pytest.approx([0.0, 1.0, 2.0, 3.0], rel=1e-9)
     assert second.tolist() == pytest.approx([1.8, 0.8, -0.2, -1.2], rel=1e-9)
@@ -199,12 +199,12 @@ def shifted_time(lines):
 def test_bad_waves_file_fails(tmp_path, change, message):
     path = write_waves(tmp_path / "waves.txt", change(wave_lines()))
     with pytest.raises(ngspice.SimulationError, match=message):
-        playback.read_waves(path, 2)
+        driver.read_waves(path, 2)
 
 
 def test_missing_waves_file_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="unreadable waves"):
-        playback.read_waves(tmp_path / "waves.txt", 2)
+        driver.read_waves(tmp_path / "waves.txt", 2)
 
 
 # Settled levels
@@ -270,7 +270,7 @@ HAND_WIRE = Wire(200e3, 0.2e-9, {"rise": 2.5 * FF, "fall": 2.4 * FF})
 
 def family_model() -> Model:
     table = Table((0.0, 0.9, 1.8), (0.0, 0.9, 1.8), np.zeros((3, 3)))
-    density = Density(0.0, 0.0, 0.0, 0.0, 0.0, 1)
+    density = Density(0.0, 0.0, 0.0, 0.0, 0.0, 1, 0.0)
     edges = {edge: EdgeModel(edge, 2.1 * FF, 0.6 * FF, None, FAMILY_SWEEP) for edge in ("rise", "fall")}
     return Model(INV.name, Arc("A", "Y", "negative_unate"), "tt", VDD, Control("A", pin=True), table, density, edges)
 
@@ -381,8 +381,8 @@ def garbled_record(lines):
 
 
 @pytest.mark.parametrize("change, message", [
-    (garbled_record, "unreadable record"),
-    (two_rows, "not a finite record of time, control and output"),
+    (garbled_record, "unreadable waves"),
+    (two_rows, "not a finite record of 2 waves"),
     (missing_column, "not a finite record"),
 ])
 def test_bad_trajectory_file_fails(monkeypatch, setting, tt, change, message):
@@ -393,7 +393,7 @@ def test_bad_trajectory_file_fails(monkeypatch, setting, tt, change, message):
 
 def test_missing_trajectory_file_fails(monkeypatch, setting, tt):
     made_up_run(monkeypatch, settled_line(tt.vdd))
-    with pytest.raises(ngspice.SimulationError, match="unreadable record"):
+    with pytest.raises(ngspice.SimulationError, match="unreadable waves"):
         driver.trajectory(setting, Control("A", pin=True), "rise")
 
 

@@ -12,7 +12,7 @@ HEADINGS = ("Table model (ngspice)", "Thevenin (ngspice)", "Table model (solver)
 WIRE = re.compile(r"^Lines: \S+ DC R ([0-9.]+) ohm/mm and C ([0-9.]+) pF/mm in (\d+) pi sections, ending in (\S+) "
                    r"\(in the solver its pin A capacitance, ([0-9.]+) fF rise, ([0-9.]+) fF fall\)\.$")
 MODEL = re.compile(r"^(\S+) (\S+) to (\S+): control node (\S+) \((.+)\), table (\d+) x (\d+)$")
-DENSITY = re.compile(r"^  worst midpoint ([0-9.]+) of the bound .* over (\d+) midpoints$")
+DENSITY = re.compile(r"^  worst midpoint ([0-9.]+) of the bound, worst swept point ([0-9.]+) at .* over (\d+) swept points$")
 EDGE = re.compile(r"^  output (rise|fall): output capacitance ([0-9.]+) fF, Miller ([0-9.]+) fF")
 EXCESS = re.compile(r", ([0-9.]+) on (delay|slew)$")
 WORST = re.compile(r"^worst (.+?): (not run|[0-9.]+)")
@@ -52,7 +52,7 @@ def read_report(path: Path) -> dict:
             continue
         match = DENSITY.match(line)
         if match and models:
-            models[-1]["density"] = (float(match.group(1)), int(match.group(2)))
+            models[-1]["density"] = (float(match.group(1)), float(match.group(2)), int(match.group(3)))
             continue
         match = EDGE.match(line)
         if match and models:
@@ -120,13 +120,13 @@ def main() -> None:
     # Models
     rows = []
     for corner, model in models:
-        share, checked = model["density"]
+        middle, share, checked = model["density"]
         rows.append([model["cell"], corner, model["control"] + (" (internal)" if model["internal"] else ""),
-                     model["size"], f"{share:.3f} over {checked}", capacitances(model["edges"]["rise"]),
-                     capacitances(model["edges"]["fall"])])
+                     model["size"], f"{middle:.4f}", f"{share:.4f} over {checked}",
+                     capacitances(model["edges"]["rise"]), capacitances(model["edges"]["fall"])])
     print(table("Table models, capacitances in fF",
-                ["Cell", "Corner", "Control node", "Table", "Worst midpoint", "Output / Miller, rise",
-                 "Output / Miller, fall"], rows))
+                ["Cell", "Corner", "Control node", "Table", "Worst midpoint", "Worst swept point",
+                 "Output / Miller, rise", "Output / Miller, fall"], rows))
 
     # Playback per cell, corner and load
     rows = []
