@@ -23,7 +23,7 @@ A to Y, and clkbuf_4, arc A to X, at tt, ss and ff.
        small-signal capacitances, the Thevenin sweep and the model files
    * - ``jiskin/playback.py``
      - the loads, the playback in ngspice and in the solver, the report, and
-       the stage behind ``jiskin driver`` and signoff's bench ``bench``
+       the stage behind ``jiskin driver`` and signoff's bench ``driver``
    * - ``jiskin/table.py``
      - the table type and its bilinear reading
    * - ``jiskin/thevenin.py``
@@ -335,7 +335,7 @@ Playback
 --------
 
 Spec row ``driver_playback`` holds the table model in ngspice to the
-transistors. Its figure is ``bench.playback_excess`` with a maximum of 1.
+transistors. Its figure is ``driver.playback_excess`` with a maximum of 1.
 
 .. list-table:: Playback loads
    :header-rows: 1

@@ -82,9 +82,8 @@ GATES = frozenset({
 })
 
 
-# Figures of a built bench that it does not print yet. The wire bench of step 5 joins the driver
-# playback in bench "bench", whose command prints playback_excess alone today.
-UNPRINTED = {"bench": frozenset({"full_excess", "shift_excess", "sdf_wire_excess"})}
+# Figures of a built bench that it does not print yet, by bench. Each bench prints all of its figures today.
+UNPRINTED: dict[str, frozenset] = {}
 
 
 def gate_problems(rows: list[Row], config: dict, name: str) -> list[str]:

@@ -125,14 +125,23 @@ def test_every_figure_is_unlisted_without_a_row():
     assert unlisted(["fit_r 1.275"], None) == ["fit_r 1.275"]
 
 
-def test_rows_that_the_shared_bench_does_not_print_yet_stay_unbuilt():
+def test_rows_of_unbuilt_benches_stay_unbuilt_and_the_playback_is_built():
     config = read_config(ROOT / "signoff" / "jiskin.toml")
     assert gate_problems(rows(("jiskin:spec:shift", "not built yet; no study points")), config, "jiskin") == []
+    assert gate_problems(rows(("jiskin:spec:bench_full", "not built yet; no wire bench")), config, "jiskin") == []
     problems = gate_problems(rows(("jiskin:spec:driver_playback", "not built yet")), config, "jiskin")
-    assert "is a gate whose bench bench is built" in problems[0]
+    assert "is a gate whose bench driver is built" in problems[0]
 
 
-def test_shared_bench_prints_every_figure_but_the_unprinted_ones():
+def test_an_unprinted_figure_keeps_its_row_unbuilt(monkeypatch):
+    config = {"bench": [{"name": "bench"}], "spec": [{"name": "shift", "figure": "bench.shift_excess"}]}
+    listed = rows(("jiskin:spec:shift", "not built yet; no study points"))
+    assert "is a gate whose bench bench is built" in gate_problems(listed, config, "jiskin")[0]
+    monkeypatch.setattr("jiskin.pending.UNPRINTED", {"bench": frozenset({"shift_excess"})})
+    assert gate_problems(listed, config, "jiskin") == []
+
+
+def test_driver_bench_prints_every_figure_but_the_unprinted_ones():
     from jiskin.ladder import describe
     from jiskin.line import Timing
     from jiskin.pending import UNPRINTED
@@ -142,6 +151,6 @@ def test_shared_bench_prints_every_figure_but_the_unprinted_ones():
     text = bench_text([Playback("inv_2", "rise", "10fF", "out", figure, figure, figure)], "tt")
     printed = {line.split(" = ")[0] for line in text.splitlines() if not line.startswith("#")}
     config = read_config(ROOT / "signoff" / "jiskin.toml")
-    wanted = {spec["figure"].split(".", 1)[1] for spec in config["spec"] if spec["figure"].startswith("bench.")}
-    assert printed == wanted - UNPRINTED["bench"]
+    wanted = {spec["figure"].split(".", 1)[1] for spec in config["spec"] if spec["figure"].startswith("driver.")}
+    assert printed == wanted - UNPRINTED.get("driver", frozenset())
     assert describe(figure) in text
