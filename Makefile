@@ -11,16 +11,17 @@ NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/jiskin_$(corner).lib)
 # Keep the two stages apart, so that a change to the wire code does not characterise afresh
 WIRE_DECKS := decks/mna_tran.sp decks/segment_ac.sp $(wildcard decks/driver_*.sp)
-CHAR_SOURCES := jiskin/cli.py jiskin/kit.py $(filter-out $(WIRE_DECKS),$(wildcard jiskin/char/*.py decks/*.sp))
-RL_SOURCES := jiskin/cli.py jiskin/kit.py jiskin/char/corners.py jiskin/char/run.py \
-	$(addprefix jiskin/,stack.py xsection.py gmd.py filament.py edges.py hand.py plots.py rl.py)
+CHAR_SOURCES := jiskin/cli.py jiskin/kit.py $(addprefix jiskin/common/,corners.py ngspice.py deck.py bounds.py pool.py) \
+	$(filter-out $(WIRE_DECKS),$(wildcard jiskin/char/*.py decks/*.sp))
+RL_SOURCES := jiskin/cli.py jiskin/kit.py jiskin/plots.py jiskin/common/corners.py jiskin/common/pool.py \
+	$(addprefix jiskin/wire/,stack.py xsection.py gmd.py filament.py edges.py hand.py rl.py)
 
-FIT_SOURCES := $(RL_SOURCES) jiskin/piecewise.py jiskin/fit.py jiskin/pending.py
-LADDER_SOURCES := $(FIT_SOURCES) jiskin/char/deck.py jiskin/char/ngspice.py \
-	$(addprefix jiskin/,foster.py line.py segment.py ladder.py mna.py) decks/mna_tran.sp
+FIT_SOURCES := $(RL_SOURCES) jiskin/model/piecewise.py jiskin/model/fit.py jiskin/pending.py
+LADDER_SOURCES := $(FIT_SOURCES) $(addprefix jiskin/common/,deck.py ngspice.py measure.py table.py) \
+	$(addprefix jiskin/ladder/,foster.py line.py segment.py stage.py) jiskin/sim/mna.py decks/mna_tran.sp
 
-SOLVER_SOURCES := $(LADDER_SOURCES) jiskin/solver.py
-DRIVER_SOURCES := $(LADDER_SOURCES) $(CHAR_SOURCES) $(addprefix jiskin/,table.py thevenin.py driver.py playback.py) \
+SOLVER_SOURCES := $(LADDER_SOURCES) jiskin/ladder/solver.py
+DRIVER_SOURCES := $(LADDER_SOURCES) $(CHAR_SOURCES) $(addprefix jiskin/driver/,model.py thevenin.py playback.py) \
 	$(wildcard decks/driver_*.sp)
 
 RL_CORNERS := tt ss ff

@@ -18,18 +18,18 @@ A to Y, and clkbuf_4, arc A to X, at tt, ss and ff.
 
    * - Part
      - What it does
-   * - ``jiskin/driver.py``
+   * - ``jiskin/driver/model.py``
      - the control node, the DC sweep and its table, the recorded control, the
        small-signal capacitances, the Thevenin sweep and the model files
-   * - ``jiskin/playback.py``
+   * - ``jiskin/driver/playback.py``
      - the loads, the playback in ngspice and in the solver, the report, and
        the stage behind ``jiskin driver`` and signoff's bench ``driver``
-   * - ``jiskin/table.py``
+   * - ``jiskin/common/table.py``
      - the table type and its bilinear reading
-   * - ``jiskin/thevenin.py``
+   * - ``jiskin/driver/thevenin.py``
      - the ramp response through RC, the Thevenin fit and the effective
        capacitance
-   * - ``jiskin/mna.py``
+   * - ``jiskin/sim/mna.py``
      - the ``TableCurrent`` element, its ngspice B-source, and Newton in the
        transient and at the DC point
    * - ``decks/driver_dc.sp``, ``decks/driver_ac.sp``,

@@ -14,19 +14,19 @@ now shows up as a wrong delay or slew.
 
    * - Part
      - What it does
-   * - ``jiskin/foster.py``
+   * - ``jiskin/ladder/foster.py``
      - the ladder type and its synthesis from a model
-   * - ``jiskin/segment.py``
+   * - ``jiskin/ladder/segment.py``
      - the SPICE subcircuit of one segment, the line of N pi sections, and the
        ngspice runs of a line and of one segment in ``.ac``
-   * - ``jiskin/line.py``
+   * - ``jiskin/ladder/line.py``
      - the exact line, the far-end response of a uniform line computed in the
        frequency domain with no sections
-   * - ``jiskin/ladder.py``
+   * - ``jiskin/ladder/stage.py``
      - the stage behind ``jiskin ladder`` and signoff's ``ladder`` bench
    * - ``decks/mna_tran.sp``, ``decks/segment_ac.sp``
      - the deck templates of the two ngspice runs. The line deck is written by
-       the netlist of ``jiskin/mna.py`` (the note The MNA transient solver)
+       the netlist of ``jiskin/sim/mna.py`` (the note The MNA transient solver)
 
 ``jiskin ladder`` reads each written model ``build/fit/CASE_CORNER.json`` and
 the filament reference ``build/rl/CASE_CORNER.csv``. It writes, for each ladder
@@ -263,7 +263,7 @@ parallel with its L_k, all in series, each multiplied by the length once, so
 the corners stay. The return is node 0 of the circuit that uses it.
 
 ``segment.add_line`` puts N equal pi sections into a flat netlist of
-``jiskin/mna.py``, each the elements of the segment of length/N with
+``jiskin/sim/mna.py``, each the elements of the segment of length/N with
 C·len/(2N) to ground at both of its ends. The subcircuit and the line take
 their elements from one list, ``segment.parts``, and the netlist writes the
 ngspice deck, so our solver and ngspice run the same line. C per unit length is

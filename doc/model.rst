@@ -10,7 +10,7 @@ case and corner into the series-impedance model of the reference paper
 their edges come from the stack. The Foster ladder of the next step is fitted to
 this model.
 
-* ``jiskin/piecewise.py`` holds the model as numpy functions of frequency and a
+* ``jiskin/model/piecewise.py`` holds the model as numpy functions of frequency and a
   parameter record per band.
 * ``jiskin fit`` reads ``build/rl/CASE_CORNER.csv``, fits each band with lmfit
   and writes ``build/fit/CASE_CORNER.json`` (the model), a plot of the model

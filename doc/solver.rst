@@ -17,10 +17,10 @@ its Newton loop.
 
    * - Part
      - What it does
-   * - ``jiskin/mna.py``
+   * - ``jiskin/sim/mna.py``
      - the netlist type, its ngspice deck and reader, the solver, and the
        delay and slew measurement
-   * - ``jiskin/solver.py``
+   * - ``jiskin/ladder/solver.py``
      - the deck list and the stage behind ``jiskin solver`` and signoff's
        ``solver`` bench
    * - ``decks/mna_tran.sp``
@@ -292,7 +292,7 @@ sign in the solver and leaves the ngspice deck as it is. Its ``[[fault]]``
 entry ``k_sign`` expects spec row ``solver_linear`` to fail. In the signoff
 run inside CI on commit feb64eb, the patched copy gave ``solver_linear``
 57.28 on the coupled deck, and every other planted fault was caught as
-before. We regenerated the patch against the final ``jiskin/mna.py`` after
+before. We regenerated the patch against the final ``jiskin/sim/mna.py`` after
 that run, with the same one-line change, because its context had moved.
 
 Cost in CI

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from jiskin.char.cells import CELLS
-from jiskin.foster import SECTIONS
+from jiskin.ladder.foster import SECTIONS
 
 
 def char(args) -> int:
@@ -24,14 +24,14 @@ def char(args) -> int:
 
 
 def stack(args) -> int:
-    from jiskin import stack as layers
+    from jiskin.wire import stack as layers
 
     return layers.bench() if args.bench else layers.run(Path(args.out))
 
 
 def rl(args) -> int:
-    from jiskin import rl as sweep
-    from jiskin.xsection import CASES
+    from jiskin.wire import rl as sweep
+    from jiskin.wire.xsection import CASES
 
     if args.bench:
         return sweep.bench(Path(args.out), Path(args.report), args.jobs)
@@ -40,8 +40,8 @@ def rl(args) -> int:
 
 
 def fit(args) -> int:
-    from jiskin import fit as model
-    from jiskin.xsection import CASES
+    from jiskin.model import fit as model
+    from jiskin.wire.xsection import CASES
 
     if args.bench:
         return model.bench(Path(args.out), Path(args.report), Path(args.pending), args.jobs)
@@ -50,8 +50,8 @@ def fit(args) -> int:
 
 
 def ladder(args) -> int:
-    from jiskin import ladder as stage
-    from jiskin.xsection import CASES
+    from jiskin.ladder import stage
+    from jiskin.wire.xsection import CASES
 
     if args.bench:
         return stage.bench(Path(args.out), Path(args.report), Path(args.pending), args.sections, Path(args.run),
@@ -61,7 +61,7 @@ def ladder(args) -> int:
 
 
 def solver(args) -> int:
-    from jiskin import solver as stage
+    from jiskin.ladder import solver as stage
 
     if args.bench:
         return stage.bench(Path(args.out), Path(args.report), Path(args.run), args.jobs)
@@ -69,7 +69,7 @@ def solver(args) -> int:
 
 
 def driver(args) -> int:
-    from jiskin import playback
+    from jiskin.driver import playback
 
     if args.bench:
         return playback.bench(Path(args.run), Path(args.netlists), args.jobs)

@@ -2,14 +2,16 @@ from pathlib import Path
 
 import pytest
 
-from jiskin import mna, segment, xsection
-from jiskin.char.corners import corner
-from jiskin.filament import Solver, frequencies
-from jiskin.fit import read_reference
-from jiskin.foster import Ladder, Section
+from jiskin.common.corners import corner
 from jiskin.kit import open_kit
-from jiskin.rl import CaseResult, corner_conditions, write_csv
-from jiskin.stack import read_stack
+from jiskin.ladder import segment
+from jiskin.ladder.foster import Ladder, Section
+from jiskin.model.fit import read_reference
+from jiskin.sim import mna
+from jiskin.wire import xsection
+from jiskin.wire.filament import Solver, frequencies
+from jiskin.wire.rl import CaseResult, corner_conditions, write_csv
+from jiskin.wire.stack import read_stack
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = ROOT / "tests" / "fixtures"

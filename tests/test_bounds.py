@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from jiskin.char.bounds import excess
+from jiskin.common.bounds import excess
 
 
 @pytest.mark.parametrize("error, bound, share", [(0.5, 2.0, 0.25), (-0.5, 2.0, 0.25), (3.0, 2.0, 1.5)])

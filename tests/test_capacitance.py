@@ -3,8 +3,8 @@ import pytest
 from jiskin.char import capacitance
 from jiskin.char.capacitance import PinCapacitance
 from jiskin.char.cells import cell
-from jiskin.char.corners import corner
-from jiskin.char.ngspice import SimulationError
+from jiskin.common.corners import corner
+from jiskin.common.ngspice import SimulationError
 
 # Worst change of rise, fall or either check on inv_2 pin A at tt against a run with a tenfold
 # smaller step and reltol 1e-5. The production step gives 0.153% (fall), a tenfold larger step

@@ -6,14 +6,14 @@ import numpy as np
 import pytest
 
 from conftest import CASES, FIXTURES, ROOT
-from jiskin import driver, thevenin
-from jiskin.char import deck, ngspice
 from jiskin.char.cells import Arc, cell
 from jiskin.char.netlist import NetlistError
-from jiskin.driver import Control, Density, DriverError, EdgeModel, Model, Recorded
-from jiskin.line import Timing
-from jiskin.playback import FLOOR, SHARE, Playback, worst
-from jiskin.table import Table, TableError
+from jiskin.common import deck, ngspice
+from jiskin.common.measure import Timing
+from jiskin.common.table import Table, TableError
+from jiskin.driver import model as driver, thevenin
+from jiskin.driver.model import Control, Density, DriverError, EdgeModel, Model, Recorded
+from jiskin.driver.playback import FLOOR, SHARE, Playback, worst
 
 PS = 1e-12
 FF = 1e-15

@@ -2,10 +2,10 @@ import math
 
 import pytest
 
-from jiskin import edges
-from jiskin.rl import corner_conditions
-from jiskin.stack import read_stack
-from jiskin.xsection import CASES
+from jiskin.wire import edges
+from jiskin.wire.rl import corner_conditions
+from jiskin.wire.stack import read_stack
+from jiskin.wire.xsection import CASES
 
 MU0 = 4e-7 * math.pi
 

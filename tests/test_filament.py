@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from jiskin.filament import Solver, fit_points, frequencies, unseen_points
-from jiskin.xsection import UM, Conductor, mesh, skin_depth
+from jiskin.wire.filament import Solver, fit_points, frequencies, unseen_points
+from jiskin.wire.xsection import UM, Conductor, mesh, skin_depth
 
 
 def test_frequency_grid():

@@ -5,10 +5,11 @@ from dataclasses import asdict
 import numpy as np
 import pytest
 
-from jiskin import edges, fit, piecewise, xsection
-from jiskin.filament import POINTS, Sweep, frequencies
-from jiskin.fit import FitError
-from jiskin.rl import CaseResult, Conditions, corner_conditions, write_csv
+from jiskin.model import fit, piecewise
+from jiskin.model.fit import FitError
+from jiskin.wire import edges, xsection
+from jiskin.wire.filament import POINTS, Sweep, frequencies
+from jiskin.wire.rl import CaseResult, Conditions, corner_conditions, write_csv
 
 GRID = frequencies()
 FIT = np.arange(POINTS) % 2 == 0

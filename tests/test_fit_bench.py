@@ -4,8 +4,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from jiskin import fit, xsection
+from jiskin.model import fit
 from jiskin.pending import PendingError, Row
+from jiskin.wire import xsection
 
 
 def result(name, corner="tt", r_excess=0.5, l_excess=0.4, jumps=None):

@@ -10,9 +10,10 @@ from conftest import ROOT, solved_reference
 FIT_SCRIPT = """
 import json, sys
 from pathlib import Path
-from jiskin import fit, xsection
-from jiskin.rl import corner_conditions
-from jiskin.stack import read_stack
+from jiskin.model import fit
+from jiskin.wire import xsection
+from jiskin.wire.rl import corner_conditions
+from jiskin.wire.stack import read_stack
 reference = fit.read_reference(Path(sys.argv[1]))
 name, corner = sys.argv[2], sys.argv[3]
 conditions = corner_conditions(corner)

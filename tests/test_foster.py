@@ -4,8 +4,9 @@ import math
 import numpy as np
 import pytest
 
-from jiskin import fit, foster, piecewise
-from jiskin.filament import frequencies
+from jiskin.ladder import foster
+from jiskin.model import fit, piecewise
+from jiskin.wire.filament import frequencies
 
 GRID = frequencies()
 
@@ -151,7 +152,7 @@ def test_exact_search_beats_every_single_support():
 
 
 def test_model_json_that_is_garbled_fails(tmp_path):
-    from jiskin import ladder
+    from jiskin.ladder import stage as ladder
 
     (tmp_path / "m5w4_tt.json").write_text('{"bands": [{"band": "LF", "start_hz": 0.0, "r0": "x"}]}')
     with pytest.raises(fit.FitError, match="not a model record"):
@@ -159,6 +160,6 @@ def test_model_json_that_is_garbled_fails(tmp_path):
 
 
 def test_missing_model_json_means_no_ladder(tmp_path):
-    from jiskin import ladder
+    from jiskin.ladder import stage as ladder
 
     assert ladder.read_models(tmp_path, "ff", ["m5w4"]) == {"m5w4": None}

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 from scipy import integrate
 
-from jiskin import gmd
-from jiskin.gmd import FAR, log_gmd
+from jiskin.wire import gmd
+from jiskin.wire.gmd import FAR, log_gmd
 
 
 def test_unequal_pair_matches_integration():

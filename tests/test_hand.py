@@ -3,9 +3,9 @@ from dataclasses import dataclass
 import numpy as np
 import pytest
 
-from jiskin import hand
-from jiskin.filament import frequencies
-from jiskin.xsection import UM, Case
+from jiskin.wire import hand
+from jiskin.wire.filament import frequencies
+from jiskin.wire.xsection import UM, Case
 
 
 @dataclass(frozen=True)

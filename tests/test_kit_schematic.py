@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from jiskin.char import deck, ngspice
+from jiskin.common import deck, ngspice
 
 CASES = Path(__file__).parent / "cases"
 POINT = CASES / "inv_2_point.sp"

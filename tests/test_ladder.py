@@ -5,7 +5,8 @@ import numpy as np
 
 import pytest
 
-from jiskin import foster, ladder, line
+from jiskin.common.measure import Timing
+from jiskin.ladder import foster, line, stage as ladder
 from jiskin.pending import Row
 
 PS = 1e-12
@@ -13,7 +14,7 @@ POINT = line.POINTS[1]
 
 
 def timing(delay_ps, slew_ps):
-    return line.Timing(delay_ps * PS, slew_ps * PS)
+    return Timing(delay_ps * PS, slew_ps * PS)
 
 
 @pytest.mark.parametrize("got, excess", [
@@ -51,7 +52,7 @@ def test_worst_of_delay_and_slew_in_both_orders(got, which):
 
 def test_timing_that_is_not_a_number_fails():
     with pytest.raises(ladder.StageError, match="slew is not a number"):
-        ladder.timing_excess(line.Timing(100 * PS, math.nan), timing(100.0, 40.0), 0.01, 0.5 * PS)
+        ladder.timing_excess(Timing(100 * PS, math.nan), timing(100.0, 40.0), 0.01, 0.5 * PS)
 
 
 def point_result(writer_ps=0.1, model_ps=0.5):
@@ -157,7 +158,7 @@ def test_missing_ladder_json_fails(tmp_path):
 
 
 def test_capacitance_follows_the_cap_corner(wire_stack):
-    from jiskin import xsection
+    from jiskin.wire import xsection
 
     case = xsection.case("m5w4")
     values = [ladder.capacitance(case, wire_stack, corner) for corner in ("ff", "tt", "ss")]
@@ -168,8 +169,8 @@ def test_capacitance_follows_the_cap_corner(wire_stack):
 
 def reference_of(own: foster.Ladder, r_move=0.0, l_move=0.0, index=51):
     """The ladder's own R and L on the grid as a reference, with one unseen point moved by r_move and l_move."""
-    from jiskin import fit
-    from jiskin.filament import frequencies
+    from jiskin.model import fit
+    from jiskin.wire.filament import frequencies
 
     grid = frequencies()
     resistance, inductance = own.impedance(grid)
@@ -186,7 +187,8 @@ def reference_of(own: foster.Ladder, r_move=0.0, l_move=0.0, index=51):
     (0.0, -0.99 * 0.02e-6, []),
 ])
 def test_ladder_just_past_each_bound_misses(wire_stack, r_move, l_move, misses):
-    from jiskin import filament, piecewise
+    from jiskin.model import piecewise
+    from jiskin.wire import filament
 
     # A model whose LF pole sits on a corner comes back as that one section
     omega = foster.corners(foster.SECTIONS)

@@ -3,8 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from jiskin import fit, foster, ladder, line, xsection
-from jiskin.rl import corner_conditions
+from jiskin.ladder import foster, line, stage as ladder
+from jiskin.model import fit
+from jiskin.wire import xsection
+from jiskin.wire.rl import corner_conditions
 
 CASE = Path(__file__).resolve().parent / "cases" / "ladder_r105.toml"
 

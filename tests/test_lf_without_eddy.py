@@ -4,8 +4,9 @@ from pathlib import Path
 import lmfit
 import numpy as np
 
-from jiskin import edges, fit, hand, piecewise, xsection
-from jiskin.rl import corner_conditions
+from jiskin.model import fit, piecewise
+from jiskin.wire import edges, hand, xsection
+from jiskin.wire.rl import corner_conditions
 
 CASE = Path(__file__).resolve().parent / "cases" / "lf_without_eddy.toml"
 

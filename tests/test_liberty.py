@@ -5,8 +5,8 @@ import pytest
 
 from jiskin.char import liberty
 from jiskin.char.capacitance import PinCapacitance
-from jiskin.char.power import Leakage
 from jiskin.char.cells import cell
+from jiskin.char.power import Leakage
 from jiskin.char.timing import ArcTables
 
 SLEWS = [1e-11, 1e-10, 1e-9]

@@ -3,10 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from jiskin import line
-from jiskin.filament import frequencies
-from jiskin.foster import Ladder, Section
-from jiskin.line import LineError, Point
+from jiskin.ladder import line
+from jiskin.ladder.foster import Ladder, Section
+from jiskin.ladder.line import LineError, Point
+from jiskin.wire.filament import frequencies
 
 PS = 1e-12
 

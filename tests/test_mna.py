@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 
 from conftest import assert_figures_agree
-from jiskin import mna
-from jiskin.char import ngspice
-from jiskin.line import Timing
-from jiskin.mna import Edge, Limits, MnaError, Netlist, Pwl, Result
+from jiskin.common import ngspice
+from jiskin.common.measure import Timing
+from jiskin.sim import mna
+from jiskin.sim.mna import Edge, Limits, MnaError, Netlist, Pwl, Result
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12

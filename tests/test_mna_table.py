@@ -5,10 +5,10 @@ import numpy as np
 import pytest
 
 from conftest import assert_figures_agree
-from jiskin import mna
-from jiskin.char import ngspice
-from jiskin.mna import Edge, MnaError, Netlist, Pwl, TableCurrent
-from jiskin.table import Table
+from jiskin.common import ngspice
+from jiskin.common.table import Table
+from jiskin.sim import mna
+from jiskin.sim.mna import Edge, MnaError, Netlist, Pwl, TableCurrent
 
 PS = 1e-12
 NS = 1e-9

@@ -1,6 +1,6 @@
 import pytest
 
-from jiskin.char import ngspice
+from jiskin.common import ngspice
 
 FIELDS = ("delay", "slew")
 

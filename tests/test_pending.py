@@ -142,10 +142,10 @@ def test_an_unprinted_figure_keeps_its_row_unbuilt(monkeypatch):
 
 
 def test_driver_bench_prints_every_figure_but_the_unprinted_ones():
-    from jiskin.ladder import describe
-    from jiskin.line import Timing
+    from jiskin.common.measure import Timing
+    from jiskin.driver.playback import Playback, bench_text
+    from jiskin.ladder.stage import describe
     from jiskin.pending import UNPRINTED
-    from jiskin.playback import Playback, bench_text
 
     figure = Timing(100e-12, 50e-12)
     text = bench_text([Playback("inv_2", "rise", "10fF", "out", figure, figure, figure)], "tt")

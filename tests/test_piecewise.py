@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 import sympy as sp
 
-from jiskin import piecewise
-from jiskin.piecewise import High, Low, Medium, Model, from_record
+from jiskin.model import piecewise
+from jiskin.model.piecewise import High, Low, Medium, Model, from_record
 
 # One point with w = 1e10 rad/s, w a = 0.5 and w^2 b = 1250 ohm/m
 OMEGA = 1e10

@@ -3,13 +3,14 @@ import math
 import numpy as np
 import pytest
 
-from jiskin import driver, mna, playback, thevenin
-from jiskin.char import ngspice
 from jiskin.char.cells import Arc, cell
-from jiskin.driver import Control, Density, DriverError, EdgeModel, Model, Recorded
-from jiskin.line import HIGH, LOW, Timing
-from jiskin.playback import FLOOR, SHARE, Load, Playback, Wire
-from jiskin.table import Table
+from jiskin.common import ngspice
+from jiskin.common.measure import HIGH, LOW, Timing
+from jiskin.common.table import Table
+from jiskin.driver import model as driver, playback, thevenin
+from jiskin.driver.model import Control, Density, DriverError, EdgeModel, Model, Recorded
+from jiskin.driver.playback import FLOOR, SHARE, Load, Playback, Wire
+from jiskin.sim import mna
 
 PS = 1e-12
 FF = 1e-15

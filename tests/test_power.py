@@ -3,8 +3,8 @@ import pytest
 
 from jiskin.char import power
 from jiskin.char.cells import cell
-from jiskin.char.ngspice import SimulationError
 from jiskin.char.timing import ArcTables
+from jiskin.common.ngspice import SimulationError
 
 INV = cell("inv_2")
 

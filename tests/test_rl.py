@@ -3,9 +3,9 @@ import re
 import numpy as np
 import pytest
 
-from jiskin import rl, xsection
-from jiskin.filament import Sweep, frequencies
-from jiskin.hand import Figure
+from jiskin.wire import rl, xsection
+from jiskin.wire.filament import Sweep, frequencies
+from jiskin.wire.hand import Figure
 
 SIGNOFF = {"SIGNOFF_CORNER": "ss", "SIGNOFF_RES": "high", "SIGNOFF_TEMP": "100"}
 

@@ -4,8 +4,9 @@ import pytest
 
 from jiskin.char import index, run
 from jiskin.char.cells import CellMiss, cell
-from jiskin.char.ngspice import SimulationError
 from jiskin.char.timing import Measured, Movement, Point
+from jiskin.common import pool
+from jiskin.common.ngspice import SimulationError
 
 
 def test_chunks_deal_points_in_turn():
@@ -19,7 +20,7 @@ def test_chunks_never_leave_an_empty_part():
 def test_workers_follow_the_cpu_affinity(monkeypatch):
     monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
     monkeypatch.setattr(os, "cpu_count", lambda: 64)
-    assert run.workers() == 2
+    assert pool.workers() == 2
 
 SLEWS = [1e-10, 2e-10]
 LOADS = [1e-13, 2e-13]

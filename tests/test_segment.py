@@ -4,10 +4,10 @@ import numpy as np
 import pytest
 
 from conftest import ROUND_M5W4, line_text
-from jiskin import segment
-from jiskin.char import ngspice
-from jiskin.foster import Ladder
-from jiskin.line import Point
+from jiskin.common import ngspice
+from jiskin.ladder import segment
+from jiskin.ladder.foster import Ladder
+from jiskin.ladder.line import Point
 
 MM = 1e-3
 

@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from conftest import line_text
-from jiskin.char import deck, ngspice
-from jiskin.foster import Ladder
+from jiskin.common import deck, ngspice
+from jiskin.ladder.foster import Ladder
 
 CASE = Path(__file__).parent / "cases" / "segment_count.sp"
 

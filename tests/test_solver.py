@@ -2,9 +2,11 @@ import numpy as np
 import pytest
 
 from conftest import ROUND_M5W4
-from jiskin import mna, solver
-from jiskin.ladder import StageError
-from jiskin.line import RAMP_START, SLEW_SHARE, Timing
+from jiskin.common.measure import SLEW_SHARE, Timing
+from jiskin.ladder import solver
+from jiskin.ladder.line import RAMP_START
+from jiskin.ladder.stage import StageError
+from jiskin.sim import mna
 
 PS = 1e-12
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from jiskin.kit import KitError, open_kit
-from jiskin.stack import Row, Source, StackError, bench, cross_check, read_lef, read_stack, worst, write_report
+from jiskin.wire.stack import Row, Source, StackError, bench, cross_check, read_lef, read_stack, worst, write_report
 
 TECH = "libs.tech/magic/sky130A.tech"
 RESISTORS = "libs.tech/combined/continuous/models_resistors.spice"

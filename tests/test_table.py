@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from jiskin.table import Table, TableError, interval
+from jiskin.common.table import Table, TableError, interval
 
 FIRST = (0.0, 1.0, 3.0)
 SECOND = (0.0, 2.0, 5.0)

@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from jiskin.thevenin import (Source, Sweep, TheveninError, crossing, effective_capacitance, fit, intrinsic_ramp,
-                             ramp_response)
+from jiskin.driver.thevenin import (Source, Sweep, TheveninError, crossing, effective_capacitance, fit,
+                                    intrinsic_ramp, ramp_response)
 
 PS = 1e-12
 FF = 1e-15

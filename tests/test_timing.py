@@ -5,8 +5,8 @@ import pytest
 
 from jiskin.char import timing
 from jiskin.char.cells import CellMiss, cell
-from jiskin.char.ngspice import SimulationError
 from jiskin.char.timing import Measured, Movement, Point
+from jiskin.common.ngspice import SimulationError
 
 INV = cell("inv_2")
 FIELDS = dict(delay_rise=3e-11, slew_rise=4e-11, level_rise=1.8, charge_rise=-1e-14,

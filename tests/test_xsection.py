@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from jiskin.xsection import CASES, UM, Case, Conductor, case, conductors, graded, halved, mesh
+from jiskin.wire.xsection import CASES, UM, Case, Conductor, case, conductors, graded, halved, mesh
 
 
 @pytest.mark.parametrize("start, stop, seeds, smallest, growth, largest", [

@@ -13,10 +13,10 @@ def measure(case_name: str, mesh_name: str, corner: str, repeats: int) -> dict:
     # Import numpy only here, in a child whose environment already holds one BLAS thread
     import resource
 
-    from jiskin import xsection
-    from jiskin.filament import Solver, frequencies
-    from jiskin.rl import corner_conditions
-    from jiskin.stack import read_stack
+    from jiskin.wire import xsection
+    from jiskin.wire.filament import Solver, frequencies
+    from jiskin.wire.rl import corner_conditions
+    from jiskin.wire.stack import read_stack
 
     conditions = corner_conditions(corner)
     stack = read_stack()

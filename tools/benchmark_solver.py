@@ -10,10 +10,12 @@ os.environ["OMP_NUM_THREADS"] = "1"
 
 import numpy as np  # noqa: E402
 
-from jiskin import line, mna, segment, solver, xsection  # noqa: E402
-from jiskin.char import ngspice  # noqa: E402
-from jiskin.ladder import capacitance, read_ladder, timing_excess  # noqa: E402
-from jiskin.stack import read_stack  # noqa: E402
+from jiskin.common import ngspice  # noqa: E402
+from jiskin.ladder import line, segment, solver  # noqa: E402
+from jiskin.ladder.stage import capacitance, read_ladder, timing_excess  # noqa: E402
+from jiskin.sim import mna  # noqa: E402
+from jiskin.wire import xsection  # noqa: E402
+from jiskin.wire.stack import read_stack  # noqa: E402
 
 PS = 1e12
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from fit_table import table
 from jiskin.char.cells import cell as find_cell
-from jiskin.playback import LINE_CASE, LOADS
+from jiskin.driver.playback import LINE_CASE, LOADS
 
 KINDS = ("table", "thevenin", "table_solver", "thevenin_solver")
 HEADINGS = ("Table model (ngspice)", "Thevenin (ngspice)", "Table model (solver)", "Thevenin (solver)")

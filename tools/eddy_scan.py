@@ -5,11 +5,11 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from jiskin import hand, xsection
-from jiskin.filament import Solver, frequencies
-from jiskin.rl import corner_conditions
-from jiskin.stack import read_stack
-from jiskin.xsection import UM
+from jiskin.wire import hand, xsection
+from jiskin.wire.filament import Solver, frequencies
+from jiskin.wire.rl import corner_conditions
+from jiskin.wire.stack import read_stack
+from jiskin.wire.xsection import UM
 
 # Plane layer, plane width in um and floating layer under it, for a 1.6 um met5 signal
 CANDIDATES = [

@@ -2,9 +2,10 @@ import argparse
 from dataclasses import asdict
 from pathlib import Path
 
-from jiskin import fit, xsection
-from jiskin.rl import corner_conditions
-from jiskin.stack import read_stack
+from jiskin.model import fit
+from jiskin.wire import xsection
+from jiskin.wire.rl import corner_conditions
+from jiskin.wire.stack import read_stack
 
 # Report units of each parameter: scale from SI and the unit's name
 SCALES = {

@@ -2,8 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from jiskin import fit, ladder, xsection
-from jiskin.stack import read_stack
+from jiskin.ladder import stage as ladder
+from jiskin.model import fit
+from jiskin.wire import xsection
+from jiskin.wire.stack import read_stack
 from ladder_table import table
 
 CORNERS = ("tt", "ss", "ff")

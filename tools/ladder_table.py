@@ -3,7 +3,7 @@ import json
 from pathlib import Path
 
 from fit_table import table
-from jiskin import xsection
+from jiskin.wire import xsection
 
 PS = 1e12
 

@@ -1,11 +1,11 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from jiskin.char import deck, ngspice
-from jiskin.char.bounds import excess
 from jiskin.char.cells import Cell, CellMiss
-from jiskin.char.corners import Corner
 from jiskin.char.netlist import pin_nodes
+from jiskin.common import deck, ngspice
+from jiskin.common.bounds import excess
+from jiskin.common.corners import Corner
 
 # Condition of the Liberty value: a mid-grid input edge into the smallest load.
 SLEW = 0.1e-9

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
-from jiskin.char.bounds import excess
 from jiskin.char.timing import TABLES, Point
+from jiskin.common.bounds import excess
 
 # Half the specification's bound of 5% or 2 ps between grid points, so that the step error and the
 # sign-off's own run have the other half.

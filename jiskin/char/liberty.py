@@ -4,8 +4,8 @@ import numpy as np
 
 from jiskin.char.capacitance import PinCapacitance
 from jiskin.char.cells import Cell
-from jiskin.char.corners import Corner
 from jiskin.char.timing import ArcTables
+from jiskin.common.corners import Corner
 
 NS = 1e9
 PF = 1e12

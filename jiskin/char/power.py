@@ -4,12 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
-from jiskin.char import deck, ngspice
-from jiskin.char.bounds import excess
 from jiskin.char.cells import Cell, CellMiss
-from jiskin.char.corners import Corner
 from jiskin.char.netlist import pin_nodes
 from jiskin.char.timing import ArcTables
+from jiskin.common import deck, ngspice
+from jiskin.common.bounds import excess
+from jiskin.common.corners import Corner
 
 # ngspice's default gmin of 1e-12 S shunts every junction and, at 1.8 V, adds pA to currents of a
 # few pA. Solve at 1e-15 S, and again at a tenfold smaller gmin as the second measurement.

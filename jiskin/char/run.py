@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -9,7 +8,8 @@ from pathlib import Path
 from jiskin.char import capacitance, grid, index, liberty, power, timing
 from jiskin.char.cells import CellMiss
 from jiskin.char.cells import cell as find_cell
-from jiskin.char.corners import corner as find_corner
+from jiskin.common.corners import corner as find_corner
+from jiskin.common.pool import workers
 from jiskin.kit import cell_area, open_kit
 
 GENERATOR = "jiskin char (jiskin/char/liberty.py)"
@@ -30,11 +30,6 @@ class ArcWork:
     @property
     def key(self) -> tuple:
         return (self.cell.name, self.arc.name)
-
-
-def workers() -> int:
-    """Cores that this process may run on, which a pinned run narrows."""
-    return len(os.sched_getaffinity(0))
 
 
 def _measure_job(args):

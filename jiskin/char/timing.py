@@ -3,11 +3,11 @@ from pathlib import Path
 
 import numpy as np
 
-from jiskin.char import deck, ngspice
-from jiskin.char.bounds import excess
 from jiskin.char.cells import Arc, Cell, CellMiss
-from jiskin.char.corners import Corner
 from jiskin.char.netlist import pin_nodes
+from jiskin.common import deck, ngspice
+from jiskin.common.bounds import excess
+from jiskin.common.corners import Corner
 
 FIELDS = (
     "delay_rise", "slew_rise", "level_rise", "charge_rise",

@@ -6,9 +6,9 @@ import numpy as np
 import scipy.sparse as sparse
 import scipy.sparse.linalg as sparse_linalg
 
-from jiskin.char import deck
-from jiskin.line import HIGH, LOW, Timing
-from jiskin.table import Table
+from jiskin.common import deck
+from jiskin.common.measure import HIGH, LOW, Timing
+from jiskin.common.table import Table
 
 GROUND = "0"
 NODE = re.compile(r"[a-z0-9_]+")

@@ -2,9 +2,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from jiskin.filament import LOWEST, frequencies
-from jiskin.gmd import log_gmd
-from jiskin.xsection import MU0, UM, Case, skin_depth
+from jiskin.wire.filament import LOWEST, frequencies
+from jiskin.wire.gmd import log_gmd
+from jiskin.wire.xsection import MU0, UM, Case, skin_depth
 
 C0 = 299792458.0
 EPS0 = 1.0 / (MU0 * C0**2)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from jiskin import piecewise
+from jiskin.model import piecewise
 
 # Section corners, log-spaced over this span in Hz
 CORNER_LOW = 30e6

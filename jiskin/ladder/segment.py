@@ -4,10 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from jiskin import mna
-from jiskin.char import deck, ngspice
-from jiskin.foster import Ladder
-from jiskin.line import RAMP_START, Point, Timing
+from jiskin.common import deck, ngspice
+from jiskin.common.measure import Timing
+from jiskin.ladder.foster import Ladder
+from jiskin.ladder.line import RAMP_START, Point
+from jiskin.sim import mna
 
 # Largest transient step as a share of the slew, the project's rule for reference decks
 STEP_SHARE = 0.01

@@ -8,11 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from jiskin import edges, hand, plots, xsection
-from jiskin.filament import Solver, Sweep, frequencies
-from jiskin.char.run import workers
+from jiskin import plots
+from jiskin.common.pool import workers
 from jiskin.kit import KitError
-from jiskin.stack import CORNER_NAMES, StackError, pvt_corners, read_stack
+from jiskin.wire import edges, hand, xsection
+from jiskin.wire.filament import Solver, Sweep, frequencies
+from jiskin.wire.stack import CORNER_NAMES, StackError, pvt_corners, read_stack
 
 # Cases of the CI sample's mesh check
 SAMPLE_MESH = ("m5w4",)

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 import numpy as np
 import scipy.linalg
 
-from jiskin.gmd import log_gmd_matrix
-from jiskin.xsection import MU0, UM, Mesh
+from jiskin.wire.gmd import log_gmd_matrix
+from jiskin.wire.xsection import MU0, UM, Mesh
 
 LOWEST = 10e6
 PER_DECADE = 40

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from jiskin.char.corners import CORNERS
+from jiskin.common.corners import CORNERS
 from jiskin.kit import KIT, LIBRARY, Kit, KitError, open_kit
 
 METALS = ("met1", "met2", "met3", "met4", "met5")

@@ -6,12 +6,16 @@ from pathlib import Path
 
 import numpy as np
 
-from jiskin import fit, foster, line, piecewise, plots, rl, segment, xsection
-from jiskin.char.corners import corner as kit_corner
-from jiskin.char.ngspice import SimulationError
+from jiskin import plots
+from jiskin.common.corners import corner as kit_corner
+from jiskin.common.measure import Timing
+from jiskin.common.ngspice import SimulationError
 from jiskin.kit import KitError
+from jiskin.ladder import foster, line, segment
+from jiskin.model import fit, piecewise
 from jiskin.pending import PendingError, case_rows, unlisted
-from jiskin.stack import RES_OF_KIT_CORNER, StackError, read_stack
+from jiskin.wire import rl, xsection
+from jiskin.wire.stack import RES_OF_KIT_CORNER, StackError, read_stack
 
 # Line gates: a share of the figure or an absolute floor in s, whichever is larger
 WRITER_SHARE = 0.01
@@ -45,7 +49,7 @@ def capacitance(line_case: xsection.Case, stack, corner: str) -> float:
     return stack.capacitance(line_case.signal, line_case.plane, line_case.width, cap_corner(corner))
 
 
-def timing_excess(got: line.Timing, want: line.Timing, share: float, floor: float) -> tuple[float, str]:
+def timing_excess(got: Timing, want: Timing, share: float, floor: float) -> tuple[float, str]:
     """Worst of delay and slew over share of the wanted figure or the floor, and which it is."""
     worst, which = -math.inf, ""
     for name in ("delay", "slew"):
@@ -64,12 +68,12 @@ class PointResult:
     sections: int
     delay_change: float
     slew_change: float
-    ladder: line.Timing
-    spice: line.Timing
-    reference: line.Timing
-    continued: line.Timing
-    reference_rc: line.Timing
-    spice_rc: line.Timing
+    ladder: Timing
+    spice: Timing
+    reference: Timing
+    continued: Timing
+    reference_rc: Timing
+    spice_rc: Timing
 
     @property
     def writer(self) -> tuple[float, str]:
@@ -185,7 +189,7 @@ def judge_corner(corner: str, cases: list[str], models: dict, reference_folder: 
     return results
 
 
-def _timing_record(timing: line.Timing) -> dict:
+def _timing_record(timing: Timing) -> dict:
     return {"delay_s": timing.delay, "slew_s": timing.slew}
 
 
@@ -232,11 +236,11 @@ def read_ladder(path: Path) -> foster.Ladder:
         raise StageError(f"{path}: not a ladder record: {error}") from None
 
 
-def describe(timing: line.Timing) -> str:
+def describe(timing: Timing) -> str:
     return f"delay {timing.delay * PS:.3f} ps, slew {timing.slew * PS:.3f} ps"
 
 
-def shift(full: line.Timing, rc: line.Timing) -> str:
+def shift(full: Timing, rc: Timing) -> str:
     return f"delay {(full.delay - rc.delay) * PS:+.3f} ps, slew {(full.slew - rc.slew) * PS:+.3f} ps"
 
 

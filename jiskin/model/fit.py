@@ -7,12 +7,15 @@ from pathlib import Path
 import lmfit
 import numpy as np
 
-from jiskin import edges, hand, piecewise, plots, rl, xsection
-from jiskin.filament import frequencies
+from jiskin import plots
+from jiskin.common.pool import workers
 from jiskin.kit import KitError
+from jiskin.model import piecewise
 from jiskin.pending import PendingError, case_rows, unlisted
-from jiskin.stack import StackError, read_stack
-from jiskin.xsection import skin_depth
+from jiskin.wire import edges, hand, rl, xsection
+from jiskin.wire.filament import frequencies
+from jiskin.wire.stack import StackError, read_stack
+from jiskin.wire.xsection import skin_depth
 
 HEADER = "f_hz,r_ohm_per_m,l_h_per_m,role"
 ROLES = ("fit", "unseen")
@@ -564,7 +567,7 @@ def solve_and_fit(conditions: rl.Conditions, stack, out: Path, report_folder: Pa
                   jobs: int | None) -> list[CaseFit]:
     """Every case solved at one corner, written as CSV under out/reference, fitted and written under out."""
     cases = list(xsection.CASES)
-    solved = rl.solve(cases, conditions, [], jobs or rl.workers())
+    solved = rl.solve(cases, conditions, [], jobs or workers())
     reference_folder = out / "reference"
     reference_folder.mkdir(parents=True, exist_ok=True)
     for result in solved:

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from jiskin.xsection import MU0, Case
+from jiskin.wire.xsection import MU0, Case
 
 
 @dataclass(frozen=True)

@@ -4,17 +4,19 @@ from pathlib import Path
 
 import numpy as np
 
-from jiskin import mna, thevenin
-from jiskin.char import deck, ngspice, timing
+from jiskin.char import timing
 from jiskin.char.cells import Arc, Cell
 from jiskin.char.cells import cell as find_cell
-from jiskin.char.corners import Corner
-from jiskin.char.corners import corner as find_corner
 from jiskin.char.netlist import NetlistError, pin_nodes, ports
+from jiskin.common import deck, ngspice
+from jiskin.common.corners import Corner
+from jiskin.common.corners import corner as find_corner
+from jiskin.common.table import Table
+from jiskin.driver import thevenin
 from jiskin.kit import open_kit
-from jiskin.table import Table
+from jiskin.sim import mna
 
-GENERATOR = "jiskin driver (jiskin/driver.py)"
+GENERATOR = "jiskin driver (jiskin/driver/model.py)"
 CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_4")
 RECEIVER = "sky130_fd_sc_hd__inv_2"
 RECEIVER_PIN = "A"

@@ -4,12 +4,16 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jiskin import fit, foster, line, mna, rl, segment, xsection
-from jiskin.char import ngspice
-from jiskin.char.run import workers
+from jiskin.common import ngspice
+from jiskin.common.measure import SLEW_SHARE, Timing
+from jiskin.common.pool import workers
 from jiskin.kit import KitError
-from jiskin.ladder import PS, StageError, capacitance, describe, read_ladder, timing_excess
-from jiskin.stack import StackError, read_stack
+from jiskin.ladder import foster, line, segment
+from jiskin.ladder.stage import PS, StageError, capacitance, describe, read_ladder, timing_excess
+from jiskin.model import fit
+from jiskin.sim import mna
+from jiskin.wire import rl, xsection
+from jiskin.wire.stack import StackError, read_stack
 
 # Gate of spec row solver_linear, a share of the ngspice figure or a floor in s
 SHARE = 0.01
@@ -109,7 +113,7 @@ def current_deck() -> Deck:
              mna.Edge("fall", CURRENT_FALL, CURRENT_FALL + CURRENT_EDGE / 2.0)]
     netlist.probe("in", "in", 0.0, CURRENT_AMPS * (CURRENT_LINE_OHMS + CURRENT_LOAD_OHMS), edges)
     netlist.probe("far", "far", 0.0, CURRENT_AMPS * CURRENT_LOAD_OHMS, edges)
-    return Deck("current", netlist, CURRENT_STOP, line.SLEW_SHARE * CURRENT_EDGE)
+    return Deck("current", netlist, CURRENT_STOP, SLEW_SHARE * CURRENT_EDGE)
 
 
 def deck_list(wire: foster.Ladder, per_metre: float) -> list[Deck]:
@@ -127,9 +131,9 @@ class Figure:
     probe: str
     edge: int
     sense: str
-    spice: line.Timing
-    halved: line.Timing
-    solver: line.Timing
+    spice: Timing
+    halved: Timing
+    solver: Timing
     excess: float
     which: str
 

@@ -5,8 +5,8 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from jiskin.line import HIGH, LOW
-from jiskin.mna import MIDDLE
+from jiskin.common.measure import HIGH, LOW
+from jiskin.sim.mna import MIDDLE
 
 # Absolute tolerance of a threshold crossing, in s
 CROSSING_TOLERANCE = 1e-18

@@ -6,23 +6,27 @@ from pathlib import Path
 
 import numpy as np
 
-from jiskin import foster, hand, mna, rl, segment, thevenin, xsection
-from jiskin.char import capacitance, deck, ngspice, timing
-from jiskin.char.corners import Corner
-from jiskin.char.corners import corner as find_corner
+from jiskin.char import capacitance, timing
 from jiskin.char.cells import cell as find_cell
 from jiskin.char.netlist import NetlistError, pin_nodes
-from jiskin.char.run import workers
-from jiskin.driver import (CELLS, GENERATOR, INPUT_SLEW, OPTIONS, RAMP, RECEIVER, RECEIVER_PIN, RECORD_LOAD, SETTLED,
-                           SETTLED_AT, STEPS_PER_EDGE, DriverError, Model, build, input_edge, input_half, input_wave,
-                           read_model, read_waves, settle_time, write_model)
+from jiskin.common import deck, ngspice
+from jiskin.common.bounds import excess as share_of
+from jiskin.common.corners import Corner
+from jiskin.common.corners import corner as find_corner
+from jiskin.common.measure import HIGH, LOW, Timing
+from jiskin.common.pool import workers
+from jiskin.common.table import TableError
+from jiskin.driver import thevenin
+from jiskin.driver.model import (CELLS, GENERATOR, INPUT_SLEW, OPTIONS, RAMP, RECEIVER, RECEIVER_PIN, RECORD_LOAD,
+                                 SETTLED, SETTLED_AT, STEPS_PER_EDGE, DriverError, Model, build, input_edge, input_half,
+                                 input_wave, read_model, read_waves, settle_time, write_model)
 from jiskin.kit import KitError, open_kit
-from jiskin.ladder import capacitance as line_capacitance
-from jiskin.ladder import StageError, describe, timing_excess
-from jiskin.char.bounds import excess as share_of
-from jiskin.line import HIGH, LOW, Timing
-from jiskin.stack import StackError, read_stack
-from jiskin.table import TableError
+from jiskin.ladder import foster, segment
+from jiskin.ladder.stage import capacitance as line_capacitance
+from jiskin.ladder.stage import StageError, describe, timing_excess
+from jiskin.sim import mna
+from jiskin.wire import hand, rl, xsection
+from jiskin.wire.stack import StackError, read_stack
 
 # Lumped playback loads, and m5w4 DC R plus C lines ending in an inv_2 receiver
 LUMPED = (10e-15, 100e-15, 1e-12)

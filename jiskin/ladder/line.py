@@ -4,15 +4,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from jiskin.common.measure import HIGH, LOW, SLEW_SHARE, Timing
+
 # The ideal ramp runs from 0 to 1 V and starts here
 RAMP_START = 20e-12
-
-# Share of the full swing between the slew's thresholds
-SLEW_SHARE = 0.6
-
-# Thresholds of the slew, 20% and 80% with the share above
-LOW = (1.0 - SLEW_SHARE) / 2.0
-HIGH = 1.0 - LOW
 
 # Time step of every response, which samples the spectrum to 2 THz
 STEP = 0.25e-12
@@ -77,14 +72,6 @@ POINTS = (
     Point("r25_s20", 5e-3, 5e-15, 25.0, 20e-12),
     Point("r50_s100", 5e-3, 5e-15, 50.0, 100e-12),
 )
-
-
-@dataclass(frozen=True)
-class Timing:
-    """Delay from the input's 50% to the node's 50%, and slew from 20% to 80% of the node, in s."""
-
-    delay: float
-    slew: float
 
 
 def _frequencies(f) -> np.ndarray:

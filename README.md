@@ -33,10 +33,19 @@ Today jiskin characterises sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__clkbuf_4 
 
 | Folder | Holds |
 |---|---|
-| `jiskin/` | the package, with `jiskin/char/` for characterisation |
+| `jiskin/` | the package: the command line, the kit reader, the pending list and the plots, with a folder for each stage below |
+| `jiskin/common/` | parts that the stages share: the corner table, the ngspice runner, the deck templates, the bound helper, the table type, the worker count and the slew thresholds with the timing type |
+| `jiskin/wire/` | the metal stack, the cross-sections, the filament solver, the band edges, the hand values and the R(f) and L(f) stage |
+| `jiskin/model/` | the piecewise model and its fit |
+| `jiskin/sim/` | the MNA transient solver |
+| `jiskin/ladder/` | the Foster ladder, the exact line, the segment writer, the ladder stage and the solver's deck list |
+| `jiskin/char/` | characterisation into Liberty |
+| `jiskin/driver/` | the table and Thevenin driver models and their playback |
 | `decks/` | SPICE deck templates |
 | `signoff/` | the signoff configuration, its limits and the pending list |
 | `lib/` | a committed Liberty sample with its generator named in its header |
 | `doc/` | design notes and the review table |
 | `tools/` | the benchmarks of the filament and MNA solvers, the eddy-case scan, the ladder's section sweep and the table printers of `doc/model.rst`, `doc/ladder.rst` and `doc/driver.rst`, which CI does not run |
 | `tests/` | pytest, with inputs we write in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
+
+The stage folders follow the flow in the order of the table. A folder imports only itself and the folders above it, and any of them may import `kit`, `pending` and `plots`, which import no folder. Only `cli` imports a folder from the top of the package, and nothing imports `cli`. `tests/test_imports.py` fails on an import that breaks this.
