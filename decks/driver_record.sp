@@ -1,4 +1,4 @@
-* %{cell} node %{control} at %{corner} on an input %{edge} of %{slew} s into %{load} F
+* %{cell} chain nodes at %{corner} on an input %{edge} of %{slew} s into %{load} F
 %{models}
 .include %{netlist}
 .temp %{temp}

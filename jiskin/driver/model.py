@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from jiskin.char import timing
 from jiskin.char.cells import Arc, Cell
@@ -37,17 +38,9 @@ REFINE_LIMIT = 8
 DENSITY_SHARE = 0.01
 DENSITY_FLOOR = 1e-6
 
-# Small-signal runs, where the output crosses each of these shares of the swing on the recorded edge
-AC_FREQUENCY = 100e6
-AC_LEVELS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 
-# Each edge is recorded into the lightest playback load, where the bounds are tightest, at most
-# 4.4 ps, and the cell's own capacitance is a fifth to two fifths of the load. Both the internal control node, on
-# which the output acts back through the cell, and the bias points of the small-signal runs come
-# from that run.
+# The capacitances are fitted to one transistor run of each edge into this load, which no playback load repeats
 RECORD_LOAD = 10e-15
-# A recorded point is dropped where the straight line of its neighbours passes within this share of vdd
-RECORD_SHARE = 1e-3
 
 # Lumped loads of the Thevenin sweep, over every effective capacitance of the playback loads
 THEVENIN_LOADS = tuple(float(value) for value in np.geomspace(3e-15, 3e-12, 16))
@@ -94,34 +87,60 @@ def devices(netlist: Path, cell: str) -> list[Device]:
 
 @dataclass(frozen=True)
 class Control:
-    """The node that switches the output stage, and whether it is an input pin of the cell."""
+    """The node that switches a stage, and whether it is an input pin of the cell."""
 
     node: str
     pin: bool
 
 
 def control_node(transistors: list[Device], output: str, inputs) -> Control:
-    """The one gate node of the transistors whose drain or source is the output."""
+    """The one gate node of the transistors whose drain or source is the given node."""
     gates = sorted({device.gate for device in transistors if output in (device.drain, device.source)})
     if not gates:
-        raise DriverError(f"no transistor drives output {output}")
+        raise DriverError(f"no transistor drives node {output}")
     if len(gates) > 1:
-        raise DriverError(f"output {output} is driven from gates {', '.join(gates)}; the table takes one control "
+        raise DriverError(f"node {output} is driven from gates {', '.join(gates)}; the table takes one control "
                           f"node, so this stage needs a table per side state")
     return Control(gates[0], gates[0] in inputs)
 
 
-def control_netlist(netlist: Path, cell: str, control: Control, folder: Path) -> tuple[Path, str]:
-    """A copy of the cell's netlist with an internal control node brought out as a last port."""
-    if control.pin:
+@dataclass(frozen=True)
+class Link:
+    """One stage of a cell: the node that switches it and the node that it drives."""
+
+    control: Control
+    output: str
+
+
+def chain(transistors: list[Device], output: str, inputs) -> list[Link]:
+    """The stages from an input pin to the output, found by following each stage's control node back."""
+    links, node = [], output
+    while True:
+        control = control_node(transistors, node, inputs)
+        links.insert(0, Link(control, node))
+        if control.pin:
+            return links
+        if any(link.output == control.node for link in links):
+            raise DriverError(f"node {control.node} drives itself through {len(links)} stages; a loop has no table model")
+        node = control.node
+
+
+def nodes_of(links: list[Link]) -> list[str]:
+    """Every node of the chain, from the input pin to the output."""
+    return [links[0].control.node] + [link.output for link in links]
+
+
+def probed_netlist(netlist: Path, cell: str, internal: list[str], folder: Path) -> tuple[Path, str]:
+    """A copy of the cell's netlist with its internal chain nodes brought out as last ports."""
+    if not internal:
         return netlist, cell
-    name = f"{cell}__{control.node}"
+    name = "__".join([cell] + internal)
     lines, inside, header = [], False, False
     for line in netlist.read_text().splitlines():
         words = line.split()
         if words[:1] and words[0].lower() == ".subckt" and words[1:2] == [cell]:
             inside = header = True
-            lines.append(" ".join([".subckt", name] + ports(netlist, cell) + [control.node]))
+            lines.append(" ".join([".subckt", name] + ports(netlist, cell) + internal))
             continue
         # The new .subckt line already holds every port that a continuation line gave
         if header and words[:1] and words[0].startswith("+"):
@@ -154,6 +173,14 @@ class Setting:
     netlist: Path
     models: list
     folder: Path
+    links: tuple = ()
+
+    @property
+    def internal(self) -> list[str]:
+        return [link.output for link in self.links[:-1]]
+
+    def probed(self, folder: Path) -> tuple[Path, str]:
+        return probed_netlist(self.netlist, self.cell.name, self.internal, folder)
 
     def model_lines(self) -> str:
         return deck.model_lines(self.models)
@@ -171,21 +198,21 @@ def input_edge(arc: Arc, output_edge: str) -> str:
     raise DriverError(f"arc {arc.name}: sense {arc.sense} has no single output edge")
 
 
-def sweep(setting: Setting, control: Control) -> tuple[np.ndarray, np.ndarray]:
-    """Output current of the cell (into the node it drives) over the fine grid, rows by control voltage."""
+def sweep(setting: Setting, number: int) -> tuple[np.ndarray, np.ndarray]:
+    """Current of one stage into the node it drives over the fine grid, rows by control voltage, with every
+    other node of the chain held at 0 V."""
     corner, cell = setting.corner, setting.cell
-    folder = setting.folder / "dc"
-    netlist, subcircuit = control_netlist(setting.netlist, cell.name, control, folder)
+    link = setting.links[number]
+    folder = setting.folder / f"dc_{number}"
+    netlist, subcircuit = setting.probed(folder)
     axis = fine_axis(corner.vdd)
-    signals = {setting.arc.output: setting.arc.output, control.node: control.node}
-    held = ""
-    if not control.pin:
-        signals[setting.arc.related] = setting.arc.related
-        held = f"vheld {setting.arc.related} 0 0"
+    held = [node for node in nodes_of(list(setting.links)) if node not in (link.control.node, link.output)]
+    signals = {node: node for node in nodes_of(list(setting.links))}
     text = deck.render(
-        "driver_dc.sp", cell=cell.name, control=control.node, output=setting.arc.output, corner=corner.name,
+        "driver_dc.sp", cell=cell.name, control=link.control.node, output=link.output, corner=corner.name,
         models=setting.model_lines(), netlist=netlist.resolve(), temp=corner.temp, vdd=deck.number(corner.vdd),
-        held=held, pins=pin_nodes(netlist, subcircuit, signals), subcircuit=subcircuit,
+        held="\n".join(f"vheld_{node} {node} 0 0" for node in held),
+        pins=pin_nodes(netlist, subcircuit, signals), subcircuit=subcircuit,
         low=mna.text_number(axis[0]), high=mna.text_number(axis[-1]), step=mna.text_number(axis[1] - axis[0]),
         data="sweep.txt")
     ngspice.run(text, folder, "sweep.sp")
@@ -313,52 +340,6 @@ def refine(axis: np.ndarray, currents: np.ndarray) -> tuple[Table, Density]:
     raise DriverError(f"the table still misses swept points after {REFINE_LIMIT} rounds of refinement")
 
 
-def capacitances(setting: Setting, control: Control, trajectories: dict) -> dict:
-    """Output and Miller capacitance of each output edge, the mean of small-signal runs along its trajectory."""
-    corner, arc = setting.corner, setting.arc
-    folder = setting.folder / "ac"
-    netlist, subcircuit = control_netlist(setting.netlist, setting.cell.name, control, folder)
-    biases = [(edge, level, output) for edge, pairs in trajectories.items() for level, output in pairs]
-    copies = {}
-    for copy in ("total", "miller"):
-        signals = {arc.output: f"{arc.output}_{copy}", control.node: f"{control.node}_{copy}"}
-        held = ""
-        if not control.pin:
-            signals[arc.related] = f"{arc.related}_{copy}"
-            held = f"vheld_{copy} {arc.related}_{copy} 0 0"
-        copies[copy] = (pin_nodes(netlist, subcircuit, signals), held)
-    points = "\n".join(
-        deck.render("driver_ac_point.sp", control=mna.text_number(level), output=mna.text_number(output),
-                    frequency=mna.text_number(AC_FREQUENCY), index=index)
-        for index, (_, level, output) in enumerate(biases))
-    text = deck.render(
-        "driver_ac.sp", cell=setting.cell.name, corner=corner.name, models=setting.model_lines(),
-        netlist=netlist.resolve(), temp=corner.temp, vdd=deck.number(corner.vdd), control=control.node,
-        output=arc.output, subcircuit=subcircuit, pins_total=copies["total"][0], held_total=copies["total"][1],
-        pins_miller=copies["miller"][0], held_miller=copies["miller"][1], points=points)
-    output = ngspice.run(text, folder, "capacitance.sp")
-    found = ngspice.records(output, "cap", ("total", "miller"), str(folder))
-    values = {"rise": [], "fall": []}
-    for index, (edge, _, _) in enumerate(biases):
-        record = found.get((str(index),))
-        if record is None:
-            raise ngspice.SimulationError(f"{folder}: no capacitance record {index}")
-        values[edge].append((record["total"], record["miller"]))
-    if len(found) != len(biases):
-        raise ngspice.SimulationError(f"{folder}: {len(found)} capacitance records for {len(biases)} biases")
-    result = {}
-    for edge, pairs in values.items():
-        for total, miller in pairs:
-            if not 0.0 <= miller < total:
-                raise DriverError(f"{setting.cell.name} output {edge}: Miller capacitance {miller:.4g} F against a "
-                                  f"whole output capacitance of {total:.4g} F at one bias point; the first must "
-                                  f"lie in [0, the second)")
-        total = float(np.mean([pair[0] for pair in pairs]))
-        miller = float(np.mean([pair[1] for pair in pairs]))
-        result[edge] = (total - miller, miller)
-    return result
-
-
 def input_wave(vdd: float, input_edge: str) -> tuple[tuple, tuple]:
     low, high = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
     return (0.0, START, START + RAMP), (low, low, high)
@@ -371,51 +352,6 @@ def input_half() -> float:
 def settle_time(cell: Cell, capacitance_total: float) -> float:
     """Stop time of a run: the ramp, then eight times the slowest expected RC and half a nanosecond."""
     return START + RAMP + 8.0 * cell.window_ohms * (capacitance_total + timing.OWN_CAPACITANCE) + 0.5e-9
-
-
-def thin(times: np.ndarray, values: np.ndarray, tolerance: float) -> tuple[np.ndarray, np.ndarray]:
-    """Keep the fewest points whose straight segments pass within the tolerance of every dropped point."""
-    kept = [0]
-    start = 0
-    while start < len(times) - 1:
-        end = start + 1
-        while end + 1 < len(times):
-            trial = end + 1
-            between = slice(start + 1, trial)
-            line = np.interp(times[between], (times[start], times[trial]), (values[start], values[trial]))
-            if np.max(np.abs(line - values[between])) > tolerance:
-                break
-            end = trial
-        kept.append(end)
-        start = end
-    return times[kept], values[kept]
-
-
-@dataclass(frozen=True)
-class Recorded:
-    """A recorded waveform, its times from the input's 50% crossing, so some of them negative."""
-
-    times: tuple
-    values: tuple
-
-    def __post_init__(self):
-        times = np.array(self.times, dtype=float)
-        values = np.array(self.values, dtype=float)
-        if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
-            raise DriverError("a recorded wave needs as many values as times, two or more")
-        if not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)) or not np.all(np.diff(times) > 0.0):
-            raise DriverError("a recorded wave needs finite values at rising times")
-        object.__setattr__(self, "times", tuple(times.tolist()))
-        object.__setattr__(self, "values", tuple(values.tolist()))
-
-    def at_half(self, half: float) -> mna.Pwl:
-        """The wave as a sampled source of a run whose input crosses 50% at the given time."""
-        times = np.array(self.times) + half
-        if times[0] < -1e-18:
-            raise DriverError(f"a recorded wave from {self.times[0]:.4g} s cannot start a run whose input crosses "
-                              f"50% at {half:.4g} s")
-        times[0] = max(times[0], 0.0)
-        return mna.Pwl(tuple(times), self.values, sampled=True)
 
 
 def read_waves(path: Path, count: int) -> tuple[np.ndarray, list[np.ndarray]]:
@@ -433,38 +369,106 @@ def read_waves(path: Path, count: int) -> tuple[np.ndarray, list[np.ndarray]]:
     return times[keep], [data[keep, 2 * number + 1] for number in range(count)]
 
 
-def trajectory(setting: Setting, control: Control, output_edge: str) -> tuple[Recorded, list]:
-    """The control node on the input edge that gives this output edge, with its times from the input's 50%
-    crossing, and the control and output voltages where the output crosses each of AC_LEVELS."""
+def sense_of(values: np.ndarray) -> str:
+    return "rise" if values[-1] > values[0] else "fall"
+
+
+@dataclass(frozen=True)
+class Trajectory:
+    """Every node of the chain, from the input pin to the output, in one transistor run into RECORD_LOAD."""
+
+    times: np.ndarray
+    waves: list
+
+
+def trajectory(setting: Setting, output_edge: str) -> Trajectory:
+    """Every node of the chain on the input edge that gives this output edge."""
     corner, cell, arc = setting.corner, setting.cell, setting.arc
     folder = setting.folder / f"record_{output_edge}"
     input_edge = setting.input_edge(output_edge)
     times, values = input_wave(corner.vdd, input_edge)
     stop = settle_time(cell, RECORD_LOAD)
     step = RAMP / (2 * STEPS_PER_EDGE)
-    vector = f"v({arc.related})" if control.pin else f"v(xdut.{control.node})"
+    nodes = nodes_of(list(setting.links))
+    internal = set(setting.internal)
+    vectors = " ".join(f"v(xdut.{node})" if node in internal else f"v({node})" for node in nodes)
     text = deck.render(
-        "driver_record.sp", cell=cell.name, control=control.node, corner=corner.name, edge=input_edge,
+        "driver_record.sp", cell=cell.name, corner=corner.name, edge=input_edge,
         slew=mna.text_number(INPUT_SLEW), load=mna.text_number(RECORD_LOAD), models=setting.model_lines(),
         netlist=setting.netlist.resolve(), temp=corner.temp, options=OPTIONS, vdd=deck.number(corner.vdd),
         related=arc.related, wave=mna.Pwl(times, values).text(),
         pins=pin_nodes(setting.netlist, cell.name, {arc.related: arc.related, arc.output: arc.output}),
         output=arc.output, step=mna.text_number(step), stop=mna.text_number(stop),
-        settled=mna.text_number(SETTLED_AT * stop), data="trajectory.txt", vectors=f"{vector} v({arc.output})")
+        settled=mna.text_number(SETTLED_AT * stop), data="trajectory.txt", vectors=vectors)
     output = ngspice.run(text, folder, "record.sp")
     settled = mna.measured_values(str(folder), output).get("settled")
     rail = corner.vdd if output_edge == "rise" else 0.0
     if settled is None or abs(settled - rail) > SETTLED * corner.vdd:
         raise ngspice.SimulationError(f"{folder}: output {output_edge} not settled at {stop:.4g} s ({settled!r} V)")
     path = folder / "trajectory.txt"
-    times, (control_values, output_values) = read_waves(path, 2)
+    times, waves = read_waves(path, len(nodes))
+    if sense_of(waves[-1]) != output_edge:
+        raise ngspice.SimulationError(f"{path}: output {arc.output} does not {output_edge}")
+    return Trajectory(times, waves)
 
-    biases = []
-    for share in AC_LEVELS:
-        when = mna.crossing(times, output_values, share * corner.vdd, output_edge, 0.0, str(path))
-        biases.append((float(np.interp(when, times, control_values)), share * corner.vdd))
-    thinned = thin(times, control_values, RECORD_SHARE * corner.vdd)
-    return Recorded(tuple(thinned[0] - input_half()), tuple(thinned[1])), biases
+
+@dataclass(frozen=True)
+class Fit:
+    """Capacitances of one stage fitted to a recorded run, and the rest of its current as a share of the peak."""
+
+    ground: float
+    miller: float
+    feed: float
+    residual: float
+
+
+def fit_capacitances(stages: list, record: Trajectory, load: float, cell: str, edge: str) -> list[Fit]:
+    """Capacitances of every stage, none negative, such that each table current balances its node's charging
+    current at every recorded point, by least squares over all nodes at once.
+
+    Stage k drives node k + 1 of the chain, node 0 being the input pin. Its output has a capacitance to
+    ground, a capacitor from its control and, behind an internal node, a feedthrough from its control, the
+    part of the transistors' forward coupling that the back coupling lacks. The capacitor of stage k + 1
+    also loads node k + 1. Each node's rows are scaled by its largest table current, so that both count.
+    """
+    times, waves = record.times, record.waves
+    rates = [np.gradient(wave, times) for wave in waves]
+    count = len(stages)
+    columns = {}
+
+    def column(name, block, values):
+        columns.setdefault(name, [np.zeros_like(times) for _ in range(count)])[block] = values
+
+    targets = []
+    for number, stage in enumerate(stages):
+        current = np.array([stage.table.at(first, second) for first, second in zip(waves[number], waves[number + 1])])
+        if number + 1 == count:
+            current = current - load * rates[number + 1]
+        targets.append(current)
+        column(("ground", number), number, rates[number + 1])
+        column(("miller", number), number, rates[number + 1] - rates[number])
+        if number > 0:
+            column(("miller", number), number - 1, rates[number] - rates[number + 1])
+            column(("feed", number), number, -rates[number])
+    scales = [float(np.max(np.abs(current))) for current in targets]
+    if not all(scale > 0.0 for scale in scales):
+        raise DriverError(f"{cell} output {edge}: a stage carries no current in the recorded run")
+    names = list(columns)
+    design = np.column_stack([np.concatenate([block / scale for block, scale in zip(columns[name], scales)])
+                              for name in names])
+    target = np.concatenate([current / scale for current, scale in zip(targets, scales)])
+    # Rates run near 1e10 V/s and capacitances near 1e-15 F, so the solver works in fF
+    solution, _ = optimize.nnls(design * 1e-15, target)
+    values = dict(zip(names, solution * 1e-15))
+    misses = (design @ solution * 1e-15 - target).reshape(count, len(times))
+
+    fits = []
+    for number, stage in enumerate(stages):
+        ground, miller, feed = values[("ground", number)], values[("miller", number)], values.get(("feed", number), 0.0)
+        if not ground + miller > 0.0:
+            raise DriverError(f"{cell} node {stage.output} on output {edge}: the fit leaves it no capacitance")
+        fits.append(Fit(float(ground), float(miller), float(feed), float(np.sqrt(np.mean(misses[number] ** 2)))))
+    return fits
 
 
 def thevenin_sweep(setting: Setting) -> dict:
@@ -480,11 +484,26 @@ def thevenin_sweep(setting: Setting) -> dict:
 
 
 @dataclass(frozen=True)
+class Stage:
+    """One stage of the model: a table of the current into its output over its control and output voltages."""
+
+    control: Control
+    output: str
+    table: Table
+    density: Density
+
+
+@dataclass(frozen=True)
 class EdgeModel:
+    """Capacitances of one output edge, by stage: from its output to ground, and from its control to its
+    output, with the level each output starts from."""
+
     edge: str
-    output_capacitance: float
-    miller_capacitance: float
-    control_wave: Recorded | None
+    ground: tuple
+    miller: tuple
+    feed: tuple
+    levels: tuple
+    residual: tuple
     sweep: thevenin.Sweep
 
 
@@ -494,9 +513,7 @@ class Model:
     arc: Arc
     corner: str
     vdd: float
-    control: Control
-    table: Table
-    density: Density
+    stages: tuple
     edges: dict
 
     @property
@@ -506,6 +523,10 @@ class Model:
     @property
     def stem(self) -> str:
         return f"{self.short}_{self.arc.name}_{self.corner}"
+
+    @property
+    def internal(self) -> list[str]:
+        return [stage.output for stage in self.stages[:-1]]
 
     def subcircuit(self, edge: str, kind: str = "table") -> str:
         name = f"jiskin_{self.short}_{self.arc.name}_{edge}_{self.corner}"
@@ -521,25 +542,34 @@ def build(cell_name: str, corner_name: str, netlists: Path, folder: Path) -> Mod
         raise DriverError(f"{cell.name}: driver models take one arc, not {len(cell.arcs)}")
     arc = cell.arcs[0]
     netlist = netlists / f"{cell.name}.spice"
-    setting = Setting(cell, arc, corner, netlist, models, folder / f"{cell.short}_{corner.name}")
+    links = chain(devices(netlist, cell.name), arc.output, cell.inputs)
+    if links[0].control.node != arc.related:
+        raise DriverError(f"{cell.name}: first stage driven by pin {links[0].control.node}, not by the arc's pin "
+                          f"{arc.related}")
+    setting = Setting(cell, arc, corner, netlist, models, folder / f"{cell.short}_{corner.name}", tuple(links))
 
-    control = control_node(devices(netlist, cell.name), arc.output, cell.inputs)
-    if control.pin and control.node != arc.related:
-        raise DriverError(f"{cell.name}: output stage driven by pin {control.node}, not by the arc's pin {arc.related}")
-    axis, currents = sweep(setting, control)
-    table, density = refine(axis, currents)
-    recorded = {edge: trajectory(setting, control, edge) for edge in ("rise", "fall")}
-    caps = capacitances(setting, control, {edge: biases for edge, (_, biases) in recorded.items()})
+    stages = []
+    for number, link in enumerate(links):
+        axis, currents = sweep(setting, number)
+        table, density = refine(axis, currents)
+        stages.append(Stage(link.control, link.output, table, density))
     sweeps = thevenin_sweep(setting)
     edges = {}
-    for edge, (wave, _) in recorded.items():
-        if not all(table.first[0] <= value <= table.first[-1] for value in wave.values):
-            raise DriverError(f"{cell.name}: recorded control of the output {edge} leaves the table's control axis")
-        edges[edge] = EdgeModel(edge, caps[edge][0], caps[edge][1], None if control.pin else wave, sweeps[edge])
-    return Model(cell.name, arc, corner.name, corner.vdd, control, table, density, edges)
+    for edge in ("rise", "fall"):
+        record = trajectory(setting, edge)
+        fits = fit_capacitances(stages, record, RECORD_LOAD, cell.name, edge)
+        edges[edge] = EdgeModel(edge, tuple(fit.ground for fit in fits), tuple(fit.miller for fit in fits),
+                                tuple(fit.feed for fit in fits), tuple(float(wave[0]) for wave in record.waves[1:]),
+                                tuple(fit.residual for fit in fits), sweeps[edge])
+    return Model(cell.name, arc, corner.name, corner.vdd, tuple(stages), edges)
 
 
 # Model files
+
+def density_record(density: Density) -> dict:
+    return {"worst": density.worst, "control": density.control, "output": density.output, "swept": density.swept,
+            "interpolated": density.interpolated, "checked": density.checked, "midpoint": density.midpoint}
+
 
 def record(model: Model) -> dict:
     return {
@@ -548,20 +578,14 @@ def record(model: Model) -> dict:
         "arc": {"related": model.arc.related, "output": model.arc.output, "sense": model.arc.sense},
         "corner": model.corner,
         "vdd": model.vdd,
-        "control": {"node": model.control.node, "pin": model.control.pin},
         "input_slew": INPUT_SLEW,
-        "table": model.table.record(),
-        "density": {"worst": model.density.worst, "control": model.density.control, "output": model.density.output,
-                    "swept": model.density.swept, "interpolated": model.density.interpolated,
-                    "checked": model.density.checked, "midpoint": model.density.midpoint},
+        "stages": [{"control": stage.control.node, "pin": stage.control.pin, "output": stage.output,
+                    "table": stage.table.record(), "density": density_record(stage.density)}
+                   for stage in model.stages],
         "edges": {
-            edge: {
-                "output_capacitance": item.output_capacitance,
-                "miller_capacitance": item.miller_capacitance,
-                "control_wave": None if item.control_wave is None else {
-                    "times": list(item.control_wave.times), "values": list(item.control_wave.values)},
-                "thevenin": item.sweep.record(),
-            }
+            edge: {"ground": list(item.ground), "miller": list(item.miller), "feed": list(item.feed),
+                   "levels": list(item.levels), "residual": list(item.residual),
+                   "thevenin": item.sweep.record()}
             for edge, item in model.edges.items()
         },
     }
@@ -576,60 +600,63 @@ def read_model(path: Path) -> Model:
         raise DriverError(f"{path}: not JSON: {error}") from None
     try:
         arc = Arc(data["arc"]["related"], data["arc"]["output"], data["arc"]["sense"])
-        control = Control(str(data["control"]["node"]), bool(data["control"]["pin"]))
-        table = Table.from_record(data["table"], str(path))
-        density = Density(**data["density"])
+        stages = tuple(Stage(Control(str(item["control"]), bool(item["pin"])), str(item["output"]),
+                             Table.from_record(item["table"], f"{path} stage {number}"), Density(**item["density"]))
+                       for number, item in enumerate(data["stages"]))
+        if not stages:
+            raise DriverError(f"{path}: a driver model needs a stage")
+        for number, stage in enumerate(stages):
+            wanted = arc.related if number == 0 else stages[number - 1].output
+            if stage.control.node != wanted or stage.control.pin != (number == 0):
+                raise DriverError(f"{path}: stage {number} is switched by {stage.control.node}, not by {wanted}")
+        if stages[-1].output != arc.output:
+            raise DriverError(f"{path}: the last stage drives {stages[-1].output}, not the output {arc.output}")
         edges = {}
         for edge in ("rise", "fall"):
             item = data["edges"][edge]
-            wave = item["control_wave"]
-            if (wave is None) != control.pin:
-                raise DriverError(f"{path}: a control wave goes with an internal control node and only there")
-            edges[edge] = EdgeModel(
-                edge, float(item["output_capacitance"]), float(item["miller_capacitance"]),
-                None if wave is None else Recorded(tuple(wave["times"]), tuple(wave["values"])),
-                thevenin.Sweep.from_record(item["thevenin"], f"{path} {edge}"))
-            if not edges[edge].output_capacitance > 0.0 or not edges[edge].miller_capacitance >= 0.0:
-                raise DriverError(f"{path}: {edge} capacitances must be positive")
-        return Model(str(data["cell"]), arc, str(data["corner"]), float(data["vdd"]), control, table, density, edges)
+            ground, miller, feed, levels, residual = (tuple(float(value) for value in item[name])
+                                                      for name in ("ground", "miller", "feed", "levels", "residual"))
+            if not len(ground) == len(miller) == len(feed) == len(levels) == len(residual) == len(stages):
+                raise DriverError(f"{path}: {edge} needs a ground and a Miller capacitance and a level for each of "
+                                  f"{len(stages)} stages")
+            if not all(value >= 0.0 for value in ground + miller + feed):
+                raise DriverError(f"{path}: {edge} capacitances must not be negative")
+            edges[edge] = EdgeModel(edge, ground, miller, feed, levels, residual,
+                                    thevenin.Sweep.from_record(item["thevenin"], f"{path} {edge}"))
+        return Model(str(data["cell"]), arc, str(data["corner"]), float(data["vdd"]), stages, edges)
     except (KeyError, TypeError, ValueError) as error:
         raise DriverError(f"{path}: not a driver model: {error!r}") from None
 
 
 def subcircuits(model: Model) -> str:
-    """The table model of each output edge, and its Thevenin baseline with the ramp and resistance as parameters."""
+    """The table model of each output edge, its stages chained through their nodes, and its Thevenin baseline
+    with the ramp and resistance as parameters."""
     arc = model.arc
     lines = [f"* Driver models of {model.cell} {arc.related} to {arc.output} at {model.corner}, written by {GENERATOR}",
-             f"* Table current source over v({model.control.node}) and v({arc.output}), and the Thevenin baseline"]
+             f"* Table current sources of {len(model.stages)} stages over "
+             + ", ".join(f"v({stage.control.node}) and v({stage.output})" for stage in model.stages)
+             + ", and the Thevenin baseline"]
     for edge, item in model.edges.items():
         lines.append("")
         lines.append(f"* Output {edge}")
-        output = arc.output
-        if model.control.pin:
-            lines.append(f".subckt {model.subcircuit(edge)} {arc.related} {output}")
-            control = arc.related
-        else:
-            # The instance gives the input's 50% time as start. The default of -1 s puts the recorded points
-            # before the first one at t = 0, which ngspice flags as falling times and our runs refuse.
-            lines.append(f".subckt {model.subcircuit(edge)} {output} params: start=-1")
-            control = model.control.node
-            wave = item.control_wave
-            pairs = " ".join([f"0 {mna.text_number(wave.values[0])}"] + [
-                f"{{start+{mna.text_number(time)}}} {mna.text_number(value)}"
-                for time, value in zip(wave.times[1:], wave.values[1:])])
-            lines.append(mna.continued(f"vcontrol {control} 0 pwl({pairs})"))
-        source = mna.TableCurrent("bdrive", control, output, model.table)
-        lines.append(source.line())
-        lines.append(f"coutput {output} 0 {mna.text_number(item.output_capacitance)}")
-        lines.append(f"cmiller {control} {output} {mna.text_number(item.miller_capacitance)}")
+        lines.append(f".subckt {model.subcircuit(edge)} {arc.related} {arc.output}")
+        for number, stage in enumerate(model.stages):
+            lines.append(mna.TableCurrent(f"bstage{number}", stage.control.node, stage.output, stage.table).line())
+            if item.ground[number]:
+                lines.append(f"cground{number} {stage.output} 0 {mna.text_number(item.ground[number])}")
+            if item.miller[number]:
+                lines.append(f"cmiller{number} {stage.control.node} {stage.output} "
+                             f"{mna.text_number(item.miller[number])}")
+            if item.feed[number]:
+                lines.append(mna.Feedthrough(f"ffeed{number}", stage.control.node, stage.output, item.feed[number]).line())
         lines.append(f".ends {model.subcircuit(edge)}")
         low, high = (0.0, model.vdd) if edge == "rise" else (model.vdd, 0.0)
         # The instance gives the ramp's start after t = 0, its length and the resistance. The defaults
         # make falling PWL times and a resistor of zero, so an instance that leaves one out fails.
-        lines.append(f".subckt {model.subcircuit(edge, 'thevenin')} {output} params: start=-1 ramp=-1 r=0")
+        lines.append(f".subckt {model.subcircuit(edge, 'thevenin')} {arc.output} params: start=-1 ramp=-1 r=0")
         lines.append(f"vsource source 0 pwl(0 {mna.text_number(low)} {{start}} {mna.text_number(low)} "
                      f"{{start+ramp}} {mna.text_number(high)})")
-        lines.append(f"rsource source {output} {{r}}")
+        lines.append(f"rsource source {arc.output} {{r}}")
         lines.append(f".ends {model.subcircuit(edge, 'thevenin')}")
     return "\n".join(lines) + "\n"
 

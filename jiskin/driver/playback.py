@@ -29,8 +29,8 @@ from jiskin.wire import hand, rl, xsection
 from jiskin.wire.stack import StackError, read_stack
 
 # Lumped playback loads, and m5w4 DC R plus C lines ending in an inv_2 receiver
-LUMPED = (10e-15, 100e-15, 1e-12)
-LENGTHS = (1e-3, 3e-3, 5e-3)
+LUMPED = tuple(float(value) for value in np.geomspace(5e-15, 1.5e-12, 11))
+LENGTHS = (1e-3, 2e-3, 3e-3, 4e-3, 5e-3)
 LINE_CASE = "m5w4"
 SECTIONS = 16
 
@@ -55,7 +55,7 @@ class Load:
         return self.length > 0.0
 
 
-LOADS = tuple([Load(f"{value * 1e15:g}fF", lumped=value) for value in LUMPED]
+LOADS = tuple([Load(f"{value * 1e15:.3g}fF", lumped=value) for value in LUMPED]
               + [Load(f"{value * 1e3:g}mm", length=value) for value in LENGTHS])
 
 
@@ -279,17 +279,20 @@ def thevenin_netlist(model: Model, edge: str, load: Load, wire: Wire, source: th
 
 
 def table_netlist(model: Model, edge: str, load: Load, wire: Wire) -> mna.Netlist:
+    """The chained table model behind its input ramp, with the load after node out."""
     item = model.edges[edge]
     netlist = mna.Netlist(f"{model.stem} {edge} {load.name} table model in the solver")
-    if model.control.pin:
-        netlist.voltage("vin", "in", "0", mna.Pwl(*input_wave(model.vdd, input_edge(model.arc, edge))))
-        control = "in"
-    else:
-        netlist.voltage("vcontrol", "control", "0", item.control_wave.at_half(input_half()))
-        control = "control"
-    netlist.add(mna.TableCurrent("bdrive", control, "out", model.table))
-    netlist.capacitor("coutput", "out", "0", item.output_capacitance)
-    netlist.capacitor("cmiller", control, "out", item.miller_capacitance)
+    netlist.voltage("vin", "in", "0", mna.Pwl(*input_wave(model.vdd, input_edge(model.arc, edge))))
+    names = {model.arc.related: "in", model.arc.output: "out"}
+    for number, stage in enumerate(model.stages):
+        control, output = names.get(stage.control.node, stage.control.node), names.get(stage.output, stage.output)
+        netlist.add(mna.TableCurrent(f"bstage{number}", control, output, stage.table))
+        if item.ground[number]:
+            netlist.capacitor(f"cground{number}", output, "0", item.ground[number])
+        if item.miller[number]:
+            netlist.capacitor(f"cmiller{number}", control, output, item.miller[number])
+        if item.feed[number]:
+            netlist.add(mna.Feedthrough(f"ffeed{number}", control, output, item.feed[number]))
     add_load(netlist, load, wire, "", wire.receiver[edge] if load.line else None)
     for probe in probes(load, edge, model.vdd):
         netlist.probes.append(probe)
@@ -334,11 +337,7 @@ def play(model: Model, model_file: Path, load: Load, edge: str, wire: Wire, netl
     # Both models in one deck, each on its own copy of the load
     source = source_for(model, edge, load, wire)
     title = f"{cell.name} output {edge} into {load.name} at {corner.name}, table model and Thevenin baseline"
-    if model.control.pin:
-        circuit = [f"vin_table in_table 0 {wave.text()}",
-                   f"xmodel_table in_table out_table {model.subcircuit(edge)}"]
-    else:
-        circuit = [f"xmodel_table out_table {model.subcircuit(edge)} start={mna.text_number(input_half())}"]
+    circuit = [f"vin_table in_table 0 {wave.text()}", f"xmodel_table in_table out_table {model.subcircuit(edge)}"]
     circuit += load_lines("_table")
     circuit.append(f"xmodel_thevenin out_thevenin {model.subcircuit(edge, 'thevenin')} "
                    f"start={mna.text_number(absolute_start(source))} ramp={mna.text_number(source.ramp)} "
@@ -346,17 +345,21 @@ def play(model: Model, model_file: Path, load: Load, edge: str, wire: Wire, netl
     circuit += load_lines("_thevenin")
     model_probes = (probes(load, edge, corner.vdd, "_table", "table_")
                     + probes(load, edge, corner.vdd, "_thevenin", "thevenin_"))
-    extra = ["meas tran table_top max v(out_table)", "meas tran table_bottom min v(out_table)"]
+    stage_nodes = [f"xmodel_table.{node}" for node in model.internal] + ["out_table"]
+    extra = [line for number, node in enumerate(stage_nodes)
+             for line in (f"meas tran table_top{number} max v({node})", f"meas tran table_bottom{number} min v({node})")]
     includes = [model_file] + ([receiver_netlist] if load.line else [])
-    # The table model's output starts from the rail before its edge, as the transistors' does, so that
-    # ngspice's operating point does not hunt over the table for it
-    start_level = 0.0 if edge == "rise" else corner.vdd
+    # Each stage's output starts from the level of the transistors' own run before its edge, so that
+    # ngspice's operating point does not hunt over the tables for it
+    start = " ".join(f"v({node})={mna.text_number(level)}" for node, level in zip(stage_nodes, model.edges[edge].levels))
     found, values = run_deck(title, includes, circuit, model_probes, extra, stop, corner, models, folder / "models",
-                             waves=True, initial=f".ic v(out_table)={mna.text_number(start_level)}")
-    axis = model.table.second
-    if not axis[0] <= values.get("table_bottom", math.nan) <= values.get("table_top", math.nan) <= axis[-1]:
-        raise DriverError(f"{title}: the output spans {values.get('table_bottom')!r} to {values.get('table_top')!r} V, "
-                          f"outside the table's {axis[0]:.4f} to {axis[-1]:.4f} V")
+                             waves=True, initial=f".ic {start}")
+    for number, (node, stage) in enumerate(zip(stage_nodes, model.stages)):
+        axis = stage.table.second
+        bottom, top = values.get(f"table_bottom{number}", math.nan), values.get(f"table_top{number}", math.nan)
+        if not axis[0] <= bottom <= top <= axis[-1]:
+            raise DriverError(f"{title}: node {node} spans {bottom!r} to {top!r} V, outside its table's "
+                              f"{axis[0]:.4f} to {axis[-1]:.4f} V")
 
     # The own solver, with the receiver as its input capacitance
     solved = {}
@@ -408,6 +411,19 @@ def worst(results: list[Playback], kind: str) -> tuple[float, Playback | None]:
     return max(found, key=lambda pair: pair[0])
 
 
+def worst_by_edge(results: list[Playback], kind: str) -> dict:
+    """Largest excess of one kind for each cell and output edge, with its point, in the order first met."""
+    groups = {}
+    for result in results:
+        groups.setdefault((result.cell, result.edge), []).append(result)
+    return {key: worst(group, kind) for key, group in groups.items()}
+
+
+def worst_lines(results: list[Playback], corner: str) -> list[str]:
+    return [f"worst {cell} output {edge} at {corner}: {value:.3f} into {where.load} at {where.probe}"
+            for (cell, edge), (value, where) in worst_by_edge(results, "table").items()]
+
+
 def _excess_text(result: Playback, kind: str) -> str:
     figure = getattr(result, kind)
     if figure is None:
@@ -427,14 +443,19 @@ def report(corner: str, models: list[Model], wire: Wire, results: list[Playback]
              f"{wire.receiver['rise'] * 1e15:.3f} fF rise, {wire.receiver['fall'] * 1e15:.3f} fF fall).",
              ""]
     for model in models:
-        lines.append(f"{model.cell} {model.arc.related} to {model.arc.output}: control node {model.control.node} "
-                     f"({'input pin' if model.control.pin else 'internal, recorded at ' + format(RECORD_LOAD * 1e15, 'g') + ' fF'}), "
-                     f"table {len(model.table.first)} x {len(model.table.second)}")
-        lines.append(f"  {model.density.describe()}")
+        lines.append(f"{model.cell} {model.arc.related} to {model.arc.output}: {len(model.stages)} chained "
+                     f"{'stage' if len(model.stages) == 1 else 'stages'}, capacitances fitted to a run into "
+                     f"{RECORD_LOAD * 1e15:g} fF")
+        for number, stage in enumerate(model.stages):
+            lines.append(f"  stage {number}, {stage.control.node} to {stage.output}: table {len(stage.table.first)} x "
+                         f"{len(stage.table.second)}, {stage.density.describe()}")
         for edge, item in model.edges.items():
-            lines.append(f"  output {edge}: output capacitance {item.output_capacitance * 1e15:.3f} fF, Miller "
-                         f"{item.miller_capacitance * 1e15:.3f} fF" + (
-                             "" if item.control_wave is None else f", control wave of {len(item.control_wave.times)} points"))
+            lines.append(f"  output {edge}: " + "; ".join(
+                f"{stage.output} to ground {ground * 1e15:.3f} fF, from {stage.control.node} {miller * 1e15:.3f} fF"
+                + (f" and a feedthrough of {feed * 1e15:.3f} fF" if feed else "")
+                + f", fit residual {residual:.2%} of the peak current"
+                for stage, ground, miller, feed, residual
+                in zip(model.stages, item.ground, item.miller, item.feed, item.residual)))
             for load in LUMPED:
                 source = thevenin.fit(item.sweep, load)
                 lines.append(f"    Thevenin into {load * 1e15:g} fF: R {source.resistance:.1f} ohm, ramp "
@@ -448,6 +469,7 @@ def report(corner: str, models: list[Model], wire: Wire, results: list[Playback]
                                 + [_excess_text(result, kind)
                                    for kind in ("table", "thevenin", "table_solver", "thevenin_solver")]))
     lines.append("")
+    lines.extend(worst_lines(results, corner))
     for kind, label in (("table", "driver_playback (table model in ngspice)"),
                         ("thevenin", "Thevenin baseline in ngspice, reported"),
                         ("table_solver", "table model in the solver against the transistors, reported"),
@@ -501,6 +523,7 @@ def bench_text(results: list[Playback], corner: str) -> str:
                      f"{describe(result.transistor)}, table model {_excess_text(result, 'table')}; Thevenin "
                      f"{_excess_text(result, 'thevenin')} (reported)")
         lines.append(f"playback_excess = {value:.4f}")
+    lines.extend(f"# {line}" for line in worst_lines(results, corner))
     return "\n".join(lines) + "\n"
 
 

@@ -38,6 +38,8 @@ CACHE = 16
 # Newton iterations of the table sources, per time point and at the DC point
 NEWTON_LIMIT = 50
 DC_NEWTON_LIMIT = 500
+# Node conductances of the DC point's gmin stepping, in S, after which it solves with none
+GMIN_STEPS = tuple(10.0 ** -power for power in range(3, 13))
 # Halvings of one Newton step whose iterate leaves its table cell without lowering the residual
 DAMPING_LIMIT = 30
 # Newton converges when no node moves by more than this and the table currents agree within AMP_TOLERANCE
@@ -80,15 +82,10 @@ def text_number(value: float) -> str:
 
 @dataclass(frozen=True)
 class Pwl:
-    """A piecewise-linear waveform, held at its first value before its first time and at its last after.
-
-    A sampled waveform, such as a node recorded from ngspice, has no corners of its own: the solver
-    takes no restart at its points, and its whole moving span counts as one edge for the largest step.
-    """
+    """A piecewise-linear waveform, held at its first value before its first time and at its last after."""
 
     times: tuple
     values: tuple
-    sampled: bool = False
 
     def __post_init__(self):
         times = tuple(_value("PWL time", time) for time in self.times)
@@ -108,24 +105,12 @@ class Pwl:
         return float(np.interp(time, self.times, self.values))
 
     def edges(self) -> list[float]:
-        """Durations of the segments along which the value changes. A sampled wave has one edge, its 20%
-        to 80% time between its first and last value over 0.6, since a recorded node drifts by
-        microvolts long after its edge, so its moving span would overstate the edge."""
-        moving = [(earlier, later) for earlier, later, before, after
-                  in zip(self.times, self.times[1:], self.values, self.values[1:]) if after != before]
-        if not self.sampled or not moving:
-            return [later - earlier for earlier, later in moving]
-        times, values = np.array(self.times), np.array(self.values)
-        swing = values[-1] - values[0]
-        if swing == 0.0:
-            return [moving[-1][1] - moving[0][0]]
-        # The running greatest share rises, as interpolation needs, and crosses each level where the wave first does
-        share = np.maximum.accumulate((values - values[0]) / swing)
-        low, high = (float(np.interp(level, share, times)) for level in (LOW, HIGH))
-        return [(high - low) / (HIGH - LOW)] if high > low else [moving[-1][1] - moving[0][0]]
+        """Durations of the segments along which the value changes."""
+        return [later - earlier for earlier, later, before, after
+                in zip(self.times, self.times[1:], self.values, self.values[1:]) if after != before]
 
     def corners(self) -> list[float]:
-        return [] if self.sampled else [time for time in self.times if time > 0.0]
+        return [time for time in self.times if time > 0.0]
 
     def text(self) -> str:
         pairs = " ".join(f"{text_number(time)} {text_number(value)}" for time, value in zip(self.times, self.values))
@@ -218,6 +203,30 @@ class TableCurrent:
         return continued(f"{self.name} 0 {self.output} i = {' + '.join(terms)}")
 
 
+@dataclass(frozen=True)
+class Feedthrough:
+    """A current of value times the rate of the control voltage into output, from ground.
+
+    A transistor's capacitances are not reciprocal: a gate moves its drain by more charge than the drain
+    moves the gate. A capacitor between the two carries the smaller part, and this element carries the
+    rest into output alone. ngspice takes it as a capacitor on a copy of the control voltage whose current
+    a current-controlled source puts into output, so that it integrates the term as it does a capacitor.
+    """
+
+    name: str
+    control: str
+    output: str
+    value: float
+    letter = "f"
+
+    def line(self) -> str:
+        copy, sense = f"{self.name}_copy", f"{self.name}_sense"
+        return "\n".join([f"e{self.name} {copy} 0 {self.control} 0 1",
+                          f"c{self.name} {copy} {sense} {text_number(abs(self.value))}",
+                          f"v{self.name} {sense} 0 0",
+                          f"{self.name} 0 {self.output} v{self.name} {1 if self.value > 0.0 else -1}"])
+
+
 def continued(card: str) -> str:
     """A long card split into continuation lines of at most 2 LINE_NUMBERS words each."""
     words = card.split(" ")
@@ -229,9 +238,9 @@ def _numbers(values) -> str:
     return ", ".join(text_number(value) for value in values)
 
 
-KINDS = (Resistor, Capacitor, Inductor, Coupling, VoltageSource, CurrentSource, TableCurrent)
+KINDS = (Resistor, Capacitor, Inductor, Coupling, VoltageSource, CurrentSource, TableCurrent, Feedthrough)
 # Kinds that a flat deck is read back into
-LETTERS = {kind.letter: kind for kind in KINDS if kind is not TableCurrent}
+LETTERS = {kind.letter: kind for kind in KINDS if kind not in (TableCurrent, Feedthrough)}
 
 
 @dataclass(frozen=True)
@@ -307,6 +316,14 @@ class Netlist:
                                f"{element.control}; its output is neither ground nor its control")
             if not isinstance(element.table, Table):
                 raise MnaError(f"{self.title}: table source {name} has no table")
+        elif isinstance(element, Feedthrough):
+            _node(f"{self.title}: {name} control node", element.control)
+            _node(f"{self.title}: {name} output node", element.output)
+            if GROUND in (element.control, element.output) or element.control == element.output:
+                raise MnaError(f"{self.title}: feedthrough {name} from {element.control} into {element.output} "
+                               f"needs two nodes other than ground")
+            if _value(f"{self.title}: {name}", element.value) == 0.0:
+                raise MnaError(f"{self.title}: feedthrough {name} is 0")
         else:
             _node(f"{self.title}: {name} node", element.a)
             _node(f"{self.title}: {name} node", element.b)
@@ -350,7 +367,7 @@ class Netlist:
         """Every node but ground, in order of first use."""
         seen = {}
         for element in self.elements:
-            if isinstance(element, TableCurrent):
+            if isinstance(element, (TableCurrent, Feedthrough)):
                 ends = (element.control, element.output)
             elif isinstance(element, Coupling):
                 ends = ()
@@ -408,7 +425,7 @@ class Netlist:
     def element_lines(self) -> list[str]:
         lines = []
         for element in self.elements:
-            if isinstance(element, TableCurrent):
+            if isinstance(element, (TableCurrent, Feedthrough)):
                 lines.append(element.line())
             elif isinstance(element, Coupling):
                 lines.append(f"{element.name} {element.first} {element.second} {text_number(element.value)}")
@@ -606,6 +623,10 @@ def assemble(netlist: Netlist) -> System:
             sources.append((np.array([row]), np.array([1.0]), element.wave))
         elif isinstance(element, TableCurrent):
             drivers.append(Driver(element.name, index[element.output], at(element.control), element.table))
+        elif isinstance(element, Feedthrough):
+            c_rows.append(index[element.output])
+            c_cols.append(index[element.control])
+            c_values.append(-element.value)
         elif isinstance(element, CurrentSource):
             rows, signs = [], []
             for node, sign in ((at(element.a), -1.0), (at(element.b), 1.0)):
@@ -618,8 +639,9 @@ def assemble(netlist: Netlist) -> System:
     c = sparse.csc_matrix((c_values, (c_rows, c_cols)), shape=(size, size))
 
     # Capacitor voltages and inductor currents carry the truncation error
-    charged = sorted({index[node] for element in netlist.elements if isinstance(element, Capacitor)
-                      for node in (element.a, element.b) if node != GROUND})
+    ends = [(element.a, element.b) if isinstance(element, Capacitor) else (element.control, element.output)
+            for element in netlist.elements if isinstance(element, (Capacitor, Feedthrough))]
+    charged = sorted({index[node] for pair in ends for node in pair if node != GROUND})
     currents = [branch_rows[name] for name in inductance]
     states = np.array(charged + currents, dtype=int)
     floor = np.array([VOLT_TOLERANCE] * len(charged) + [AMP_TOLERANCE] * len(currents))
@@ -707,25 +729,21 @@ def _settle(title: str, drivers: list, x_linear: np.ndarray, response: np.ndarra
     raise MnaError(f"{title}: table sources not converged in {NEWTON_LIMIT} Newton steps at {time:.6g} s")
 
 
-def _operating_point(title: str, system: System) -> np.ndarray:
-    """DC solution at t = 0, by damped Newton on the whole system when it holds table sources."""
+def _newton_point(system: System, start: np.ndarray, leak: float) -> np.ndarray:
+    """DC solution by damped Newton from start, with a conductance of leak from every node to ground."""
     b = system.b(0.0)
-    if not system.drivers:
-        try:
-            return sparse_linalg.splu(system.g.tocsc()).solve(b)
-        except RuntimeError as error:
-            raise MnaError(f"{title}: singular DC matrix: {error}") from None
-
     drivers = system.drivers
     outputs = [driver.output for driver in drivers]
+    nodes = np.arange(len(system.index))
+    g = system.g + sparse.csc_matrix((np.full(len(nodes), leak), (nodes, nodes)), shape=system.g.shape)
 
     def residual_at(x):
         values, by_control, by_output = _drive(drivers, x)
-        residual = system.g @ x - b
+        residual = g @ x - b
         np.subtract.at(residual, outputs, values)
         return residual, by_control, by_output
 
-    x = np.zeros(system.size)
+    x = start
     residual, by_control, by_output = residual_at(x)
     for _ in range(DC_NEWTON_LIMIT):
         rows, cols, entries = [], [], []
@@ -737,19 +755,44 @@ def _operating_point(title: str, system: System) -> np.ndarray:
                 rows.append(driver.output)
                 cols.append(driver.control)
                 entries.append(-by_control[number])
-        jacobian = system.g + sparse.csc_matrix((entries, (rows, cols)), shape=(system.size, system.size))
+        jacobian = g + sparse.csc_matrix((entries, (rows, cols)), shape=(system.size, system.size))
         try:
             delta = sparse_linalg.splu(jacobian.tocsc()).solve(-residual)
         except RuntimeError as error:
-            raise MnaError(f"{title}: singular DC matrix with the table sources: {error}") from None
+            raise MnaError(f"singular DC matrix with the table sources: {error}") from None
         found = _damped(drivers, x, residual, lambda scale: (x + scale * delta, *residual_at(x + scale * delta)))
         if found is None:
-            raise MnaError(f"{title}: DC Newton step found no lower residual after {DAMPING_LIMIT} halvings")
+            raise MnaError(f"DC Newton step found no lower residual after {DAMPING_LIMIT} halvings")
         moved = np.max(np.abs(found[0] - x))
         x, residual, by_control, by_output = found
         if moved <= NEWTON_VOLTS and np.max(np.abs(residual)) <= AMP_TOLERANCE:
             return x
-    raise MnaError(f"{title}: DC point not converged in {DC_NEWTON_LIMIT} Newton steps")
+    raise MnaError(f"DC point not converged in {DC_NEWTON_LIMIT} Newton steps")
+
+
+def _operating_point(title: str, system: System) -> np.ndarray:
+    """DC solution at t = 0, by damped Newton on the whole system when it holds table sources.
+
+    Newton from 0 V can start in a table cell that is flat in the output voltage of a node that only
+    capacitors hold otherwise, where the Jacobian is singular. Then, as SPICE does, it steps a conductance
+    from every node to ground down from GMIN_STEPS[0] to none, each solution starting the next.
+    """
+    if not system.drivers:
+        try:
+            return sparse_linalg.splu(system.g.tocsc()).solve(system.b(0.0))
+        except RuntimeError as error:
+            raise MnaError(f"{title}: singular DC matrix: {error}") from None
+    try:
+        return _newton_point(system, np.zeros(system.size), 0.0)
+    except MnaError as error:
+        first = error
+    x = np.zeros(system.size)
+    for leak in GMIN_STEPS + (0.0,):
+        try:
+            x = _newton_point(system, x, leak)
+        except MnaError as error:
+            raise MnaError(f"{title}: {first}, and gmin stepping stopped at {leak:g} S: {error}") from None
+    return x
 
 
 def _inside(title: str, drivers: list, x: np.ndarray, time: float) -> None:
