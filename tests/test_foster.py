@@ -79,6 +79,12 @@ def test_negative_b_is_refused():
         foster.synthesise(low_model(a=1e-10, b=-1e-18), GRID, 6)
 
 
+@pytest.mark.parametrize("b, reason", [(0.0, ""), (-math.ulp(0.0), "b is -5e-324 H s/m, not zero or a positive number")])
+def test_model_without_an_eddy_loop_is_feasible_and_any_negative_b_is_not(b, reason):
+    target = foster.Moments(8.3e3, 0.41e-6, b)
+    assert foster.feasible(target, foster.corners(6)) == reason
+
+
 @pytest.mark.parametrize("count", [0, 13])
 def test_section_count_outside_the_exact_search_is_refused(count):
     with pytest.raises(foster.LadderError, match=f"{count} sections"):

@@ -179,6 +179,18 @@ def reference_of(own: foster.Ladder, r_move=0.0, l_move=0.0, index=51):
     return fit.Reference(grid, resistance, inductance, np.arange(grid.size) % 2 == 0, "test")
 
 
+def test_report_gives_r_and_l_against_the_model_each_in_its_place():
+    from jiskin.model import piecewise
+
+    # The ladder lies 2% above the model in R and 7% above it in L at every frequency
+    model = piecewise.Model(("LF",), (0.0,), (piecewise.Low(8.0e3, 0.3e-6, 0.0, 0.0),))
+    own = foster.Ladder(8.16e3, 0.321e-6)
+    result = ladder.CaseLadder("m5w4", "tt", 6, model, own, reference_of(own), 1.9e-10, "typ", 0.6, 7.5e9, 0.5, 3e9)
+
+    text = ladder.report([result], [], "tt")
+    assert "grid points: R within 2.000%, L within 7.000%\n" in text
+
+
 # Near 7.5 GHz R is about 8.8 ohm/mm and the moved L about 0.39 nH/mm, so 5% of each lies under its floor
 @pytest.mark.parametrize("r_move, l_move, misses", [
     (1.01 * 0.5e3, 0.0, ["ladder_r 1.010"]),

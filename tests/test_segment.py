@@ -5,11 +5,13 @@ import pytest
 
 from conftest import ROUND_M5W4, line_text
 from jiskin.common import ngspice
+from jiskin.common.measure import Timing
 from jiskin.ladder import segment
 from jiskin.ladder.foster import Ladder
 from jiskin.ladder.line import Point
 
 MM = 1e-3
+PS = 1e-12
 
 M5W4 = ROUND_M5W4
 
@@ -147,3 +149,23 @@ def test_run_line_fails_when_the_far_end_settles_late(tmp_path, monkeypatch):
     point = Point("rc", 1 * MM, 0.1e-15, 1.0, 5e-12)
     with pytest.raises(segment.SegmentError, match="after half the settle span"):
         segment.run_line(RC_LINE, RC_FARADS / MM, point, 8, tmp_path)
+
+
+@pytest.mark.parametrize("margin, fails", [(-0.1 * PS, False), (0.1 * PS, True)])
+def test_run_line_takes_the_late_limit_from_the_ramp_end(tmp_path, monkeypatch, margin, fails):
+    # A 60 ps slew is a 100 ps ramp from 20 ps, so the ramp ends at 120 ps and crosses 50% at 70 ps.
+    # Elmore delay is 100 ohm x 0.205 pF + 500 ohm x 0.105 pF = 73 ps, and half of ten times that is
+    # 365 ps, so the far end may reach its 50% time plus its slew up to 485 ps.
+    point = Point("late", 1 * MM, 5e-15, 100.0, 60e-12)
+    slew = 50 * PS
+    delay = 485 * PS + margin - 70 * PS - slew
+
+    # Made-up far-end figures in place of an ngspice run
+    monkeypatch.setattr(segment.ngspice, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(segment.mna, "reference_figures", lambda netlist, output: {("far", 1): Timing(delay, slew)})
+
+    if fails:
+        with pytest.raises(segment.SegmentError, match=r"after half the settle span \(4\.85e-10 s\)"):
+            segment.run_line(RC_LINE, RC_FARADS / MM, point, 8, tmp_path)
+    else:
+        assert segment.run_line(RC_LINE, RC_FARADS / MM, point, 8, tmp_path) == Timing(delay, slew)

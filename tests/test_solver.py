@@ -110,6 +110,17 @@ def test_deck_list_holds_the_fixed_decks_with_their_reference_steps():
     assert inductors == []
 
 
+def test_ladder_decks_hold_the_32_sections_of_the_deck_list():
+    decks = [deck for deck in solver.deck_list(M5W4, FARADS) if deck.name.startswith("ladder_")]
+    assert [deck.name for deck in decks] == ["ladder_r25_s20", "ladder_r25_s100"]
+
+    # Each pi section opens with its share of R0, written as rsegment_N_0
+    for deck in decks:
+        names = [text.split()[0] for text in deck.netlist.element_lines()]
+        series = [name for name in names if name.startswith("rsegment_") and name.endswith("_0")]
+        assert series == [f"rsegment_{index}_0" for index in range(1, 33)]
+
+
 def test_rc_deck_delay_matches_the_single_pole_ramp_response():
     # 1 kohm against about 8 ohm of wire, so one pole at the Elmore time constant is within a few tenths of a percent
     deck = solver.deck_list(M5W4, FARADS)[0]
