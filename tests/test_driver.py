@@ -4,16 +4,18 @@ import re
 
 import numpy as np
 import pytest
+from scipy import integrate
 
 from conftest import CASES, FIXTURES, ROOT
 from jiskin.char.cells import Arc, cell
-from jiskin.char.netlist import NetlistError
+from jiskin.char.netlist import NetlistError, ports
 from jiskin.common import deck, ngspice
 from jiskin.common.measure import Timing
 from jiskin.common.table import Table, TableError
 from jiskin.driver import model as driver, thevenin
-from jiskin.driver.model import Control, Density, DriverError, EdgeModel, Model, Recorded
-from jiskin.driver.playback import FLOOR, SHARE, Playback, worst
+from jiskin.driver.model import Control, Density, DriverError, EdgeModel, Link, Model, Stage, Trajectory
+from jiskin.driver.playback import FLOOR, SHARE, Playback, bench_text, worst, worst_by_edge, worst_lines
+from jiskin.sim import mna
 
 PS = 1e-12
 FF = 1e-15
@@ -42,6 +44,64 @@ def test_output_driven_from_two_gates_fails():
     transistors = driver.devices(CASES / "nand2_stage.spice", "nand2_stage")
     with pytest.raises(DriverError, match="driven from gates A, B"):
         driver.control_node(transistors, "Y", ("A", "B"))
+
+
+# Chain of stages
+
+PIN_CHAIN = (Link(Control("A", pin=True), "Y"),)
+INTERNAL_CHAIN = (Link(Control("A", pin=True), "a_27_47"), Link(Control("a_27_47", pin=False), "X"))
+
+
+def test_inv_2_is_one_stage_from_pin_a(inv_netlist):
+    links = driver.chain(driver.devices(inv_netlist, INV.name), INV.output, INV.inputs)
+    assert tuple(links) == PIN_CHAIN
+    assert driver.nodes_of(links) == ["A", "Y"]
+
+
+def test_clkbuf_4_is_two_stages_through_its_internal_node():
+    transistors = driver.devices(FIXTURES / f"{CLKBUF.name}.spice", CLKBUF.name)
+    links = driver.chain(transistors, CLKBUF.output, CLKBUF.inputs)
+    assert tuple(links) == INTERNAL_CHAIN
+    assert driver.nodes_of(links) == ["A", "a_27_47", "X"]
+
+
+def test_chain_round_a_loop_of_internal_nodes_fails():
+    transistors = driver.devices(CASES / "ring_stage.spice", "ring_stage")
+    with pytest.raises(DriverError, match="node loop_one drives itself through 3 stages"):
+        driver.chain(transistors, "Y", ("A",))
+
+
+def test_chain_through_a_node_driven_from_two_gates_fails():
+    transistors = driver.devices(CASES / "nand2_buffer.spice", "nand2_buffer")
+    with pytest.raises(DriverError, match="node nand is driven from gates A, B"):
+        driver.chain(transistors, "Y", ("A", "B"))
+
+
+def test_probed_netlist_brings_out_the_internal_node_as_a_last_port(tmp_path):
+    original = FIXTURES / f"{CLKBUF.name}.spice"
+    path, name = driver.probed_netlist(original, CLKBUF.name, ["a_27_47"], tmp_path)
+    assert (path, name) == (tmp_path / f"{CLKBUF.name}__a_27_47.spice", f"{CLKBUF.name}__a_27_47")
+    assert ports(path, name) == ports(original, CLKBUF.name) + ["a_27_47"]
+
+    # Every card between the .subckt and .ends lines is kept as it was
+    lines, kept = original.read_text().splitlines(), path.read_text().splitlines()
+    assert kept[1:-1] == lines[2:-1]
+    assert kept[-1] == f".ends {name}"
+
+
+def test_probed_netlist_folds_a_continued_port_list(tmp_path):
+    original = FIXTURES / f"{CLKBUF.name}.spice"
+    continued = tmp_path / "continued.spice"
+    continued.write_text(original.read_text().replace(" VPWR X\n", "\n+ VPWR X\n", 1))
+    assert ports(continued, CLKBUF.name) == ports(original, CLKBUF.name)
+    path, name = driver.probed_netlist(continued, CLKBUF.name, ["a_27_47"], tmp_path / "probed")
+    assert ports(path, name) == ports(original, CLKBUF.name) + ["a_27_47"]
+    assert not any(line.startswith("+") for line in path.read_text().splitlines())
+
+
+def test_probed_netlist_leaves_a_pin_only_chain_alone(tmp_path, inv_netlist):
+    assert driver.probed_netlist(inv_netlist, INV.name, [], tmp_path / "probed") == (inv_netlist, INV.name)
+    assert not (tmp_path / "probed").exists()
 
 
 @pytest.mark.parametrize("card", ["X0 Y A VPWR", "X0 Y A VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15"],
@@ -219,26 +279,79 @@ def test_table_with_a_falling_axis_fails():
         Table((1.8, 0.9, 0.0), (0.0, 0.9, 1.8), np.zeros((3, 3)))
 
 
-# Thinning the recorded wave
+# Capacitances fitted to a run
 
-TIMES = np.linspace(0.0, 1e-9, 11)
-TOLERANCE = 1e-3
+FIT_AXIS = (-0.45, 0.9, 2.25)
+FIT_CONDUCTANCES = (1e-4, 2e-4)
+FIT_LOAD = 10 * FF
+# Node a_27_47: 5 fF to ground and 1 fF from A; node X: 2 fF to ground, 1.5 fF from a_27_47 and 0.8 fF fed through
+FIT_GROUND = (5 * FF, 2 * FF)
+FIT_MILLER = (1 * FF, 1.5 * FF)
+FIT_FEED = (0.0, 0.8 * FF)
 
 
-def test_thin_keeps_the_ends_of_a_straight_wave():
-    kept_times, kept_values = driver.thin(TIMES, 0.2 + 1.5e9 * TIMES, TOLERANCE)
-    assert kept_times.tolist() == [TIMES[0], TIMES[-1]]
-    assert kept_values == pytest.approx([0.2, 1.7])
+def linear_table(conductance: float) -> Table:
+    """An inverter of one conductance, g (vdd - v(control) - v(output)), which bilinear reading holds exactly."""
+    return Table(FIT_AXIS, FIT_AXIS,
+                 [[conductance * (1.8 - control - output) for output in FIT_AXIS] for control in FIT_AXIS])
 
 
-@pytest.mark.parametrize("offset, kept", [(2 * TOLERANCE, True), (0.5 * TOLERANCE, False)])
-def test_thin_keeps_a_point_only_past_the_tolerance(offset, kept):
-    values = 0.2 + 1.5e9 * TIMES
-    values[5] += offset
-    kept_times, kept_values = driver.thin(TIMES, values, TOLERANCE)
-    assert (TIMES[5] in kept_times) == kept
-    assert kept_times[0] == TIMES[0] and kept_times[-1] == TIMES[-1]
-    assert np.max(np.abs(np.interp(TIMES, kept_times, kept_values) - values)) <= TOLERANCE
+def fit_stages(first: float = FIT_CONDUCTANCES[0]) -> list[Stage]:
+    density = Density(0.0, 0.0, 0.0, 0.0, 0.0, 1, 0.0)
+    return [Stage(Control("A", pin=True), "a_27_47", linear_table(first), density),
+            Stage(Control("a_27_47", pin=False), "X", linear_table(FIT_CONDUCTANCES[1]), density)]
+
+
+def made_up_record(feed: float = FIT_FEED[1]) -> Trajectory:
+    """The chain behind a tanh edge on A, its two nodes solved from the linear tables and known capacitances."""
+    middle, width = 200 * PS, 40 * PS
+
+    def pin(time):
+        return 0.9 * (1.0 + np.tanh((time - middle) / width))
+
+    def pin_rate(time):
+        return 0.9 / width / np.cosh((time - middle) / width) ** 2
+
+    # Charge of each node: the capacitor of stage 1 loads both, and the feedthrough reaches X alone
+    charge = np.array([[FIT_GROUND[0] + FIT_MILLER[0] + FIT_MILLER[1], -FIT_MILLER[1]],
+                       [-FIT_MILLER[1] - feed, FIT_GROUND[1] + FIT_MILLER[1] + FIT_LOAD]])
+
+    def rates(time, nodes):
+        first, second = nodes
+        currents = (FIT_CONDUCTANCES[0] * (1.8 - pin(time) - first) + FIT_MILLER[0] * pin_rate(time),
+                    FIT_CONDUCTANCES[1] * (1.8 - first - second))
+        return np.linalg.solve(charge, currents)
+
+    times = np.linspace(0.0, 1e-9, 2001)
+    low = pin(0.0)
+    solved = integrate.solve_ivp(rates, (0.0, times[-1]), [1.8 - low, low], t_eval=times, method="DOP853",
+                                 rtol=1e-11, atol=1e-14)
+    return Trajectory(times, [pin(times), solved.y[0], solved.y[1]])
+
+
+def test_fit_recovers_the_capacitances_of_a_made_up_run():
+    fits = driver.fit_capacitances(fit_stages(), made_up_record(), FIT_LOAD, CLKBUF.name, "rise")
+    assert len(fits) == 2
+    for number, fit in enumerate(fits):
+        assert fit.ground == pytest.approx(FIT_GROUND[number], abs=1e-3 * FF)
+        assert fit.miller == pytest.approx(FIT_MILLER[number], abs=1e-3 * FF)
+        assert fit.feed == pytest.approx(FIT_FEED[number], abs=1e-3 * FF)
+        assert fit.residual < 1e-4
+
+
+@pytest.mark.parametrize("feed", [-0.05 * FF, 0.05 * FF], ids=["negative", "positive"])
+def test_fit_holds_a_capacitance_that_wants_to_be_negative_at_zero(feed):
+    fits = driver.fit_capacitances(fit_stages(), made_up_record(feed), FIT_LOAD, CLKBUF.name, "rise")
+    if feed < 0.0:
+        assert fits[1].feed == 0.0
+    else:
+        assert fits[1].feed == pytest.approx(feed, abs=1e-3 * FF)
+    assert all(value >= 0.0 for fit in fits for value in (fit.ground, fit.miller, fit.feed))
+
+
+def test_fit_of_a_stage_with_no_current_fails():
+    with pytest.raises(DriverError, match="clkbuf_4 output rise: a stage carries no current in the recorded run"):
+        driver.fit_capacitances(fit_stages(first=0.0), made_up_record(), FIT_LOAD, CLKBUF.name, "rise")
 
 
 # Playback bound
@@ -274,21 +387,73 @@ def test_worst_of_a_kind_that_was_not_run():
     assert worst([playback(Timing(103 * PS, 20 * PS))], "table_solver") == (-math.inf, None)
 
 
+def edge_point(cell_name: str, edge: str, load: str, share: float) -> Playback:
+    """A point whose table delay misses the transistors' 100 ps by the given share of its 5% bound."""
+    transistor = Timing(100 * PS, 20 * PS)
+    table = Timing(100 * PS * (1 + SHARE * share), 20 * PS)
+    return Playback(cell_name, edge, load, "out", transistor, table, transistor)
+
+
+# Just past and just inside the bound on the fall of inv_2, the others well inside
+EDGE_POINTS = [edge_point("inv_2", "fall", "5fF", 0.999), edge_point("inv_2", "fall", "1mm", 1.001),
+               edge_point("inv_2", "rise", "5fF", 0.4), edge_point("clkbuf_4", "fall", "15.6fF", 0.7),
+               edge_point("clkbuf_4", "fall", "2mm", 0.3), edge_point("inv_2", "rise", "3mm", 0.6)]
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_worst_by_edge_is_the_larger_excess_of_each_cell_and_edge(order):
+    points = EDGE_POINTS if order == "forward" else EDGE_POINTS[::-1]
+    found = worst_by_edge(points, "table")
+    assert list(found) == list(dict.fromkeys((point.cell, point.edge) for point in points))
+    for key, (value, load) in {("inv_2", "fall"): (1.001, "1mm"), ("inv_2", "rise"): (0.6, "3mm"),
+                               ("clkbuf_4", "fall"): (0.7, "15.6fF")}.items():
+        assert found[key][0] == pytest.approx(value, rel=1e-6)
+        assert found[key][1].load == load
+
+
+def test_worst_lines_of_the_report_and_the_bench():
+    lines = worst_lines(EDGE_POINTS, "tt")
+    assert lines == ["worst inv_2 output fall at tt: 1.001 into 1mm at out",
+                     "worst inv_2 output rise at tt: 0.600 into 3mm at out",
+                     "worst clkbuf_4 output fall at tt: 0.700 into 15.6fF at out"]
+    comments = [line for line in bench_text(EDGE_POINTS, "tt").splitlines() if line.startswith("# worst ")]
+    assert comments == [f"# {line}" for line in lines]
+
+
 # Model files
 
+# Small inverter tables on uneven axes whose four corners differ in every cell, one for each stage
+STAGE_TABLES = (
+    Table((0.0, 0.7, 1.8), (0.0, 1.1, 1.8),
+          ((4.1e-4, 2.2e-4, 0.0), (1.5e-4, -0.4e-4, -2.6e-4), (0.0, -5.3e-4, -6.4e-4))),
+    Table((0.0, 1.0, 1.8), (0.0, 0.6, 1.8),
+          ((8.3e-4, 4.6e-4, 0.0), (2.9e-4, -0.7e-4, -5.4e-4), (0.0, -10.8e-4, -12.9e-4))),
+)
+HAND_DENSITY = Density(0.42, 0.9, 0.45, -1.1e-4, -1.1046e-4, 120, 0.42)
+HAND_SWEEP = thevenin.Sweep((1e-14, 1e-13, 1e-12), (2.5e-11, 6e-11, 4e-10), (3e-11, 1.3e-10, 1.1e-9))
+
+
 def hand_model(internal: bool) -> Model:
-    """A model of round figures, with a pin control as inv_2's or an internal one with its wave as clkbuf_4's."""
-    table = Table((0.0, 0.9, 1.8), (0.0, 0.9, 1.8),
-                  ((4.1e-4, 2.2e-4, 0.0), (1.5e-4, -0.4e-4, -2.6e-4), (0.0, -5.3e-4, -6.4e-4)))
-    density = Density(0.42, 0.9, 0.45, -1.1e-4, -1.1046e-4, 120, 0.42)
-    sweep = thevenin.Sweep((1e-14, 1e-13, 1e-12), (2.5e-11, 6e-11, 4e-10), (3e-11, 1.3e-10, 1.1e-9))
-    if internal:
-        name, arc, control = CLKBUF.name, Arc("A", "X", "positive_unate"), Control("a_27_47", pin=False)
-        wave = Recorded((-40e-12, 0.0, 60e-12), (1.8, 0.9, 0.0))
-    else:
-        name, arc, control, wave = INV.name, Arc("A", "Y", "negative_unate"), Control("A", pin=True), None
-    edges = {edge: EdgeModel(edge, 2.1e-15, 0.6e-15, wave, sweep) for edge in ("rise", "fall")}
-    return Model(name, arc, "tt", 1.8, control, table, density, edges)
+    """A model of round figures: one stage from pin A as inv_2's, or two through a_27_47 as clkbuf_4's, whose
+    fall has no capacitance from X to ground."""
+    if not internal:
+        stages = (Stage(Control("A", pin=True), "Y", STAGE_TABLES[0], HAND_DENSITY),)
+        edges = {"rise": EdgeModel("rise", (0.7e-15,), (1.3e-15,), (0.0,), (0.0,), (0.031,), HAND_SWEEP),
+                 "fall": EdgeModel("fall", (0.2e-15,), (1.7e-15,), (0.0,), (1.8,), (0.024,), HAND_SWEEP)}
+        return Model(INV.name, Arc("A", "Y", "negative_unate"), "tt", 1.8, stages, edges)
+    stages = (Stage(Control("A", pin=True), "a_27_47", STAGE_TABLES[0], HAND_DENSITY),
+              Stage(Control("a_27_47", pin=False), "X", STAGE_TABLES[1], HAND_DENSITY))
+    edges = {"rise": EdgeModel("rise", (5.9e-15, 2.2e-15), (0.6e-15, 1.4e-15), (0.0, 1.0e-15), (1.8, 0.0),
+                               (0.024, 0.041), HAND_SWEEP),
+             "fall": EdgeModel("fall", (5.4e-15, 0.0), (0.7e-15, 1.6e-15), (0.0, 0.9e-15), (0.0, 1.8),
+                               (0.019, 0.035), HAND_SWEEP)}
+    return Model(CLKBUF.name, Arc("A", "X", "positive_unate"), "tt", 1.8, stages, edges)
+
+
+def write_record(tmp_path, record):
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(record))
+    return path
 
 
 @pytest.mark.parametrize("internal", [False, True], ids=["pin", "internal"])
@@ -299,44 +464,80 @@ def test_written_model_reads_back_equal(tmp_path, internal):
 
 
 def pop_density(record):
-    record.pop("density")
+    record["stages"][0].pop("density")
 
 
-def wave_on_pin(record):
-    record["edges"]["rise"]["control_wave"] = {"times": [0.0, 1e-10], "values": [0.0, 1.8]}
+def pop_feed(record):
+    record["edges"]["rise"].pop("feed")
 
 
-def negative_output(record):
-    record["edges"]["fall"]["output_capacitance"] = -2.1e-15
+def no_stage(record):
+    record["stages"] = []
 
 
-def negative_miller(record):
-    record["edges"]["fall"]["miller_capacitance"] = -0.6e-15
+def first_from_another_pin(record):
+    record["stages"][0]["control"] = "B"
+
+
+def second_from_the_pin(record):
+    record["stages"][1]["control"] = "A"
+
+
+def second_marked_a_pin(record):
+    record["stages"][1]["pin"] = True
+
+
+def last_off_the_output(record):
+    record["stages"][1]["output"] = "Y"
+
+
+def one_ground(record):
+    record["edges"]["rise"]["ground"] = [5.9e-15]
+
+
+def one_level(record):
+    record["edges"]["fall"]["levels"] = [0.0]
 
 
 def falling_axis(record):
-    record["table"]["first"] = [1.8, 0.9, 0.0]
+    record["stages"][1]["table"]["first"] = [1.8, 1.0, 0.0]
 
 
 @pytest.mark.parametrize("change, message", [
     (pop_density, "not a driver model.*density"),
-    (wave_on_pin, "control wave goes with an internal control node"),
-    (negative_output, "fall capacitances must be positive"),
-    (negative_miller, "fall capacitances must be positive"),
+    (pop_feed, "not a driver model.*feed"),
+    (no_stage, "a driver model needs a stage"),
+    (first_from_another_pin, "stage 0 is switched by B, not by A"),
+    (second_from_the_pin, "stage 1 is switched by A, not by a_27_47"),
+    (second_marked_a_pin, "stage 1 is switched by a_27_47"),
+    (last_off_the_output, "the last stage drives Y, not the output X"),
+    (one_ground, "rise needs a ground and a Miller capacitance and a level for each of 2 stages"),
+    (one_level, "fall needs a ground and a Miller capacitance and a level for each of 2 stages"),
     (falling_axis, "first axis does not rise"),
 ])
 def test_bad_model_record_fails(tmp_path, change, message):
-    record = driver.record(hand_model(internal=False))
+    record = driver.record(hand_model(internal=True))
     change(record)
-    path = tmp_path / "model.json"
-    path.write_text(json.dumps(record))
     with pytest.raises(DriverError, match=message):
-        driver.read_model(path)
+        driver.read_model(write_record(tmp_path, record))
+
+
+@pytest.mark.parametrize("name", ["ground", "miller", "feed"])
+@pytest.mark.parametrize("value", [-1e-21, 0.0], ids=["negative", "zero"])
+def test_negative_capacitance_fails_and_zero_reads_back(tmp_path, name, value):
+    record = driver.record(hand_model(internal=True))
+    record["edges"]["fall"][name][1] = value
+    path = write_record(tmp_path, record)
+    if value < 0.0:
+        with pytest.raises(DriverError, match="fall capacitances must not be negative"):
+            driver.read_model(path)
+    else:
+        assert getattr(driver.read_model(path).edges["fall"], name)[1] == 0.0
 
 
 def test_garbled_model_file_fails(tmp_path):
     path = tmp_path / "model.json"
-    path.write_text(json.dumps(driver.record(hand_model(internal=False)))[:-40])
+    path.write_text(json.dumps(driver.record(hand_model(internal=True)))[:-40])
     with pytest.raises(DriverError, match="not JSON"):
         driver.read_model(path)
 
@@ -346,8 +547,23 @@ def test_missing_model_file_fails(tmp_path):
         driver.read_model(tmp_path / "model.json")
 
 
-@pytest.mark.parametrize("internal", [False, True], ids=["pin", "internal"])
-def test_subcircuits_of_each_edge_and_kind(internal):
+def subcircuit_cards(lines: list[str], name: str) -> tuple[str, dict]:
+    """The .subckt line of one subcircuit and its cards by element name, continuation lines left out."""
+    (start,) = [number for number, line in enumerate(lines) if line.startswith(f".subckt {name} ")]
+    end = lines.index(f".ends {name}")
+    return lines[start], {line.split()[0]: line.split() for line in lines[start + 1:end] if not line.startswith("+")}
+
+
+ONE_STAGE = ["bstage0", "cground0", "cmiller0"]
+FEEDTHROUGH = ["effeed1", "cffeed1", "vffeed1", "ffeed1"]
+
+
+@pytest.mark.parametrize("internal, elements", [
+    (False, {"rise": ONE_STAGE, "fall": ONE_STAGE}),
+    (True, {"rise": ONE_STAGE + ["bstage1", "cground1", "cmiller1"] + FEEDTHROUGH,
+            "fall": ONE_STAGE + ["bstage1", "cmiller1"] + FEEDTHROUGH}),
+], ids=["pin", "internal"])
+def test_subcircuits_of_each_edge_and_kind(internal, elements):
     model = hand_model(internal)
     text = driver.subcircuits(model)
     lines = text.splitlines()
@@ -356,28 +572,76 @@ def test_subcircuits_of_each_edge_and_kind(internal):
     assert sorted(opened) == sorted(wanted)
     assert sorted(line.split()[1] for line in lines if line.startswith(".ends ")) == sorted(wanted)
     assert "m=" not in text
+    output = model.arc.output
     for edge in ("rise", "fall"):
-        (line,) = [line for line in lines if line.startswith(f".subckt {model.subcircuit(edge, 'thevenin')} ")]
-        parameters = [word.split("=")[0] for word in line.split("params:")[1].split()]
+        header, cards = subcircuit_cards(lines, model.subcircuit(edge))
+        assert header == f".subckt {model.subcircuit(edge)} A {output}"
+        assert list(cards) == elements[edge]
+        assert cards[f"bstage{len(model.stages) - 1}"][1:3] == ["0", output]
+        if internal:
+            assert cards["bstage0"][1:3] == ["0", "a_27_47"]
+            assert cards["cmiller1"][1:3] == ["a_27_47", "X"]
+            assert cards["effeed1"][3] == "a_27_47"
+            assert cards["ffeed1"][1:4] == ["0", "X", "vffeed1"]
+            assert mna.parse_number(cards["cffeed1"][3]) == model.edges[edge].feed[1]
+
+        header, _ = subcircuit_cards(lines, model.subcircuit(edge, "thevenin"))
+        parameters = [word.split("=")[0] for word in header.split("params:")[1].split()]
         assert parameters == ["start", "ramp", "r"]
 
 
 @pytest.mark.parametrize("kind, parameters", [
-    ("table", "start=0.3e-9"), ("table", ""),
+    ("table", ""), ("table", "start=0.3e-9"),
     ("thevenin", "start=0.3e-9 ramp=50e-12 r=2e3"), ("thevenin", "start=0.3e-9 ramp=50e-12"),
     ("thevenin", "start=0.3e-9 r=2e3"), ("thevenin", "ramp=50e-12 r=2e3"), ("thevenin", "")])
 def test_subcircuit_instance_without_its_parameters_fails(tmp_path, kind, parameters):
+    # The table model takes none, so an instance of the former form, with its start, fails as well
     model = hand_model(internal=True)
     (tmp_path / "model.sp").write_text(driver.subcircuits(model))
+    pins = "in out" if kind == "table" else "out"
     deck = (f"* {kind} instance with {parameters or 'no parameters'}\n.include {tmp_path / 'model.sp'}\n"
-            f"x1 out {model.subcircuit('rise', kind)} {parameters}\ncload out 0 10f\n"
-            ".control\ntran 1p 2n\n.endc\n.end\n")
-    whole = parameters.count("=") == (1 if kind == "table" else 3)
+            f"vin in 0 pwl(0 0 0.2n 0 0.367n 1.8)\nx1 {pins} {model.subcircuit('rise', kind)} {parameters}\n"
+            "cload out 0 10f\n.control\ntran 1p 2n\n.endc\n.end\n")
+    whole = parameters.count("=") == (0 if kind == "table" else 3)
     if whole:
         ngspice.run(deck, tmp_path / "run")
     else:
         with pytest.raises(ngspice.SimulationError):
             ngspice.run(deck, tmp_path / "run")
+
+
+# Pin, internal node and output of each point, so that both stages are read off the grid on both axes, and
+# each in the last interval of each axis
+CHAIN_POINTS = [(0.3, 0.4, 1.5), (1.2, 1.5, 0.2), (0.9, 0.8, 1.1)]
+
+
+def test_chained_subcircuit_reads_each_stage_off_the_grid(tmp_path):
+    model = hand_model(internal=True)
+    readings = [(STAGE_TABLES[0], (pin, middle)) for pin, middle, _ in CHAIN_POINTS] + [
+        (STAGE_TABLES[1], (middle, output)) for _, middle, output in CHAIN_POINTS]
+    for table, point in readings:
+        assert not set(point) & set(table.first + table.second)
+    for table in STAGE_TABLES:
+        cells = [table.cell(*point) for reading, point in readings if reading is table]
+        assert {first for first, _ in cells} == {second for _, second in cells} == {0, 1}
+
+    (tmp_path / "model.sp").write_text(driver.subcircuits(model))
+    steps = []
+    for number, (pin, middle, output) in enumerate(CHAIN_POINTS):
+        steps += [f"alter vpin dc = {pin}", f"alter vmiddle dc = {middle}", f"alter voutput dc = {output}", "op",
+                  f"let first_{number} = i(vmiddle)", f"print first_{number}",
+                  f"let second_{number} = i(voutput)", f"print second_{number}"]
+    # ngspice names a node inside an instance by the instance, a dot and the node, so a source reaches a_27_47
+    deck = "\n".join(["* chained stages off the grid", f".include {tmp_path / 'model.sp'}", "vpin pin 0 dc 0",
+                      "vmiddle x1.a_27_47 0 dc 0", "voutput out 0 dc 0", f"x1 pin out {model.subcircuit('rise')}",
+                      ".control", "set numdgt=15"] + steps + [".endc", ".end"]) + "\n"
+    printed = mna.measured_values("chained stages", ngspice.run(deck, tmp_path / "run", "chain.sp"))
+
+    # At DC no capacitor or feedthrough carries current, so each source takes its stage's table current
+    assert len(printed) == 2 * len(CHAIN_POINTS)
+    for number, (pin, middle, output) in enumerate(CHAIN_POINTS):
+        assert printed[f"first_{number}"] == pytest.approx(STAGE_TABLES[0].at(pin, middle), rel=1e-9)
+        assert printed[f"second_{number}"] == pytest.approx(STAGE_TABLES[1].at(middle, output), rel=1e-9)
 
 
 # Saturated current against a separate operating point
@@ -411,9 +675,8 @@ def operating_point(tt, models, netlist, folder) -> dict:
 
 
 def test_table_holds_the_saturated_current_of_a_separate_run(tt, tt_models, inv_netlist, tmp_path):
-    setting = driver.Setting(INV, INV.arcs[0], tt, inv_netlist, tt_models, tmp_path / "driver")
-    control = driver.control_node(driver.devices(inv_netlist, INV.name), INV.output, INV.inputs)
-    axis, currents = driver.sweep(setting, control)
+    setting = driver.Setting(INV, INV.arcs[0], tt, inv_netlist, tt_models, tmp_path / "driver", PIN_CHAIN)
+    axis, currents = driver.sweep(setting, 0)
     table, _ = driver.refine(axis, currents)
     found = operating_point(tt, tt_models, inv_netlist, tmp_path / "op")
 

@@ -338,6 +338,101 @@ def test_coupling_name_with_wrong_letter():
         netlist.coupling("lpair", "lone", "ltwo", 0.5)
 
 
+# Feedthrough
+
+FEED, FEED_LOAD, FEED_RESISTANCE = 100e-15, 50e-15, 1e3
+FEED_START, FEED_RAMP = 0.2 * NS, 1 * NS
+# The load and the resistor give 50 ps, so the output has settled to 5e-5 halfway along the 1 ns ramp
+FEED_TAU = FEED_RESISTANCE * FEED_LOAD
+
+
+def feedthrough(value: float, sense: str = "rise") -> Netlist:
+    """A ramp on the control through a feedthrough into a resistor to ground, with a little load beside it."""
+    low, high = (0.0, 1.8) if sense == "rise" else (1.8, 0.0)
+    netlist = Netlist(f"feedthrough {value!r} on a {sense}")
+    netlist.voltage("vin", "in", "0", Pwl((0.0, FEED_START, FEED_START + FEED_RAMP), (low, low, high)))
+    netlist.add(mna.Feedthrough("ffeed", "in", "out", value))
+    netlist.resistor("rload", "out", "0", FEED_RESISTANCE)
+    netlist.capacitor("cload", "out", "0", FEED_LOAD)
+    return netlist
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+@pytest.mark.parametrize("value", [FEED, -FEED], ids=["positive", "negative"])
+def test_feedthrough_by_hand(value, sense):
+    # The feedthrough puts C dV/dt into out, so v = R C dV/dt once the load has settled
+    slope = (1.8 if sense == "rise" else -1.8) / FEED_RAMP
+    result = mna.transient(feedthrough(value, sense), 2 * NS, nodes=["out"])
+    wave = result.wave("out")
+    assert np.interp(FEED_START + FEED_RAMP / 2.0, result.times, wave) == pytest.approx(
+        FEED_RESISTANCE * value * slope, rel=2e-4)
+    assert wave[0] == 0.0
+    assert abs(wave[-1]) < 1e-6
+
+
+def test_feedthrough_against_ngspice(tmp_path):
+    # Both signs in one deck, each into a resistor and load of its own
+    netlist = feedthrough(FEED)
+    netlist.title = "feedthrough of both signs"
+    netlist.add(mna.Feedthrough("fback", "in", "back", -FEED))
+    netlist.resistor("rback", "back", "0", FEED_RESISTANCE)
+    netlist.capacitor("cback", "back", "0", FEED_LOAD)
+    level = FEED_RESISTANCE * FEED * 1.8 / FEED_RAMP
+    end = FEED_START + FEED_RAMP
+    netlist.probe("out", "out", 0.0, level, [Edge("rise", 0.0, FEED_START), Edge("fall", end, end)])
+    netlist.probe("back", "back", -level, 0.0, [Edge("fall", 0.0, FEED_START), Edge("rise", end, end)])
+
+    ours = mna.measure(netlist, mna.transient(netlist, 2 * NS))
+    output = ngspice.run(netlist.deck(2 * NS, netlist.largest_step()), tmp_path, "feedthrough.sp")
+    reference = mna.reference_figures(netlist, output)
+    assert len(reference) == 4
+    assert_figures_agree(ours, reference)
+    for figure in reference.values():
+        assert figure.delay == pytest.approx(math.log(2.0) * FEED_TAU, rel=1e-2)
+        assert figure.slew == pytest.approx(math.log(4.0) * FEED_TAU, rel=1e-2)
+
+
+@pytest.mark.parametrize("control, output, value, message", [
+    ("0", "out", FEED, "feedthrough ffeed from 0 into out needs two nodes other than ground"),
+    ("in", "0", FEED, "feedthrough ffeed from in into 0 needs two nodes other than ground"),
+    ("out", "out", FEED, "feedthrough ffeed from out into out needs two nodes other than ground"),
+    ("in", "out", 0.0, "feedthrough ffeed is 0"),
+], ids=["control on ground", "output on ground", "one node", "zero"])
+def test_feedthrough_refuses_its_nodes_or_value(control, output, value, message):
+    netlist = driven()
+    with pytest.raises(MnaError, match=f"^bad deck: {message}$"):
+        netlist.add(mna.Feedthrough("ffeed", control, output, value))
+    assert len(netlist.elements) == 2
+
+
+def test_feedthrough_name_with_wrong_letter():
+    with pytest.raises(MnaError, match="feedthrough name 'cfeed' must be a lower-case word starting with 'f'"):
+        driven().add(mna.Feedthrough("cfeed", "in", "out", FEED))
+
+
+def test_feedthrough_is_no_path_to_ground():
+    netlist = driven()
+    netlist.add(mna.Feedthrough("ffeed", "out", "island", FEED))
+    netlist.capacitor("cisland", "island", "0", FEED_LOAD)
+    with pytest.raises(MnaError, match="bad deck: node island has no DC path to ground"):
+        netlist.check()
+
+
+@pytest.mark.xfail(strict=True, reason="Netlist.add holds a feedthrough's own name unique but not the names of the "
+                                        "cards that it writes, so a capacitor cffeed beside feedthrough ffeed passes "
+                                        "the check and the solver, and ngspice then refuses the deck")
+def test_element_named_as_a_card_of_a_feedthrough_fails():
+    netlist = feedthrough(FEED)
+    with pytest.raises(MnaError, match="cffeed"):
+        netlist.capacitor("cffeed", "out", "0", FEED_LOAD)
+
+
+def test_read_refuses_a_written_feedthrough_deck():
+    netlist = feedthrough(FEED)
+    with pytest.raises(MnaError, match=r"^feedthrough 1e-13 on a rise, line \d+: unknown element effeed$"):
+        mna.read(netlist.deck(2 * NS, netlist.largest_step()))
+
+
 # Step limits
 
 def test_step_limit_names_the_deck():

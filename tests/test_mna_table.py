@@ -210,8 +210,11 @@ def test_newton_limit_names_newton(monkeypatch):
 
 
 def test_dc_newton_limit_names_newton(monkeypatch):
+    # With no gmin steps the fallback runs Newton once more with no conductance, and fails the same way
     monkeypatch.setattr(mna, "DC_NEWTON_LIMIT", 1)
-    with pytest.raises(MnaError, match="^table inverter control rise: DC point not converged in 1 Newton steps$"):
+    monkeypatch.setattr(mna, "GMIN_STEPS", ())
+    with pytest.raises(MnaError, match="^table inverter control rise: DC point not converged in 1 Newton steps, and "
+                                       "gmin stepping stopped at 0 S: DC point not converged in 1 Newton steps$"):
         mna.transient(inverter("rise"), 0.6 * NS)
 
 
@@ -289,52 +292,6 @@ def test_read_refuses_a_written_table_deck():
         mna.read(text)
 
 
-# Sampled waveforms
-
-SAMPLE_TIMES = (0.0, 1 * NS, 1.5 * NS, 2 * NS, 3 * NS, 4 * NS)
-SAMPLE_VALUES = (0.0, 0.0, 0.4, 1.5, 1.8, 1.8)
-
-
-def test_sampled_wave_has_no_corners_and_one_edge():
-    wave = Pwl(SAMPLE_TIMES, SAMPLE_VALUES, sampled=True)
-    assert wave.corners() == []
-    # 20% at 1.45 ns and 80% at 1.5 ns + 0.5 ns (0.8 - 2/9) / (11/18), over 0.6
-    eighty = 1.5 * NS + 0.5 * NS * (0.8 - 2.0 / 9.0) / (11.0 / 18.0)
-    assert wave.edges() == [pytest.approx((eighty - 1.45 * NS) / 0.6, rel=1e-12)]
-    assert wave.at(1.75 * NS) == pytest.approx(0.95, rel=1e-12)
-
-
-def test_default_wave_keeps_its_corners_and_edges():
-    wave = Pwl(SAMPLE_TIMES, SAMPLE_VALUES)
-    assert wave.sampled is False
-    assert wave.corners() == list(SAMPLE_TIMES[1:])
-    assert wave.edges() == pytest.approx([0.5 * NS, 0.5 * NS, 1 * NS], rel=1e-15)
-    assert wave.text() == Pwl(SAMPLE_TIMES, SAMPLE_VALUES, sampled=True).text()
-
-
-def test_sampled_wave_that_never_moves_has_no_edge():
-    assert Pwl((0.0, 1 * NS, 2 * NS), (0.7, 0.7, 0.7), sampled=True).edges() == []
-
-
-def test_netlist_steps_by_the_sampled_edge():
-    netlist = Netlist("sampled drive")
-    wave = Pwl(SAMPLE_TIMES, SAMPLE_VALUES, sampled=True)
-    netlist.voltage("vin", "in", "0", wave)
-    netlist.resistor("rload", "in", "0", 1e3)
-    assert netlist.corners() == []
-    assert netlist.largest_step() == pytest.approx(wave.edges()[0] / mna.EDGE_STEPS, rel=1e-15)
-
-
-def test_sampled_edge_ignores_a_late_drift():
-    drifting = Pwl(SAMPLE_TIMES + (9 * NS,), SAMPLE_VALUES + (1.8001,), sampled=True)
-    assert drifting.edges()[0] == pytest.approx(Pwl(SAMPLE_TIMES, SAMPLE_VALUES, sampled=True).edges()[0], rel=1e-3)
-
-
-def test_falling_sampled_wave_has_the_same_edge():
-    falling = Pwl(SAMPLE_TIMES, tuple(1.8 - value for value in SAMPLE_VALUES), sampled=True)
-    assert falling.edges() == pytest.approx(Pwl(SAMPLE_TIMES, SAMPLE_VALUES, sampled=True).edges(), rel=1e-12)
-
-
 # Damping of the Newton steps
 
 KNEE_OUTPUT = (-0.5, 0.9, 1.1, 2.5)
@@ -369,7 +326,8 @@ def test_undamped_newton_on_the_knee_cycles():
     assert visited == pytest.approx([10.9, -8.9] * 3, rel=1e-12)
 
 
-def test_dc_point_on_the_knee_converges_from_afar():
+def test_dc_point_on_the_knee_converges_from_afar(monkeypatch):
+    monkeypatch.setattr(mna, "GMIN_STEPS", ())
     result = mna.transient(knee_netlist(), 2 * NS, nodes=["out"])
     assert result.wave("out")[0] == pytest.approx(1.0, abs=1e-9)
     assert np.max(np.abs(result.wave("out") - 1.0)) < 1e-9
@@ -378,12 +336,22 @@ def test_dc_point_on_the_knee_converges_from_afar():
 def test_dc_point_on_the_knee_needs_damping(monkeypatch):
     # One halving allowed means none taken, so the first step across cells must lower the residual
     monkeypatch.setattr(mna, "DAMPING_LIMIT", 1)
-    with pytest.raises(MnaError, match="^table knee: DC Newton step found no lower residual after 1 halvings$"):
+    monkeypatch.setattr(mna, "GMIN_STEPS", ())
+    with pytest.raises(MnaError, match="^table knee: DC Newton step found no lower residual after 1 halvings, and "
+                                       "gmin stepping stopped at 0 S: DC Newton step found no lower residual after "
+                                       "1 halvings$"):
         mna.transient(knee_netlist(), 2 * NS)
 
 
-def test_dc_point_of_the_inverter_converges_from_afar():
+def test_gmin_stepping_reaches_the_knee_without_damping(monkeypatch):
+    monkeypatch.setattr(mna, "DAMPING_LIMIT", 1)
+    result = mna.transient(knee_netlist(), 2 * NS, nodes=["out"])
+    assert result.wave("out")[0] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_dc_point_of_the_inverter_converges_from_afar(monkeypatch):
     # From 0 V the pull-up cell is nearly flat, so the first Newton step lands tens of kV away
+    monkeypatch.setattr(mna, "GMIN_STEPS", ())
     table = inverter_table()
     value, _, slope = table.slope(0.0, 0.0)
     assert abs(value / slope) > 1e3
@@ -409,12 +377,28 @@ def test_ngspice_puts_the_flat_start_at_its_zero(tmp_path):
     assert printed["settled"] == pytest.approx(VDD, abs=1e-6)
 
 
-@pytest.mark.xfail(strict=True, raises=MnaError,
-                   reason="DC Newton starts at 0 V in a cell with no slope in the output and, with only the load "
-                          "on that node, meets a singular first Jacobian where ngspice reaches 1.8 V by gmin stepping")
 def test_dc_point_from_a_cell_flat_in_the_output():
     result = mna.transient(flat_start(), 2 * NS, nodes=["out"])
     assert result.wave("out")[0] == pytest.approx(VDD, abs=1e-9)
+
+
+def test_newton_alone_fails_in_a_cell_flat_in_the_output(monkeypatch):
+    monkeypatch.setattr(mna, "GMIN_STEPS", ())
+    with pytest.raises(MnaError, match="^table flat start: singular DC matrix with the table sources: .*, and gmin "
+                                       "stepping stopped at 0 S: singular DC matrix"):
+        mna.transient(flat_start(), 2 * NS)
+
+
+@pytest.mark.parametrize("limit", [3, 4], ids=["past", "inside"])
+def test_gmin_stepping_against_the_newton_limit_names_both_failures(monkeypatch, limit):
+    # From the flat start, the step at 0.1 mS needs four Newton steps
+    monkeypatch.setattr(mna, "DC_NEWTON_LIMIT", limit)
+    if limit == 4:
+        assert mna.transient(flat_start(), 2 * NS, nodes=["out"]).wave("out")[0] == pytest.approx(VDD, abs=1e-9)
+        return
+    with pytest.raises(MnaError, match="^table flat start: singular DC matrix with the table sources: .*, and gmin "
+                                       "stepping stopped at 0.0001 S: DC point not converged in 3 Newton steps$"):
+        mna.transient(flat_start(), 2 * NS)
 
 
 FOLLOWER_HALF = 5e-3

@@ -3,12 +3,13 @@ import math
 import numpy as np
 import pytest
 
+from conftest import FIXTURES
 from jiskin.char.cells import Arc, cell
 from jiskin.common import ngspice
 from jiskin.common.measure import HIGH, LOW, Timing
 from jiskin.common.table import Table
 from jiskin.driver import model as driver, playback, thevenin
-from jiskin.driver.model import Control, Density, DriverError, EdgeModel, Model, Recorded
+from jiskin.driver.model import Control, Density, DriverError, EdgeModel, Link, Model, Stage
 from jiskin.driver.playback import FLOOR, SHARE, Load, Playback, Wire
 from jiskin.sim import mna
 
@@ -16,6 +17,7 @@ PS = 1e-12
 FF = 1e-15
 VDD = 1.8
 INV = cell("inv_2")
+CLKBUF = cell("clkbuf_4")
 
 
 # Measuring a recorded wave
@@ -272,8 +274,10 @@ HAND_WIRE = Wire(200e3, 0.2e-9, {"rise": 2.5 * FF, "fall": 2.4 * FF})
 def family_model() -> Model:
     table = Table((0.0, 0.9, 1.8), (0.0, 0.9, 1.8), np.zeros((3, 3)))
     density = Density(0.0, 0.0, 0.0, 0.0, 0.0, 1, 0.0)
-    edges = {edge: EdgeModel(edge, 2.1 * FF, 0.6 * FF, None, FAMILY_SWEEP) for edge in ("rise", "fall")}
-    return Model(INV.name, Arc("A", "Y", "negative_unate"), "tt", VDD, Control("A", pin=True), table, density, edges)
+    stages = (Stage(Control("A", pin=True), "Y", table, density),)
+    edges = {edge: EdgeModel(edge, (2.1 * FF,), (0.6 * FF,), (0.0,), (level,), (0.0,), FAMILY_SWEEP)
+             for edge, level in (("rise", 0.0), ("fall", VDD))}
+    return Model(INV.name, Arc("A", "Y", "negative_unate"), "tt", VDD, stages, edges)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -298,21 +302,28 @@ def test_source_for_a_line_sees_part_of_its_capacitance(monkeypatch):
     assert HAND_WIRE.receiver["fall"] < effective.capacitance < HAND_WIRE.total(load, "fall")
 
 
-# Capacitances from made-up small-signal output
-
-BIASES = {"rise": [(0.4, 0.9)], "fall": [(1.4, 0.9)]}
-
+# Made-up runs of the model's decks
 
 @pytest.fixture
 def setting(tt, tt_models, inv_netlist, tmp_path):
-    return driver.Setting(INV, INV.arcs[0], tt, inv_netlist, tt_models, tmp_path / "driver")
+    links = (Link(Control("A", pin=True), "Y"),)
+    return driver.Setting(INV, INV.arcs[0], tt, inv_netlist, tt_models, tmp_path / "driver", links)
 
 
-def made_up_run(monkeypatch, output, files=None):
+@pytest.fixture
+def chained(tt, tt_models, tmp_path):
+    links = (Link(Control("A", pin=True), "a_27_47"), Link(Control("a_27_47", pin=False), "X"))
+    return driver.Setting(CLKBUF, CLKBUF.arcs[0], tt, FIXTURES / f"{CLKBUF.name}.spice", tt_models,
+                          tmp_path / "driver", links)
+
+
+def made_up_run(monkeypatch, output, files=None, decks=None):
     """ngspice.run as the driver calls it, writing the deck and any given files into the deck's folder."""
     def run(text, folder, name="deck.sp"):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text(text)
+        if decks is not None:
+            decks.append(text)
         for file_name, content in (files or {}).items():
             (folder / file_name).write_text(content)
         return output
@@ -320,32 +331,49 @@ def made_up_run(monkeypatch, output, files=None):
     monkeypatch.setattr(driver.ngspice, "run", run)
 
 
-def cap_lines(*records):
-    return "\n".join(f"@cap {index} total={total!r} miller={miller!r}" for index, total, miller in records) + "\n"
+def flat_sweep(vdd):
+    """wrdata rows of a nested sweep over the fine axis, output inner, at one current throughout."""
+    axis = driver.fine_axis(vdd)
+    return "\n".join(f" {output:.9e}  1.000000000e-04" for _ in axis for output in axis) + "\n"
 
 
-def test_capacitances_read_from_made_up_records(monkeypatch, setting):
-    made_up_run(monkeypatch, cap_lines((0, 3e-15, 1e-15), (1, 2.5e-15, 0.5e-15)))
-    found = driver.capacitances(setting, Control("A", pin=True), BIASES)
-    assert found["rise"] == pytest.approx((2e-15, 1e-15), rel=1e-12)
-    assert found["fall"] == pytest.approx((2e-15, 0.5e-15), rel=1e-12)
+@pytest.mark.parametrize("number, control, output, held", [
+    (0, "A", "a_27_47", "X"),
+    (1, "a_27_47", "X", "A"),
+])
+def test_sweep_forces_its_stage_and_holds_the_rest_of_the_chain(monkeypatch, chained, tt, number, control,
+                                                              output, held):
+    decks = []
+    made_up_run(monkeypatch, "", {"sweep.txt": flat_sweep(tt.vdd)}, decks)
+    axis, currents = driver.sweep(chained, number)
+    assert currents.shape == (len(axis), len(axis))
+    assert np.all(currents == 1e-4)
+
+    (text,) = decks
+    lines = text.splitlines()
+    assert f"vcontrol {control} 0 0" in lines
+    assert f"voutput {output} 0 0" in lines
+    assert [line for line in lines if line.startswith("vheld")] == [f"vheld_{held} {held} 0 0"]
+
+    # The internal node is the probed copy's last port, wired to the node of its own name
+    name = f"{CLKBUF.name}__a_27_47"
+    (instance,) = [line.split() for line in lines if line.startswith("xdut ")]
+    assert instance[1] == "A" and instance[-3:] == ["X", "a_27_47", name]
+    probed = chained.folder / f"dc_{number}" / f"{name}.spice"
+    assert f".include {probed.resolve()}" in lines
 
 
-@pytest.mark.parametrize("records, error, message", [
-    (((0, 3e-15, 1e-15),), ngspice.SimulationError, "no capacitance record 1"),
-    (((0, 3e-15, 1e-15), (1, 2.5e-15, 0.5e-15), (2, 2.5e-15, 0.5e-15)), ngspice.SimulationError,
-     "3 capacitance records for 2 biases"),
-    (((0, 3e-15, 1e-15), (1, 2.5e-15, -0.1e-15)), DriverError, "output fall: Miller capacitance"),
-    (((0, 3e-15, 3e-15), (1, 2.5e-15, 0.5e-15)), DriverError, "output rise: Miller capacitance"),
-    (((0, 3e-15, 1e-15), (1, 2.5e-15, 2.6e-15)), DriverError, "output fall: Miller capacitance"),
-], ids=["missing", "extra", "negative Miller", "Miller at the total", "Miller above the total"])
-def test_bad_capacitance_records_fail(monkeypatch, setting, records, error, message):
-    made_up_run(monkeypatch, cap_lines(*records))
-    with pytest.raises(error, match=message):
-        driver.capacitances(setting, Control("A", pin=True), BIASES)
+def test_sweep_of_a_pin_only_chain_holds_nothing(monkeypatch, setting, tt, inv_netlist):
+    decks = []
+    made_up_run(monkeypatch, "", {"sweep.txt": flat_sweep(tt.vdd)}, decks)
+    driver.sweep(setting, 0)
+    lines = decks[0].splitlines()
+    assert "vcontrol A 0 0" in lines and "voutput Y 0 0" in lines
+    assert not [line for line in lines if line.startswith("vheld")]
+    (instance,) = [line.split() for line in lines if line.startswith("xdut ")]
+    assert instance[-1] == INV.name
+    assert f".include {inv_netlist.resolve()}" in lines
 
-
-# Trajectory from a made-up record
 
 def trajectory_lines(tt):
     """wrdata rows of v(A) falling on the input ramp and v(Y) rising straight over the next 100 ps."""
@@ -361,12 +389,30 @@ def settled_line(level):
 
 
 def test_trajectory_read_from_a_made_up_record(monkeypatch, setting, tt):
-    made_up_run(monkeypatch, settled_line(tt.vdd), {"trajectory.txt": "\n".join(trajectory_lines(tt)) + "\n"})
-    wave, biases = driver.trajectory(setting, Control("A", pin=True), "rise")
-    assert wave.times[0] == pytest.approx(-driver.input_half(), rel=1e-9)
-    assert wave.values[0] == pytest.approx(tt.vdd, rel=1e-9)
-    assert [output for _, output in biases] == pytest.approx([share * tt.vdd for share in driver.AC_LEVELS], rel=1e-9)
-    assert all(control == pytest.approx(0.0, abs=1e-9) for control, _ in biases)
+    decks = []
+    made_up_run(monkeypatch, settled_line(tt.vdd), {"trajectory.txt": "\n".join(trajectory_lines(tt)) + "\n"}, decks)
+    record = driver.trajectory(setting, "rise")
+    assert record.times[0] == 0.0 and record.times[-1] == pytest.approx(1e-9, rel=1e-9)
+    pin, output = record.waves
+    assert (pin[0], pin[-1]) == pytest.approx((tt.vdd, 0.0), abs=1e-9)
+    assert (output[0], output[-1]) == pytest.approx((0.0, tt.vdd), abs=1e-9)
+    assert "wrdata trajectory.txt v(A) v(Y)" in decks[0].splitlines()
+
+
+def test_trajectory_records_the_internal_node_inside_the_cell(monkeypatch, chained, tt):
+    decks = []
+    times = np.linspace(0.0, 1e-9, 11)
+    rows = [f" {time:.9e}  0.0  {time:.9e}  1.8  {time:.9e}  {1.8e9 * time:.9e}" for time in times]
+    made_up_run(monkeypatch, settled_line(tt.vdd), {"trajectory.txt": "\n".join(rows) + "\n"}, decks)
+    record = driver.trajectory(chained, "rise")
+    assert len(record.waves) == 3
+    assert "wrdata trajectory.txt v(A) v(xdut.a_27_47) v(X)" in decks[0].splitlines()
+
+
+def test_trajectory_whose_output_moves_the_wrong_way_fails(monkeypatch, setting, tt):
+    made_up_run(monkeypatch, settled_line(0.0), {"trajectory.txt": "\n".join(trajectory_lines(tt)) + "\n"})
+    with pytest.raises(ngspice.SimulationError, match="output Y does not fall"):
+        driver.trajectory(setting, "fall")
 
 
 @pytest.mark.parametrize("level", [0.98, None], ids=["off the rail", "missing"])
@@ -374,7 +420,7 @@ def test_unsettled_trajectory_fails(monkeypatch, setting, tt, level):
     output = "" if level is None else settled_line(level * tt.vdd)
     made_up_run(monkeypatch, output, {"trajectory.txt": "\n".join(trajectory_lines(tt)) + "\n"})
     with pytest.raises(ngspice.SimulationError, match="output rise not settled"):
-        driver.trajectory(setting, Control("A", pin=True), "rise")
+        driver.trajectory(setting, "rise")
 
 
 def garbled_record(lines):
@@ -389,42 +435,29 @@ def garbled_record(lines):
 def test_bad_trajectory_file_fails(monkeypatch, setting, tt, change, message):
     made_up_run(monkeypatch, settled_line(tt.vdd), {"trajectory.txt": "\n".join(change(trajectory_lines(tt))) + "\n"})
     with pytest.raises(ngspice.SimulationError, match=message):
-        driver.trajectory(setting, Control("A", pin=True), "rise")
+        driver.trajectory(setting, "rise")
 
 
 def test_missing_trajectory_file_fails(monkeypatch, setting, tt):
     made_up_run(monkeypatch, settled_line(tt.vdd))
     with pytest.raises(ngspice.SimulationError, match="unreadable waves"):
-        driver.trajectory(setting, Control("A", pin=True), "rise")
+        driver.trajectory(setting, "rise")
 
 
-# Recorded control wave
+# Playback loads
 
-RECORDED = Recorded((-40 * PS, 0.0, 60 * PS), (1.8, 0.9, 0.0))
-
-
-def test_recorded_wave_shifts_by_the_half_time():
-    wave = RECORDED.at_half(250 * PS)
-    assert wave.times == pytest.approx((210 * PS, 250 * PS, 310 * PS), rel=1e-12)
-    assert wave.values == RECORDED.values
-    assert wave.sampled
-
-
-def test_recorded_wave_clamps_a_first_time_just_before_the_run():
-    wave = RECORDED.at_half(40 * PS - 0.5e-18)
-    assert wave.times[0] == 0.0
-    assert wave.times[1] == pytest.approx(40 * PS, rel=1e-12)
+def test_lumped_loads_run_from_5_ff_to_1_5_pf_at_four_a_decade_or_more():
+    loads = np.array(playback.LUMPED)
+    assert (loads[0], loads[-1]) == pytest.approx((5 * FF, 1.5e-12), rel=1e-12)
+    ratios = loads[1:] / loads[:-1]
+    assert ratios == pytest.approx(np.full(len(ratios), ratios[0]), rel=1e-12)
+    # Eleven loads over 2.48 decades give 4.04 a decade, just inside the rule, where ten would give 3.63
+    assert 1.0 < ratios[0] <= 10.0 ** (1 / 4)
 
 
-def test_recorded_wave_that_starts_before_the_run_fails():
-    with pytest.raises(DriverError, match="cannot start a run"):
-        RECORDED.at_half(40 * PS - 2e-18)
-
-
-@pytest.mark.parametrize("times, values, message", [
-    ((0.0, 20 * PS, 10 * PS), (1.8, 0.9, 0.0), "rising times"),
-    ((0.0, 10 * PS, 20 * PS), (1.8, 0.9), "as many values as times"),
-], ids=["falling times", "unequal lengths"])
-def test_recorded_wave_refuses_a_bad_record(times, values, message):
-    with pytest.raises(DriverError, match=message):
-        Recorded(times, values)
+def test_playback_lines_run_from_1_to_5_mm():
+    assert playback.LENGTHS == pytest.approx((1e-3, 2e-3, 3e-3, 4e-3, 5e-3), rel=1e-12)
+    lines = [load for load in playback.LOADS if load.line]
+    assert [load.name for load in lines] == ["1mm", "2mm", "3mm", "4mm", "5mm"]
+    names = [load.name for load in playback.LOADS]
+    assert len(set(names)) == len(names) == len(playback.LUMPED) + len(playback.LENGTHS)
