@@ -283,7 +283,7 @@ def test_table_with_a_falling_axis_fails():
 
 FIT_AXIS = (-0.45, 0.9, 2.25)
 FIT_CONDUCTANCES = (1e-4, 2e-4)
-FIT_LOAD = 10 * FF
+FIT_LOADS = (10 * FF, 100 * FF)
 # Node a_27_47: 5 fF to ground and 1 fF from A; node X: 2 fF to ground, 1.5 fF from a_27_47 and 0.8 fF fed through
 FIT_GROUND = (5 * FF, 2 * FF)
 FIT_MILLER = (1 * FF, 1.5 * FF)
@@ -302,7 +302,7 @@ def fit_stages(first: float = FIT_CONDUCTANCES[0]) -> list[Stage]:
             Stage(Control("a_27_47", pin=False), "X", linear_table(FIT_CONDUCTANCES[1]), density)]
 
 
-def made_up_record(feed: float = FIT_FEED[1]) -> Trajectory:
+def made_up_record(feed: float = FIT_FEED[1], load: float = FIT_LOADS[0]) -> Trajectory:
     """The chain behind a tanh edge on A, its two nodes solved from the linear tables and known capacitances."""
     middle, width = 200 * PS, 40 * PS
 
@@ -314,7 +314,7 @@ def made_up_record(feed: float = FIT_FEED[1]) -> Trajectory:
 
     # Charge of each node: the capacitor of stage 1 loads both, and the feedthrough reaches X alone
     charge = np.array([[FIT_GROUND[0] + FIT_MILLER[0] + FIT_MILLER[1], -FIT_MILLER[1]],
-                       [-FIT_MILLER[1] - feed, FIT_GROUND[1] + FIT_MILLER[1] + FIT_LOAD]])
+                       [-FIT_MILLER[1] - feed, FIT_GROUND[1] + FIT_MILLER[1] + load]])
 
     def rates(time, nodes):
         first, second = nodes
@@ -326,11 +326,17 @@ def made_up_record(feed: float = FIT_FEED[1]) -> Trajectory:
     low = pin(0.0)
     solved = integrate.solve_ivp(rates, (0.0, times[-1]), [1.8 - low, low], t_eval=times, method="DOP853",
                                  rtol=1e-11, atol=1e-14)
-    return Trajectory(times, [pin(times), solved.y[0], solved.y[1]])
+    return Trajectory(times, [pin(times), solved.y[0], solved.y[1]], load)
 
 
-def test_fit_recovers_the_capacitances_of_a_made_up_run():
-    fits = driver.fit_capacitances(fit_stages(), made_up_record(), FIT_LOAD, CLKBUF.name, "rise")
+def made_up_records(feed: float = FIT_FEED[1]) -> list[Trajectory]:
+    return [made_up_record(feed, load) for load in FIT_LOADS]
+
+
+@pytest.mark.parametrize("loads", [FIT_LOADS[:1], FIT_LOADS], ids=["one run", "two runs"])
+def test_fit_recovers_the_capacitances_of_made_up_runs(loads):
+    records = [made_up_record(load=load) for load in loads]
+    fits = driver.fit_capacitances(fit_stages(), records, CLKBUF.name, "rise")
     assert len(fits) == 2
     for number, fit in enumerate(fits):
         assert fit.ground == pytest.approx(FIT_GROUND[number], abs=1e-3 * FF)
@@ -341,7 +347,7 @@ def test_fit_recovers_the_capacitances_of_a_made_up_run():
 
 @pytest.mark.parametrize("feed", [-0.05 * FF, 0.05 * FF], ids=["negative", "positive"])
 def test_fit_holds_a_capacitance_that_wants_to_be_negative_at_zero(feed):
-    fits = driver.fit_capacitances(fit_stages(), made_up_record(feed), FIT_LOAD, CLKBUF.name, "rise")
+    fits = driver.fit_capacitances(fit_stages(), made_up_records(feed), CLKBUF.name, "rise")
     if feed < 0.0:
         assert fits[1].feed == 0.0
     else:
@@ -350,8 +356,16 @@ def test_fit_holds_a_capacitance_that_wants_to_be_negative_at_zero(feed):
 
 
 def test_fit_of_a_stage_with_no_current_fails():
-    with pytest.raises(DriverError, match="clkbuf_4 output rise: a stage carries no current in the recorded run"):
-        driver.fit_capacitances(fit_stages(first=0.0), made_up_record(), FIT_LOAD, CLKBUF.name, "rise")
+    with pytest.raises(DriverError, match="clkbuf_4 output rise: stage 0 carries no current in the run into 10 fF"):
+        driver.fit_capacitances(fit_stages(first=0.0), made_up_records(), CLKBUF.name, "rise")
+
+
+def test_fit_takes_the_load_of_each_run():
+    # Each run told as the other's load puts X's 90 fF of difference into its capacitance to ground
+    swapped = [Trajectory(record.times, record.waves, load)
+               for record, load in zip(made_up_records(), reversed(FIT_LOADS))]
+    fits = driver.fit_capacitances(fit_stages(), swapped, CLKBUF.name, "rise")
+    assert fits[1].residual > 1e-2
 
 
 # Playback bound
@@ -487,6 +501,10 @@ def second_marked_a_pin(record):
     record["stages"][1]["pin"] = True
 
 
+def first_marked_internal(record):
+    record["stages"][0]["pin"] = False
+
+
 def last_off_the_output(record):
     record["stages"][1]["output"] = "Y"
 
@@ -509,7 +527,8 @@ def falling_axis(record):
     (no_stage, "a driver model needs a stage"),
     (first_from_another_pin, "stage 0 is switched by B, not by A"),
     (second_from_the_pin, "stage 1 is switched by A, not by a_27_47"),
-    (second_marked_a_pin, "stage 1 is switched by a_27_47"),
+    (second_marked_a_pin, "stage 1 marks its control a_27_47 as a pin; only the first stage"),
+    (first_marked_internal, "stage 0 marks its control A as an internal node"),
     (last_off_the_output, "the last stage drives Y, not the output X"),
     (one_ground, "rise needs a ground and a Miller capacitance and a level for each of 2 stages"),
     (one_level, "fall needs a ground and a Miller capacitance and a level for each of 2 stages"),

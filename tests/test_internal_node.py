@@ -5,8 +5,6 @@ import pytest
 
 from conftest import FIXTURES
 from jiskin.char.cells import cell
-from jiskin.char.netlist import pin_nodes
-from jiskin.common import deck, ngspice
 from jiskin.common.measure import HIGH, LOW, Timing
 from jiskin.common.table import Table
 from jiskin.driver import model as driver
@@ -21,15 +19,15 @@ EDGES = ("rise", "fall")
 # a_27_47 is the input inverted, so it moves against X
 INTERNAL_SENSE = {"rise": "fall", "fall": "rise"}
 
-# Ten times the record load, a point that the capacitance fit never saw
-LOAD = Load("100fF", lumped=100e-15)
+# Between the two record loads, a point that the capacitance fit never saw
+LOAD = Load("30fF", lumped=30e-15)
 
-# The good model against the transistors at tt into 100 fF, on a_27_47: output rise 0.9 ps late with a
-# slew 2.1% short, output fall 1.7 ps early with a slew 6.7% long. The bounds are twice the worst delay
-# and almost twice the worst slew. Exchanged edges miss on delay alone, by 6.6 and 9.7 ps, so the delay
-# bound must stay below about 6 ps.
+# The good model against the transistors at tt into 30 fF, on a_27_47: output rise 1.0 ps late with a
+# slew 1.5% short, output fall 2.2 ps early with a slew 3.4% long. A doubled first stage is 26 to 38 ps
+# early with a slew 32% to 43% short. Exchanged edges miss on delay alone, by 6.1 and 6.9 ps, so the
+# delay bound sits between 2.2 and 6.1 ps.
 DELAY_BOUND = 3.5 * PS
-SLEW_SHARE = 0.12
+SLEW_SHARE = 0.08
 
 # A lumped load reads nothing of the wire
 NO_WIRE = Wire(0.0, 0.0, {})
@@ -56,15 +54,15 @@ def internal_timing(times: np.ndarray, wave: np.ndarray, vdd: float, edge: str, 
 # Comparison
 
 def test_comparison_takes_figures_inside_both_bounds():
-    assert misses(Timing(103 * PS, 89 * PS), Timing(100 * PS, 80 * PS)) == []
-    assert misses(Timing(97 * PS, 71 * PS), Timing(100 * PS, 80 * PS)) == []
+    assert misses(Timing(103.4 * PS, 86.3 * PS), Timing(100 * PS, 80 * PS)) == []
+    assert misses(Timing(96.6 * PS, 73.7 * PS), Timing(100 * PS, 80 * PS)) == []
 
 
 @pytest.mark.parametrize("model, word", [
     (Timing(103.6 * PS, 80 * PS), "delay"),
     (Timing(96.4 * PS, 80 * PS), "delay"),
-    (Timing(100 * PS, 89.7 * PS), "slew"),
-    (Timing(100 * PS, 70.3 * PS), "slew"),
+    (Timing(100 * PS, 86.5 * PS), "slew"),
+    (Timing(100 * PS, 73.5 * PS), "slew"),
 ])
 def test_comparison_misses_figures_just_past_a_bound(model, word):
     found = misses(model, Timing(100 * PS, 80 * PS))
@@ -90,38 +88,24 @@ def model(setting):
 
     edges = {}
     for edge in EDGES:
-        record = driver.trajectory(setting, edge)
-        fits = driver.fit_capacitances(stages, record, driver.RECORD_LOAD, CLKBUF.name, edge)
+        records = [driver.trajectory(setting, edge, load) for load in driver.RECORD_LOADS]
+        fits = driver.fit_capacitances(stages, records, CLKBUF.name, edge)
         # The solver playback reads no Thevenin sweep, so none is run
         edges[edge] = driver.EdgeModel(edge, tuple(fit.ground for fit in fits), tuple(fit.miller for fit in fits),
                                        tuple(fit.feed for fit in fits),
-                                       tuple(float(wave[0]) for wave in record.waves[1:]),
+                                       tuple(float(wave[0]) for wave in records[0].waves[1:]),
                                        tuple(fit.residual for fit in fits), sweep=None)
     return driver.Model(CLKBUF.name, setting.arc, setting.corner.name, setting.corner.vdd, tuple(stages), edges)
 
 
 @pytest.fixture(scope="module")
 def transistors(setting):
-    """a_27_47 of the transistor cell into LOAD on each output edge, from the record deck."""
-    corner, arc = setting.corner, setting.arc
-    stop = driver.settle_time(CLKBUF, LOAD.lumped)
+    """a_27_47 of the transistor cell into LOAD on each output edge, from the run that the fit records."""
     figures = {}
     for edge in EDGES:
-        folder = setting.folder / f"internal_{edge}"
-        input_edge = setting.input_edge(edge)
-        text = deck.render(
-            "driver_record.sp", cell=CLKBUF.name, corner=corner.name, edge=input_edge,
-            slew=mna.text_number(driver.INPUT_SLEW), load=mna.text_number(LOAD.lumped), models=setting.model_lines(),
-            netlist=setting.netlist.resolve(), temp=corner.temp, options=driver.OPTIONS,
-            vdd=deck.number(corner.vdd), related=arc.related,
-            wave=mna.Pwl(*driver.input_wave(corner.vdd, input_edge)).text(),
-            pins=pin_nodes(setting.netlist, CLKBUF.name, {arc.related: arc.related, arc.output: arc.output}),
-            output=arc.output, step=mna.text_number(driver.RAMP / (2 * driver.STEPS_PER_EDGE)),
-            stop=mna.text_number(stop), settled=mna.text_number(driver.SETTLED_AT * stop), data="internal.txt",
-            vectors=f"v(xdut.{INTERNAL})")
-        ngspice.run(text, folder, "internal.sp")
-        times, (wave,) = driver.read_waves(folder / "internal.txt", 1)
-        figures[edge] = internal_timing(times, wave, corner.vdd, edge, f"transistors, {INTERNAL} on output {edge}")
+        record = driver.trajectory(setting, edge, LOAD.lumped)
+        figures[edge] = internal_timing(record.times, record.waves[1], setting.corner.vdd, edge,
+                                        f"transistors, {INTERNAL} on output {edge}")
     return figures
 
 

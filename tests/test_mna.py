@@ -418,13 +418,28 @@ def test_feedthrough_is_no_path_to_ground():
         netlist.check()
 
 
-@pytest.mark.xfail(strict=True, reason="Netlist.add holds a feedthrough's own name unique but not the names of the "
-                                        "cards that it writes, so a capacitor cffeed beside feedthrough ffeed passes "
-                                        "the check and the solver, and ngspice then refuses the deck")
-def test_element_named_as_a_card_of_a_feedthrough_fails():
+@pytest.mark.parametrize("card", ["cffeed", "vffeed"])
+def test_element_named_as_a_card_of_a_feedthrough_fails(card):
     netlist = feedthrough(FEED)
-    with pytest.raises(MnaError, match="cffeed"):
-        netlist.capacitor("cffeed", "out", "0", FEED_LOAD)
+    with pytest.raises(MnaError, match=f"element {card} appears twice"):
+        if card[0] == "c":
+            netlist.capacitor(card, "out", "0", FEED_LOAD)
+        else:
+            netlist.voltage(card, "out", "0", Pwl((0.0,), (0.0,)))
+
+
+def test_feedthrough_written_after_an_element_of_its_card_name_fails():
+    netlist = driven()
+    netlist.capacitor("cffeed", "out", "0", FEED_LOAD)
+    with pytest.raises(MnaError, match="element cffeed appears twice"):
+        netlist.add(mna.Feedthrough("ffeed", "in", "out", FEED))
+
+
+def test_node_of_a_feedthrough_used_elsewhere_fails():
+    netlist = feedthrough(FEED)
+    netlist.resistor("rclash", "ffeed_copy", "0", 1e3)
+    with pytest.raises(MnaError, match="node ffeed_copy is one that a feedthrough writes for itself"):
+        netlist.check()
 
 
 def test_read_refuses_a_written_feedthrough_deck():

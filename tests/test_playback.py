@@ -391,12 +391,14 @@ def settled_line(level):
 def test_trajectory_read_from_a_made_up_record(monkeypatch, setting, tt):
     decks = []
     made_up_run(monkeypatch, settled_line(tt.vdd), {"trajectory.txt": "\n".join(trajectory_lines(tt)) + "\n"}, decks)
-    record = driver.trajectory(setting, "rise")
+    record = driver.trajectory(setting, "rise", 10 * FF)
     assert record.times[0] == 0.0 and record.times[-1] == pytest.approx(1e-9, rel=1e-9)
     pin, output = record.waves
     assert (pin[0], pin[-1]) == pytest.approx((tt.vdd, 0.0), abs=1e-9)
     assert (output[0], output[-1]) == pytest.approx((0.0, tt.vdd), abs=1e-9)
     assert "wrdata trajectory.txt v(A) v(Y)" in decks[0].splitlines()
+    assert record.load == 10 * FF
+    assert f"cload Y 0 {mna.text_number(10 * FF)}" in decks[0].splitlines()
 
 
 def test_trajectory_records_the_internal_node_inside_the_cell(monkeypatch, chained, tt):
@@ -404,7 +406,7 @@ def test_trajectory_records_the_internal_node_inside_the_cell(monkeypatch, chain
     times = np.linspace(0.0, 1e-9, 11)
     rows = [f" {time:.9e}  0.0  {time:.9e}  1.8  {time:.9e}  {1.8e9 * time:.9e}" for time in times]
     made_up_run(monkeypatch, settled_line(tt.vdd), {"trajectory.txt": "\n".join(rows) + "\n"}, decks)
-    record = driver.trajectory(chained, "rise")
+    record = driver.trajectory(chained, "rise", 10 * FF)
     assert len(record.waves) == 3
     assert "wrdata trajectory.txt v(A) v(xdut.a_27_47) v(X)" in decks[0].splitlines()
 
@@ -412,7 +414,7 @@ def test_trajectory_records_the_internal_node_inside_the_cell(monkeypatch, chain
 def test_trajectory_whose_output_moves_the_wrong_way_fails(monkeypatch, setting, tt):
     made_up_run(monkeypatch, settled_line(0.0), {"trajectory.txt": "\n".join(trajectory_lines(tt)) + "\n"})
     with pytest.raises(ngspice.SimulationError, match="output Y does not fall"):
-        driver.trajectory(setting, "fall")
+        driver.trajectory(setting, "fall", 10 * FF)
 
 
 @pytest.mark.parametrize("level", [0.98, None], ids=["off the rail", "missing"])
@@ -420,7 +422,7 @@ def test_unsettled_trajectory_fails(monkeypatch, setting, tt, level):
     output = "" if level is None else settled_line(level * tt.vdd)
     made_up_run(monkeypatch, output, {"trajectory.txt": "\n".join(trajectory_lines(tt)) + "\n"})
     with pytest.raises(ngspice.SimulationError, match="output rise not settled"):
-        driver.trajectory(setting, "rise")
+        driver.trajectory(setting, "rise", 10 * FF)
 
 
 def garbled_record(lines):
@@ -435,13 +437,13 @@ def garbled_record(lines):
 def test_bad_trajectory_file_fails(monkeypatch, setting, tt, change, message):
     made_up_run(monkeypatch, settled_line(tt.vdd), {"trajectory.txt": "\n".join(change(trajectory_lines(tt))) + "\n"})
     with pytest.raises(ngspice.SimulationError, match=message):
-        driver.trajectory(setting, "rise")
+        driver.trajectory(setting, "rise", 10 * FF)
 
 
 def test_missing_trajectory_file_fails(monkeypatch, setting, tt):
     made_up_run(monkeypatch, settled_line(tt.vdd))
     with pytest.raises(ngspice.SimulationError, match="unreadable waves"):
-        driver.trajectory(setting, "rise")
+        driver.trajectory(setting, "rise", 10 * FF)
 
 
 # Playback loads

@@ -39,8 +39,9 @@ DENSITY_SHARE = 0.01
 DENSITY_FLOOR = 1e-6
 
 
-# The capacitances are fitted to one transistor run of each edge into this load, which no playback load repeats
-RECORD_LOAD = 10e-15
+# The capacitances are fitted to transistor runs of each edge into these loads, which no playback load repeats.
+# Two loads set the output's rate apart from the control's, so that the fit can tell their capacitances apart.
+RECORD_LOADS = (10e-15, 100e-15)
 
 # Lumped loads of the Thevenin sweep, over every effective capacitance of the playback loads
 THEVENIN_LOADS = tuple(float(value) for value in np.geomspace(3e-15, 3e-12, 16))
@@ -375,26 +376,27 @@ def sense_of(values: np.ndarray) -> str:
 
 @dataclass(frozen=True)
 class Trajectory:
-    """Every node of the chain, from the input pin to the output, in one transistor run into RECORD_LOAD."""
+    """Every node of the chain, from the input pin to the output, in one transistor run into a load."""
 
     times: np.ndarray
     waves: list
+    load: float
 
 
-def trajectory(setting: Setting, output_edge: str) -> Trajectory:
-    """Every node of the chain on the input edge that gives this output edge."""
+def trajectory(setting: Setting, output_edge: str, load: float) -> Trajectory:
+    """Every node of the chain on the input edge that gives this output edge, into the load."""
     corner, cell, arc = setting.corner, setting.cell, setting.arc
-    folder = setting.folder / f"record_{output_edge}"
+    folder = setting.folder / f"record_{output_edge}_{load * 1e15:g}fF"
     input_edge = setting.input_edge(output_edge)
     times, values = input_wave(corner.vdd, input_edge)
-    stop = settle_time(cell, RECORD_LOAD)
+    stop = settle_time(cell, load)
     step = RAMP / (2 * STEPS_PER_EDGE)
     nodes = nodes_of(list(setting.links))
     internal = set(setting.internal)
     vectors = " ".join(f"v(xdut.{node})" if node in internal else f"v({node})" for node in nodes)
     text = deck.render(
         "driver_record.sp", cell=cell.name, corner=corner.name, edge=input_edge,
-        slew=mna.text_number(INPUT_SLEW), load=mna.text_number(RECORD_LOAD), models=setting.model_lines(),
+        slew=mna.text_number(INPUT_SLEW), load=mna.text_number(load), models=setting.model_lines(),
         netlist=setting.netlist.resolve(), temp=corner.temp, options=OPTIONS, vdd=deck.number(corner.vdd),
         related=arc.related, wave=mna.Pwl(times, values).text(),
         pins=pin_nodes(setting.netlist, cell.name, {arc.related: arc.related, arc.output: arc.output}),
@@ -409,7 +411,7 @@ def trajectory(setting: Setting, output_edge: str) -> Trajectory:
     times, waves = read_waves(path, len(nodes))
     if sense_of(waves[-1]) != output_edge:
         raise ngspice.SimulationError(f"{path}: output {arc.output} does not {output_edge}")
-    return Trajectory(times, waves)
+    return Trajectory(times, waves, load)
 
 
 @dataclass(frozen=True)
@@ -422,52 +424,54 @@ class Fit:
     residual: float
 
 
-def fit_capacitances(stages: list, record: Trajectory, load: float, cell: str, edge: str) -> list[Fit]:
+def fit_capacitances(stages: list, records: list[Trajectory], cell: str, edge: str) -> list[Fit]:
     """Capacitances of every stage, none negative, such that each table current balances its node's charging
-    current at every recorded point, by least squares over all nodes at once.
+    current at every recorded point of every run, by least squares over all nodes at once.
 
     Stage k drives node k + 1 of the chain, node 0 being the input pin. Its output has a capacitance to
     ground, a capacitor from its control and, behind an internal node, a feedthrough from its control, the
     part of the transistors' forward coupling that the back coupling lacks. The capacitor of stage k + 1
-    also loads node k + 1. Each node's rows are scaled by its largest table current, so that both count.
+    also loads node k + 1. Each node's rows of a run are scaled by its largest table current in that run,
+    so that every node and every run counts.
     """
-    times, waves = record.times, record.waves
-    rates = [np.gradient(wave, times) for wave in waves]
     count = len(stages)
-    columns = {}
+    names = [(kind, number) for number in range(count)
+             for kind in (("ground", "miller") if number == 0 else ("ground", "miller", "feed"))]
+    designs, targets = [], []
+    for record in records:
+        times, waves = record.times, record.waves
+        rates = [np.gradient(wave, times) for wave in waves]
+        for number, stage in enumerate(stages):
+            current = np.array([stage.table.at(first, second)
+                                for first, second in zip(waves[number], waves[number + 1])])
+            if number + 1 == count:
+                current = current - record.load * rates[number + 1]
+            scale = float(np.max(np.abs(current)))
+            if not scale > 0.0:
+                raise DriverError(f"{cell} output {edge}: stage {number} carries no current in the run into "
+                                  f"{record.load * 1e15:g} fF")
+            columns = {("ground", number): rates[number + 1], ("miller", number): rates[number + 1] - rates[number]}
+            if number > 0:
+                columns[("feed", number)] = -rates[number]
+            if number + 1 < count:
+                columns[("miller", number + 1)] = rates[number + 1] - rates[number + 2]
+            zero = np.zeros_like(times)
+            designs.append(np.column_stack([columns.get(name, zero) / scale for name in names]))
+            targets.append(current / scale)
 
-    def column(name, block, values):
-        columns.setdefault(name, [np.zeros_like(times) for _ in range(count)])[block] = values
-
-    targets = []
-    for number, stage in enumerate(stages):
-        current = np.array([stage.table.at(first, second) for first, second in zip(waves[number], waves[number + 1])])
-        if number + 1 == count:
-            current = current - load * rates[number + 1]
-        targets.append(current)
-        column(("ground", number), number, rates[number + 1])
-        column(("miller", number), number, rates[number + 1] - rates[number])
-        if number > 0:
-            column(("miller", number), number - 1, rates[number] - rates[number + 1])
-            column(("feed", number), number, -rates[number])
-    scales = [float(np.max(np.abs(current))) for current in targets]
-    if not all(scale > 0.0 for scale in scales):
-        raise DriverError(f"{cell} output {edge}: a stage carries no current in the recorded run")
-    names = list(columns)
-    design = np.column_stack([np.concatenate([block / scale for block, scale in zip(columns[name], scales)])
-                              for name in names])
-    target = np.concatenate([current / scale for current, scale in zip(targets, scales)])
     # Rates run near 1e10 V/s and capacitances near 1e-15 F, so the solver works in fF
+    design, target = np.vstack(designs), np.concatenate(targets)
     solution, _ = optimize.nnls(design * 1e-15, target)
     values = dict(zip(names, solution * 1e-15))
-    misses = (design @ solution * 1e-15 - target).reshape(count, len(times))
+    misses = [rows @ solution * 1e-15 - wanted for rows, wanted in zip(designs, targets)]
 
     fits = []
     for number, stage in enumerate(stages):
         ground, miller, feed = values[("ground", number)], values[("miller", number)], values.get(("feed", number), 0.0)
         if not ground + miller > 0.0:
             raise DriverError(f"{cell} node {stage.output} on output {edge}: the fit leaves it no capacitance")
-        fits.append(Fit(float(ground), float(miller), float(feed), float(np.sqrt(np.mean(misses[number] ** 2)))))
+        rows = np.concatenate(misses[number::count])
+        fits.append(Fit(float(ground), float(miller), float(feed), float(np.sqrt(np.mean(rows ** 2)))))
     return fits
 
 
@@ -556,10 +560,10 @@ def build(cell_name: str, corner_name: str, netlists: Path, folder: Path) -> Mod
     sweeps = thevenin_sweep(setting)
     edges = {}
     for edge in ("rise", "fall"):
-        record = trajectory(setting, edge)
-        fits = fit_capacitances(stages, record, RECORD_LOAD, cell.name, edge)
+        records = [trajectory(setting, edge, load) for load in RECORD_LOADS]
+        fits = fit_capacitances(stages, records, cell.name, edge)
         edges[edge] = EdgeModel(edge, tuple(fit.ground for fit in fits), tuple(fit.miller for fit in fits),
-                                tuple(fit.feed for fit in fits), tuple(float(wave[0]) for wave in record.waves[1:]),
+                                tuple(fit.feed for fit in fits), tuple(float(wave[0]) for wave in records[0].waves[1:]),
                                 tuple(fit.residual for fit in fits), sweeps[edge])
     return Model(cell.name, arc, corner.name, corner.vdd, tuple(stages), edges)
 
@@ -607,8 +611,12 @@ def read_model(path: Path) -> Model:
             raise DriverError(f"{path}: a driver model needs a stage")
         for number, stage in enumerate(stages):
             wanted = arc.related if number == 0 else stages[number - 1].output
-            if stage.control.node != wanted or stage.control.pin != (number == 0):
+            if stage.control.node != wanted:
                 raise DriverError(f"{path}: stage {number} is switched by {stage.control.node}, not by {wanted}")
+            if stage.control.pin != (number == 0):
+                raise DriverError(f"{path}: stage {number} marks its control {wanted} as "
+                                  f"{'a pin' if stage.control.pin else 'an internal node'}; only the first stage's "
+                                  f"control is a pin")
         if stages[-1].output != arc.output:
             raise DriverError(f"{path}: the last stage drives {stages[-1].output}, not the output {arc.output}")
         edges = {}

@@ -17,7 +17,7 @@ from jiskin.common.measure import HIGH, LOW, Timing
 from jiskin.common.pool import workers
 from jiskin.common.table import TableError
 from jiskin.driver import thevenin
-from jiskin.driver.model import (CELLS, GENERATOR, INPUT_SLEW, OPTIONS, RAMP, RECEIVER, RECEIVER_PIN, RECORD_LOAD,
+from jiskin.driver.model import (CELLS, GENERATOR, INPUT_SLEW, OPTIONS, RAMP, RECEIVER, RECEIVER_PIN, RECORD_LOADS,
                                  SETTLED, SETTLED_AT, STEPS_PER_EDGE, DriverError, Model, build, input_edge, input_half,
                                  input_wave, read_model, read_waves, settle_time, write_model)
 from jiskin.kit import KitError, open_kit
@@ -444,8 +444,8 @@ def report(corner: str, models: list[Model], wire: Wire, results: list[Playback]
              ""]
     for model in models:
         lines.append(f"{model.cell} {model.arc.related} to {model.arc.output}: {len(model.stages)} chained "
-                     f"{'stage' if len(model.stages) == 1 else 'stages'}, capacitances fitted to a run into "
-                     f"{RECORD_LOAD * 1e15:g} fF")
+                     f"{'stage' if len(model.stages) == 1 else 'stages'}, capacitances fitted to runs into "
+                     + " and ".join(f"{load * 1e15:g} fF" for load in RECORD_LOADS))
         for number, stage in enumerate(model.stages):
             lines.append(f"  stage {number}, {stage.control.node} to {stage.output}: table {len(stage.table.first)} x "
                          f"{len(stage.table.second)}, {stage.density.describe()}")

@@ -219,12 +219,24 @@ class Feedthrough:
     value: float
     letter = "f"
 
+    def cards(self) -> list[str]:
+        """Names of the cards that the element writes besides its own."""
+        return [f"e{self.name}", f"c{self.name}", f"v{self.name}"]
+
+    def nodes(self) -> list[str]:
+        """Nodes of its own that the element writes."""
+        return [f"{self.name}_copy", f"{self.name}_sense"]
+
     def line(self) -> str:
-        copy, sense = f"{self.name}_copy", f"{self.name}_sense"
+        copy, sense = self.nodes()
         return "\n".join([f"e{self.name} {copy} 0 {self.control} 0 1",
                           f"c{self.name} {copy} {sense} {text_number(abs(self.value))}",
                           f"v{self.name} {sense} 0 0",
                           f"{self.name} 0 {self.output} v{self.name} {1 if self.value > 0.0 else -1}"])
+
+
+def _cards_of(element) -> list[str]:
+    return [element.name] + (element.cards() if isinstance(element, Feedthrough) else [])
 
 
 def continued(card: str) -> str:
@@ -296,8 +308,10 @@ class Netlist:
         if not isinstance(name, str) or not NAME.fullmatch(name) or name[0] != element.letter:
             raise MnaError(f"{self.title}: {type(element).__name__.lower()} name {name!r} must be a lower-case "
                            f"word starting with {element.letter!r}")
-        if any(other.name == name for other in self.elements):
-            raise MnaError(f"{self.title}: element {name} appears twice")
+        taken = {card for other in self.elements for card in _cards_of(other)}
+        clash = next((card for card in _cards_of(element) if card in taken), None)
+        if clash is not None:
+            raise MnaError(f"{self.title}: element {clash} appears twice")
         if isinstance(element, Coupling):
             for inductor in (element.first, element.second):
                 if not any(isinstance(other, Inductor) and other.name == inductor for other in self.elements):
@@ -402,6 +416,10 @@ class Netlist:
                 parent[root(element.a)] = root(element.b)
             elif isinstance(element, TableCurrent):
                 parent[root(element.output)] = root(GROUND)
+        own = {node for element in self.elements if isinstance(element, Feedthrough) for node in element.nodes()}
+        clash = next((node for node in nodes if node in own), None)
+        if clash is not None:
+            raise MnaError(f"{self.title}: node {clash} is one that a feedthrough writes for itself")
         floating = [node for node in nodes if root(node) != root(GROUND)]
         if floating:
             raise MnaError(f"{self.title}: node {floating[0]} has no DC path to ground"
