@@ -6,12 +6,13 @@ Design
 
 Each line that we time is driven by a sky130_fd_sc_hd cell, and the solver
 needs that cell as a model. We model each arc of a driver, for each output
-edge, in two ways. The table model is a current
-source read from a table over two node voltages, with two capacitors beside it.
-The Thevenin baseline is the cell's own ramp behind a resistance. Both are built
-from the extracted netlist at the corner, and both are played back against the
-transistors in ngspice and in our own solver. Today the drivers are inv_2, arc
-A to Y, and clkbuf_4, arc A to X, at tt, ss and ff.
+edge, in two ways. The table model is a chain of current sources, one for
+each stage of the cell from the input pin to the output, each read from a
+table over its two node voltages, with the capacitances of each node beside
+it. The Thevenin baseline is the cell's own ramp behind a resistance. Both are
+built from the extracted netlist at the corner, and both are played back
+against the transistors in ngspice and in our own solver. Today the drivers
+are inv_2, arc A to Y, and clkbuf_4, arc A to X, at tt, ss and ff.
 
 .. list-table:: Parts
    :header-rows: 1
@@ -19,8 +20,9 @@ A to Y, and clkbuf_4, arc A to X, at tt, ss and ff.
    * - Part
      - What it does
    * - ``jiskin/driver/model.py``
-     - the control node, the DC sweep and its table, the recorded control, the
-       small-signal capacitances, the Thevenin sweep and the model files
+     - the chain of stages, the DC sweep and table of each stage, the
+       recorded run and the capacitances fitted to it, the Thevenin sweep and
+       the model files
    * - ``jiskin/driver/playback.py``
      - the loads, the playback in ngspice and in the solver, the report, and
        the stage behind ``jiskin driver`` and signoff's bench ``driver``
@@ -30,13 +32,11 @@ A to Y, and clkbuf_4, arc A to X, at tt, ss and ff.
      - the ramp response through RC, the Thevenin fit and the effective
        capacitance
    * - ``jiskin/sim/mna.py``
-     - the ``TableCurrent`` element, its ngspice B-source, and Newton in the
-       transient and at the DC point
-   * - ``decks/driver_dc.sp``, ``decks/driver_ac.sp``,
-       ``decks/driver_ac_point.sp``, ``decks/driver_record.sp``,
+     - the ``TableCurrent`` and ``Feedthrough`` elements, their ngspice cards,
+       and Newton in the transient and at the DC point
+   * - ``decks/driver_dc.sp``, ``decks/driver_record.sp``,
        ``decks/driver_playback.sp``
-     - the deck templates of the sweep, the small-signal runs, the recording
-       and the playback
+     - the deck templates of the sweep, the recorded run and the playback
 
 ``jiskin driver --corner tt ss ff`` builds both models of each cell at each
 corner, writes them under ``build/driver``, plays them back and writes
@@ -45,17 +45,47 @@ are extracted, and ``make`` runs it with the rest. A model reads the extracted
 netlist and the kit's device models at its corner and no Liberty, so it is
 built at ss and ff as well, where no Liberty exists yet.
 
-Table current source
-~~~~~~~~~~~~~~~~~~~~
+Chain of stages
+~~~~~~~~~~~~~~~
 
-The table gives the current that the cell drives into its output,
-I(v_ctl, v_out), where v_ctl is the node that switches the output devices
-(section Control node).
+A stage is the group of transistors whose drain or source is one node, and
+its control is the one gate node of that group. We start at the arc's output
+and follow each stage's control back until it is an input pin, which must be
+the arc's own pin. Two gate nodes on one stage stop the build, because one
+table cannot then stand for every state of the other inputs, and so does a
+chain that comes back to a node it has passed.
 
-* A nested DC sweep of the extracted netlist at the corner forces both nodes
-  with voltage sources. Each runs from a quarter of the supply below ground to
-  a quarter above the supply in 192 steps, at tt from -0.45 V to 2.25 V in
-  steps of 14.1 mV.
+.. list-table:: Stages
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Stages
+   * - inv_2
+     - A to Y, negative unate
+     - A to Y
+   * - clkbuf_4
+     - A to X, positive unate
+     - A to a_27_47, then a_27_47 to X
+
+The model is driven from its input pin alone, by the same ramp as the
+transistors. The output acts back on a_27_47 through the output stage's
+capacitances, as it does in the cell, so the internal node follows the load.
+Earlier the internal node was a waveform recorded once into 10 fF and forced
+by a voltage source, so the load could not act back on it.
+
+Stage tables
+~~~~~~~~~~~~
+
+Each stage has a table of the current that it drives into its output node,
+I(v_control, v_output).
+
+* A nested DC sweep of the extracted netlist at the corner forces the stage's
+  control and output with voltage sources and holds every other node of the
+  chain at 0 V, which at DC reaches the stage through no path. Each runs from
+  a quarter of the supply below ground to a quarter above the supply in 192
+  steps, at tt from -0.45 V to 2.25 V in steps of 14.1 mV. An internal node
+  is brought out as a last port of a copy of the cell's subcircuit.
 * The table is a subset of that grid whose every swept point holds the swept
   current within 1% or 1 uA, whichever is larger. Its midpoints, halfway
   along each row and each column between table points and at the centre of
@@ -67,90 +97,77 @@ I(v_ctl, v_out), where v_ctl is the node that switches the output devices
   needs one stops the build and asks for a finer sweep.
 * One table serves both output edges of the arc. The capacitances belong to
   each edge.
-* The capacitances come from small-signal runs at 100 MHz with two copies of
-  the cell in one deck. The first drives the output with the control held and
-  gives the whole output capacitance. The second drives the control with the
-  output held and gives the Miller capacitance from control to output. The
-  bias points are the control and output voltages where the output crosses
-  10%, 20% and so on up to 90% of the swing on the recorded edge, nine in
-  all, and each capacitance is the mean over them. The capacitor to ground
-  takes the whole output capacitance less the Miller part. A Miller
-  capacitance below zero, or not below the whole, stops the build.
 * The table is read by bilinear interpolation. While Newton iterates, the
   solver continues the edge cells linearly beyond the axes, so that a stray
   iterate still sees a slope. An accepted point outside the axes is an error.
 
-The tables below come from ``jiskin driver --corner tt ss ff`` on the working
-tree of this step, as ``make driver`` runs it, and ``tools/driver_table.py``
-prints them from the three reports. The worst midpoint and the worst swept
-point are shares of the 1% or 1 uA bound, the second over all 37,249 points
-of the sweep. The output capacitance is the capacitor to ground.
+Capacitances
+~~~~~~~~~~~~
 
-.. list-table:: Table models, capacitances in fF
+Each stage's output node k has a capacitance to ground, a capacitor from the
+stage's control, and, where the control is an internal node, a feedthrough.
+The feedthrough is a current of a capacitance times the rate of the control
+voltage into the output alone.
+
+* We run the transistor cell twice for each output edge, behind the same
+  100 ps input ramp, into 10 fF and into 100 fF, and record every node of the
+  chain. The output must settle within 1% of the supply before each run ends.
+  Neither load is on the playback list.
+* At every recorded point, each stage's table current, less what the load
+  draws on the output, must equal the charging current of its node's
+  capacitances, which is linear in the capacitances. We solve for all of them
+  at once by non-negative least squares (scipy's ``nnls``), over both runs.
+  Each node's rows of a run are scaled by the largest current that its own
+  capacitances carry in that run, which is the table current less what the
+  load draws, so that every node and every run counts.
+* The residual of a node is the root mean square of its scaled misses. The
+  report and the model file give it, and one over 10% stops the build. The
+  built models leave 1.4% to 3.5%. The made-up runs of
+  ``tests/test_driver.py`` leave 48% when each is given the other's load.
+* Two loads set the rate of a stage's output apart from that of its control,
+  so that the fit can tell the capacitor from the capacitance to ground. A
+  fit to the 10 fF run alone met the gate too, at 0.652, 0.720 and 0.899 of
+  the bound at tt, ss and ff in ``jiskin driver --corner tt ss ff`` on commit
+  1d156d0, and the second run lowers each corner's worst (section Results).
+* The capacitor of the stage that a node drives also loads that node, so the
+  fit ties the two nodes of clkbuf_4 together.
+* An input pin is an ideal source in every run, so the first stage needs no
+  feedthrough. The capacitances of each edge are fitted to that edge's run.
+
+We fit the capacitances to the cell's own runs rather than take them from
+small-signal runs, as the architecture's section Driver models plans, because
+the small-signal values did not hold the chained model. Versions of this
+step's code, run with ``jiskin driver --corner tt`` over the playback loads
+below, gave these worst excesses for clkbuf_4. The first row is the code of
+commit 973b088 with the new loads, the middle three are trial versions that
+were not committed, and the last is commit 1d156d0.
+
+.. list-table:: Trial models of clkbuf_4 at tt
    :header-rows: 1
 
-   * - Cell
-     - Corner
-     - Control node
-     - Table
-     - Worst midpoint
-     - Worst swept point
-     - Output / Miller, rise
-     - Output / Miller, fall
-   * - inv_2
-     - tt
-     - A
-     - 46 x 51
-     - 0.9749
-     - 0.9749 over 37249
-     - 0.788 / 1.370
-     - 0.963 / 1.071
-   * - inv_2
-     - ss
-     - A
-     - 38 x 38
-     - 0.9867
-     - 0.9867 over 37249
-     - 0.938 / 1.341
-     - 1.136 / 1.026
-   * - inv_2
-     - ff
-     - A
-     - 44 x 52
-     - 0.9697
-     - 0.9739 over 37249
-     - 0.639 / 1.391
-     - 0.742 / 1.154
-   * - clkbuf_4
-     - tt
-     - a_27_47 (internal)
-     - 43 x 56
-     - 0.9749
-     - 0.9749 over 37249
-     - 1.135 / 2.630
-     - 1.688 / 1.759
-   * - clkbuf_4
-     - ss
-     - a_27_47 (internal)
-     - 38 x 45
-     - 0.9718
-     - 0.9941 over 37249
-     - 1.398 / 2.557
-     - 1.949 / 1.692
-   * - clkbuf_4
-     - ff
-     - a_27_47 (internal)
-     - 46 x 54
-     - 0.9998
-     - 0.9998 over 37249
-     - 0.894 / 2.665
-     - 1.315 / 1.926
+   * - Model
+     - Worst excess
+   * - recorded control wave into 10 fF, as before this step
+     - 1.534, fall into 27.7 fF, slew
+   * - chained stages, capacitances the mean of small-signal runs at 100 MHz
+       at nine bias points of each stage's output edge
+     - 3.389, fall into 8.84 fF, slew
+   * - the same with the Miller coupling split into a back capacitor and a
+       feedthrough
+     - 1.901, fall into 8.84 fF, slew
+   * - the same with the forward term taken at the control's crossings
+     - 1.601, fall into 8.84 fF, slew
+   * - chained stages, capacitances fitted to the run into 10 fF
+     - 0.652, fall into 15.6 fF, slew
 
-Every table holds every swept point. clkbuf_4 at ff comes closest, at 0.99982
-of the bound in its model file, and the table sizes run from 38 to 56 points
-an axis. On clkbuf_4 at ss the worst swept point, 0.9941, lies off the
-midpoints, whose worst is 0.9718, so a check at the midpoints alone would not
-have seen it.
+The split is needed because a transistor's capacitances are not reciprocal.
+At the nine bias points of X's fall at tt, driving a_27_47 in a small-signal
+run moved 1.63 to 1.94 fF worth of current into X, while driving X moved 1.05
+to 1.71 fF worth into a_27_47, less at every point and 1.05 or 1.06 fF at
+seven of them. A capacitor alone must use one value for both, and
+with the larger one a_27_47 slowed while X fell and X's falling slew came out
+6 to 7 ps slow. In the fitted model the capacitor carries the back coupling
+and the feedthrough carries the rest of the forward one.
 
 Thevenin baseline
 ~~~~~~~~~~~~~~~~~
@@ -181,55 +198,9 @@ up, because the output of a cell is not an exponential, so no single
 resistance meets all three there. Near 1 pF the slew of inv_2 at tt grows
 only 1.43 times as fast as its delay on the rise and 1.32 times on the fall,
 where an RC gives twice. The resistance therefore follows the load, and the
-report gives it at each lumped load. On the rise of inv_2 at tt it is
-4571.4 ohm into 10 fF and 3790.5 ohm into 1 pF.
-
-Control node
-------------
-
-The table needs the one node whose voltage switches the output devices. We
-take it from the cell's subcircuit in the extracted netlist, as the gate node
-of the transistors whose drain or source is the arc's output. Output
-transistors with two or more gate nodes stop the build, because one table
-cannot then stand for every state of the other inputs. A node found this way
-that is a pin must be the arc's own input pin.
-
-.. list-table:: Control nodes
-   :header-rows: 1
-
-   * - Cell
-     - Arc
-     - Control node
-     - Its waveform in playback
-   * - inv_2
-     - A to Y, negative unate
-     - A, the input pin
-     - the input ramp itself
-   * - clkbuf_4
-     - A to X, positive unate
-     - a_27_47, the internal node that drives the output inverter
-     - recorded from ngspice
-
-For an internal node we copy the cell's subcircuit with the node brought out
-as a last port. The DC sweep and the small-signal runs force the node with a
-voltage source and hold pin A at 0 V. In playback the node needs a waveform of
-its own. We record it from an ngspice run of the whole cell with the same
-100 ps input ramp, into 10 fF, and the output must settle within 1% of the
-supply before the run ends. Its times count from the input's 50% time. We keep
-the fewest samples whose straight segments pass within a thousandth of the
-supply of every sample dropped, 30 to 33 an edge in the reports. The same run
-gives the bias points of the small-signal runs, for inv_2 as well.
-
-The recording load is 10 fF, the lightest of the playback loads. There the
-slews run from 32 to 87 ps in the reports, so the slew bound is the 2 ps floor
-or little above it, 4.4 ps at most. The cell's own output and Miller
-capacitance, 1.9 to 4.0 fF, is a fifth to two fifths of the load. The
-recorded wave is fixed, so in playback the control node does not feel the
-load back through the cell. The playback shows the cost of that at the
-heavier loads. Into 100 fF the table model of clkbuf_4 runs late in delay by
-8.7 ps on the rise and 7.2 ps on the fall at tt, and by 16.4 ps on the rise
-at ss, 0.371 to 0.715 of the bound over the corners. inv_2, whose control is
-its input, stays at 0.108 or under there.
+report gives it at each lumped load. On the rise of inv_2 at tt, from the
+sweep in the model file of the run of section Results, it is 4571.4 ohm into
+10 fF and 3790.5 ohm into 1 pF.
 
 Written files
 -------------
@@ -242,11 +213,12 @@ Written files
    * - ``build/driver/CELL_ARC_CORNER.json``, for instance
        ``inv_2_A_Y_tt.json``
      - the generator, the cell, the arc and its sense, the corner and its
-       supply, the control node and whether it is a pin, the input slew, the
-       table (control axis, output axis and current in A) with its worst
-       swept point and worst midpoint, and for each output edge the output and Miller capacitance,
-       the recorded control wave (null for a pin) and the Thevenin sweep of 16
-       loads with their delay and slew
+       supply, the input slew, each stage's control node (and whether it is a
+       pin), output node and table (control axis, output axis and current in
+       A) with its worst swept point and worst midpoint, and for each output
+       edge each stage's capacitance to ground, capacitor, feedthrough,
+       starting level and fit residual, and the Thevenin sweep of 16 loads
+       with their delay and slew
    * - ``build/driver/CELL_ARC_CORNER.sp``
      - for each output edge the table-model subcircuit and the Thevenin
        subcircuit
@@ -266,13 +238,15 @@ Thevenin source to each load as it runs.
    * - ``jiskin_inv_2_A_Y_EDGE_CORNER``
      - A Y
      - none
-     - ``bdrive`` from ground into Y, ``coutput`` from Y to ground, ``cmiller``
-       from A to Y
+     - ``bstage0`` from ground into Y, ``cground0`` from Y to ground,
+       ``cmiller0`` from A to Y
    * - ``jiskin_clkbuf_4_A_X_EDGE_CORNER``
-     - X
-     - ``start``, the input's 50% time
-     - ``vcontrol`` on a_27_47, the recorded wave shifted by ``start``, then
-       ``bdrive``, ``coutput`` and ``cmiller`` from a_27_47 to X
+     - A X
+     - none
+     - ``bstage0``, ``cground0`` and ``cmiller0`` from A into a_27_47, then
+       ``bstage1``, ``cground1`` and ``cmiller1`` from a_27_47 into X, and the
+       feedthrough ``ffeed1`` with its copy source ``effeed1``, capacitor
+       ``cffeed1`` and sense source ``vffeed1``
    * - ``jiskin_CELL_ARC_EDGE_CORNER_thevenin``
      - the output, Y or X
      - ``start``, the absolute time at which the ramp starts, ``ramp``, its
@@ -280,8 +254,9 @@ Thevenin source to each load as it runs.
      - ``vsource``, the ramp between the rails in the sense of the edge, and
        ``rsource`` from it to the output
 
-EDGE is ``rise`` or ``fall``. The table source is one B-source,
-``bdrive 0 OUT i = ...``, whose current is a sum over the output axis. Each
+EDGE is ``rise`` or ``fall``. A capacitance that the fit puts at zero is left
+out of the subcircuit. Each table source is one B-source,
+``bstageK 0 OUT i = ...``, whose current is a sum over the output axis. Each
 term is a hat in v(OUT), one at its own output point and zero at the
 neighbours, times a pwl in v(CTL) that holds the table's column at that point.
 That sum is the bilinear interpolation of the table. Each hat carries two zero
@@ -290,11 +265,17 @@ which continues its end segments, continues the edge cells linearly beyond the
 axes as the solver does. No instance in a playback deck carries ``m=``, so each
 instance stands for one cell.
 
-Every parameter of a subcircuit must be given. The defaults (``start`` of
--1 s, ``ramp`` of -1 s, ``r`` of 0) give falling PWL times or a resistor of
-zero, which ngspice mends with a warning, and our ngspice runner fails a run
-on either warning. ``tests/test_driver.py`` runs an instance with each
-parameter left out.
+The feedthrough is four linear cards. An E source copies v(CTL) onto a node of
+its own, a capacitor of the feedthrough's value runs from there to a zero-volt
+source, and an F source puts that source's current into OUT. ngspice then
+integrates the term as it integrates any capacitor. A negative feedthrough
+would turn the F source's gain to -1, and the fit allows none.
+
+Every parameter of the Thevenin subcircuit must be given. The defaults
+(``start`` of -1 s, ``ramp`` of -1 s, ``r`` of 0) give falling PWL times or a
+resistor of zero, which ngspice mends with a warning, and our ngspice runner
+fails a run on either warning. ``tests/test_driver.py`` runs an instance with
+each parameter left out.
 
 In the solver
 -------------
@@ -302,30 +283,35 @@ In the solver
 ``mna.TableCurrent`` takes a name, a control node, an output node and a table,
 and drives the table's current from ground into the output. The netlist check
 refuses an output on ground or on the control, and counts the output as a DC
-path to ground.
+path to ground. ``mna.Feedthrough`` takes a name, a control node, an output
+node and a value, and adds the value to the C matrix in the output's row and
+the control's column, with the sign of a current into the output.
 
 * The linear part, G + alpha C, is factored once for each step coefficient and
   kept as before. With each factorisation we also solve once for every node's
   response to a unit current into each table output.
 * A step's solution is the linear solution plus that response times the table
   currents. Newton runs on the table currents alone, one unknown per source,
-  and starts from the currents of the last accepted point.
+  and starts from the currents of the last accepted point. The two stages of
+  clkbuf_4 are two unknowns, and each sees the other through the response.
 * Where a Newton step takes the iterate into another table cell without
   lowering the largest residual, we halve it, up to 30 times, because the
   slope jumps at the cell edges.
 * Newton ends when no control or output node moves by more than 1 nV and the
   currents agree with the table within 1 nA. ``NEWTON_LIMIT`` allows 50
-  iterations at each time point. The DC point at t = 0 runs damped Newton on
-  the whole system from zero, with ``DC_NEWTON_LIMIT`` at 500. Both limits are
-  counts, and a miss stops the run with an error that names the deck.
+  iterations at each time point. Both limits below are counts, and a miss
+  stops the run with an error that names the deck.
+* The DC point at t = 0 runs damped Newton on the whole system from zero, with
+  ``DC_NEWTON_LIMIT`` at 500. Where that fails, it steps a conductance from
+  every node to ground from 1 mS down to 1 pS by decades and then to none,
+  each solution starting the next, as SPICE's gmin stepping does. The model of
+  clkbuf_4 at ss needs it on the rise. There damped Newton from 0 V found no
+  step that lowered the residual within 30 halvings, and gmin stepping
+  reaches a_27_47 at 1.6 V and X at 0 V. The flat-cell case that
+  ``tests/test_mna_table.py`` kept as an expected failure now passes too.
 * After the DC point and after every accepted step, each source's control and
   output must lie inside its axes. Otherwise the run stops with the source,
   the time, both voltages and the axes.
-* The recorded control of clkbuf_4 is a sampled PWL. It has no corners, so the
-  step takes no backward Euler restart at its samples and need not land on
-  them. Its edge for the largest step is its 20% to 80% time between its
-  first and last value, over 0.6, since the recorded node drifts by
-  microvolts long after its edge.
 
 The step control and the measurement are those of the note The MNA transient
 solver, section Method. In the solver the receiver at the far end is its pin A
@@ -343,16 +329,24 @@ transistors. Its figure is ``driver.playback_excess`` with a maximum of 1.
    * - Load
      - Circuit
      - Probes
-   * - 10fF, 100fF, 1000fF
-     - a capacitor at the driver output
+   * - 5fF, 8.84fF, 15.6fF, 27.7fF, 49fF, 86.6fF, 153fF, 271fF, 479fF,
+       848fF, 1.5e+03fF
+     - a capacitor at the driver output, eleven loads spaced evenly in log
+       from 5 fF to 1.5 pF, 4.04 a decade
      - out
-   * - 1mm, 3mm, 5mm
+   * - 1mm, 2mm, 3mm, 4mm, 5mm
      - m5w4 DC R plus C at the corner in 16 pi sections, ending in an inv_2
        receiver on pin A
      - out and far
 
+With the three loads of 10 fF, 100 fF and 1 pF that the row took before this
+step, the falling slew of the recorded-control model of clkbuf_4 missed
+between about 15 and 50 fF while both neighbours passed. At four loads a
+decade, a band half a decade wide holds at least two of them. The record
+loads of the capacitance fit, 10 fF and 100 fF, are not on the list.
+
 The report of each corner gives the wire and the receiver's pin capacitance,
-here from the same run of ``jiskin driver --corner tt ss ff``.
+here from the run of section Results.
 
 .. list-table:: Playback lines of m5w4, DC R plus C
    :header-rows: 1
@@ -391,8 +385,8 @@ here from the same run of ``jiskin driver --corner tt ss ff``.
 * Delay runs from the input's 50% time to the probe's 50% crossing, and slew
   from its 20% to its 80% crossing. The excess is the model's difference from
   the transistors over 5% of the transistor figure or 2 ps, whichever is
-  larger, for the worse of delay and slew. Two cells, two edges, three lumped
-  loads with one probe and three lines with two give 36 figures at a corner.
+  larger, for the worse of delay and slew. Two cells, two edges, eleven lumped
+  loads with one probe and five lines with two give 84 figures at a corner.
 * The step rule is the characterisation's. The largest step is a fiftieth of
   the fastest edge, at first the input ramp of 167 ps from 0% to 100%. After
   a run, the fastest measured slew over 0.6 names the edge. A run whose step
@@ -400,26 +394,27 @@ here from the same run of ``jiskin driver --corner tt ss ff``.
   and one that still breaks the rule stops the playback.
 * Every probe of the transistor run must end within 1% of the supply of its
   rail. The model runs are judged on their edges alone (section Planted
-  fault), and the output of the table model must stay inside the table's
-  output axis, which ngspice does not check by itself, so the deck measures
-  its highest and lowest value.
+  fault), and each stage's output node must stay inside its table's output
+  axis, which ngspice does not check by itself, so the deck measures its
+  highest and lowest value. Each stage's output starts at the level of the
+  recorded transistor run by an ``.ic`` line.
 
 The bench, ``jiskin driver --bench``, builds both models afresh at the corner
 that signoff names and plays them back in ngspice alone. It prints
-``playback_excess`` for each of the 36 points, with the Thevenin figure on the
-comment line above. Its models and its report go under the run folder, so the
-files of ``make driver`` stay as they were.
+``playback_excess`` for each of the 84 points, with the Thevenin figure on the
+comment line above, and ends with a comment line for each cell and output
+edge that gives its worst excess and the load where it falls. Its models and
+its report go under the run folder, so the files of ``make driver`` stay as
+they were.
 
 Results
 ~~~~~~~
 
-All tables of this section come from the same run of
-``jiskin driver --corner tt ss ff`` as the tables of section Design, printed
-by ``tools/driver_table.py``. The run inside CI on commit f2a3920 passed row
-``driver_playback`` at 0.9407, at tt, over 36 values at each corner. That
-commit refined its tables at the midpoints alone, and its ss table of inv_2
-had one point more on each axis than the one here. The worst figure of each
-corner in the table below agrees with that run's to three decimals.
+All tables of this section and the table of playback lines above come from
+one run of ``jiskin driver --corner tt ss ff`` on commit 3d64da9, as
+``make driver`` runs it, and ``tools/driver_table.py`` prints them from its
+model files and reports. The report of each corner gives every one of the 84
+points with all four models.
 
 .. list-table:: Worst excess per corner
    :header-rows: 1
@@ -431,310 +426,246 @@ corner in the table below agrees with that run's to three decimals.
      - Table model (solver)
      - Thevenin (solver)
    * - tt
-     - 36
-     - 0.941 (clkbuf_4 fall 10fF out)
+     - 84
+     - 0.574 (clkbuf_4 fall 15.6fF out)
      - 0.168 (clkbuf_4 fall 5mm out)
-     - 0.947 (clkbuf_4 fall 10fF out)
+     - 0.576 (clkbuf_4 fall 15.6fF out)
      - 0.152 (clkbuf_4 fall 5mm out)
    * - ss
-     - 36
-     - 0.828 (clkbuf_4 fall 10fF out)
+     - 84
+     - 0.629 (clkbuf_4 rise 5fF out)
      - 0.150 (clkbuf_4 fall 5mm out)
-     - 0.837 (clkbuf_4 fall 10fF out)
+     - 0.631 (clkbuf_4 rise 5fF out)
      - 0.135 (clkbuf_4 fall 5mm out)
    * - ff
-     - 36
-     - 0.782 (clkbuf_4 fall 10fF out)
+     - 84
+     - 0.742 (clkbuf_4 fall 27.7fF out)
      - 0.143 (clkbuf_4 fall 5mm out)
-     - 0.784 (clkbuf_4 fall 10fF out)
+     - 0.752 (clkbuf_4 fall 27.7fF out)
      - 0.125 (clkbuf_4 fall 5mm out)
 
-The next table gives, for each cell, corner and load, the worst excess over
-both edges and both probes, with the edge, probe and figure of the gated one.
-Only the table model in ngspice is gated. The other three columns are reported.
-
-.. list-table:: Playback against the transistors, worst excess over edges and probes
+.. list-table:: Worst excess of the table model in ngspice per cell and output edge
    :header-rows: 1
 
    * - Cell
      - Corner
+     - Output edge
+     - Excess
      - Load
-     - Table model (ngspice)
-     - Thevenin (ngspice)
-     - Table model (solver)
-     - Thevenin (solver)
+     - Probe
+     - On
    * - inv_2
      - tt
-     - 10fF
-     - 0.700 (fall out slew)
-     - 0.016
-     - 0.713
-     - 0.016
+     - rise
+     - 0.117
+     - 5fF
+     - out
+     - slew
    * - inv_2
      - tt
-     - 100fF
-     - 0.100 (fall out delay)
-     - 0.009
-     - 0.100
-     - 0.008
-   * - inv_2
-     - tt
-     - 1000fF
-     - 0.033 (rise out slew)
-     - 0.009
-     - 0.033
-     - 0.009
-   * - inv_2
-     - tt
-     - 1mm
-     - 0.061 (fall out delay)
-     - 0.058
-     - 0.040
-     - 0.079
-   * - inv_2
-     - tt
-     - 3mm
-     - 0.035 (rise out slew)
-     - 0.086
-     - 0.023
-     - 0.059
-   * - inv_2
-     - tt
-     - 5mm
-     - 0.033 (rise out slew)
-     - 0.136
-     - 0.025
-     - 0.121
+     - fall
+     - 0.421
+     - 5fF
+     - out
+     - slew
    * - inv_2
      - ss
-     - 10fF
-     - 0.687 (fall out slew)
-     - 0.032
-     - 0.703
-     - 0.032
-   * - inv_2
-     - ss
-     - 100fF
-     - 0.108 (fall out delay)
-     - 0.001
-     - 0.108
-     - 0.001
-   * - inv_2
-     - ss
-     - 1000fF
-     - 0.034 (rise out slew)
-     - 0.008
+     - rise
      - 0.034
-     - 0.008
+     - 8.84fF
+     - out
+     - slew
    * - inv_2
      - ss
-     - 1mm
-     - 0.053 (fall out delay)
-     - 0.050
-     - 0.038
-     - 0.049
-   * - inv_2
-     - ss
-     - 3mm
-     - 0.035 (rise out slew)
-     - 0.081
-     - 0.024
-     - 0.055
-   * - inv_2
-     - ss
-     - 5mm
-     - 0.033 (rise out slew)
-     - 0.128
-     - 0.027
-     - 0.113
+     - fall
+     - 0.396
+     - 5fF
+     - out
+     - slew
    * - inv_2
      - ff
-     - 10fF
-     - 0.576 (fall out slew)
-     - 0.018
-     - 0.591
-     - 0.018
+     - rise
+     - 0.200
+     - 5fF
+     - out
+     - slew
    * - inv_2
      - ff
-     - 100fF
-     - 0.083 (fall out delay)
-     - 0.012
-     - 0.083
-     - 0.013
-   * - inv_2
-     - ff
-     - 1000fF
-     - 0.023 (rise out slew)
-     - 0.007
-     - 0.023
-     - 0.007
-   * - inv_2
-     - ff
-     - 1mm
-     - 0.058 (fall out delay)
-     - 0.051
-     - 0.083
-     - 0.102
-   * - inv_2
-     - ff
-     - 3mm
-     - 0.025 (rise out slew)
-     - 0.074
-     - 0.029
-     - 0.044
-   * - inv_2
-     - ff
-     - 5mm
-     - 0.023 (rise out slew)
-     - 0.116
-     - 0.016
-     - 0.098
+     - fall
+     - 0.403
+     - 5fF
+     - out
+     - slew
    * - clkbuf_4
      - tt
-     - 10fF
-     - 0.941 (fall out slew)
-     - 0.001
-     - 0.947
-     - 0.001
+     - rise
+     - 0.457
+     - 5fF
+     - out
+     - slew
    * - clkbuf_4
      - tt
-     - 100fF
-     - 0.550 (rise out delay)
-     - 0.002
-     - 0.550
-     - 0.002
-   * - clkbuf_4
-     - tt
-     - 1000fF
-     - 0.095 (fall out delay)
-     - 0.004
-     - 0.095
-     - 0.004
-   * - clkbuf_4
-     - tt
-     - 1mm
-     - 0.367 (rise out delay)
-     - 0.070
-     - 0.392
-     - 0.055
-   * - clkbuf_4
-     - tt
-     - 3mm
-     - 0.155 (fall out delay)
-     - 0.106
-     - 0.178
-     - 0.078
-   * - clkbuf_4
-     - tt
-     - 5mm
-     - 0.101 (fall out delay)
-     - 0.168
-     - 0.115
-     - 0.152
+     - fall
+     - 0.574
+     - 15.6fF
+     - out
+     - slew
    * - clkbuf_4
      - ss
-     - 10fF
-     - 0.828 (fall out slew)
-     - 0.001
-     - 0.837
-     - 0.002
+     - rise
+     - 0.629
+     - 5fF
+     - out
+     - slew
    * - clkbuf_4
      - ss
-     - 100fF
-     - 0.715 (rise out delay)
-     - 0.001
-     - 0.716
-     - 0.002
-   * - clkbuf_4
-     - ss
-     - 1000fF
-     - 0.122 (rise out delay)
-     - 0.008
-     - 0.122
-     - 0.008
-   * - clkbuf_4
-     - ss
-     - 1mm
-     - 0.419 (rise out delay)
-     - 0.057
-     - 0.425
-     - 0.038
-   * - clkbuf_4
-     - ss
-     - 3mm
-     - 0.172 (rise out delay)
-     - 0.095
-     - 0.166
-     - 0.068
-   * - clkbuf_4
-     - ss
-     - 5mm
-     - 0.109 (rise out delay)
-     - 0.150
-     - 0.103
-     - 0.135
+     - fall
+     - 0.450
+     - 5fF
+     - out
+     - slew
    * - clkbuf_4
      - ff
-     - 10fF
-     - 0.782 (fall out slew)
-     - 0.000
-     - 0.784
-     - 0.001
+     - rise
+     - 0.291
+     - 5fF
+     - out
+     - slew
    * - clkbuf_4
      - ff
-     - 100fF
-     - 0.612 (fall out delay)
-     - 0.002
-     - 0.613
-     - 0.001
-   * - clkbuf_4
-     - ff
-     - 1000fF
-     - 0.141 (fall out delay)
-     - 0.003
-     - 0.142
-     - 0.003
-   * - clkbuf_4
-     - ff
-     - 1mm
-     - 0.501 (fall out delay)
-     - 0.069
-     - 0.551
-     - 0.060
-   * - clkbuf_4
-     - ff
-     - 3mm
-     - 0.251 (fall out delay)
-     - 0.092
-     - 0.276
-     - 0.061
-   * - clkbuf_4
-     - ff
-     - 5mm
-     - 0.167 (fall out delay)
-     - 0.143
-     - 0.183
-     - 0.125
+     - fall
+     - 0.742
+     - 27.7fF
+     - out
+     - slew
 
-* Every point meets ``driver_playback``. The worst at each corner is the
-  falling output of clkbuf_4 into 10 fF, on the slew, 42.05 ps against
-  40.16 ps at tt. Into 10 fF the table model's falling slew runs 1.2 to 2.6 ps
-  slow on both cells at every corner.
-* On clkbuf_4 into 100 fF and 1 mm the table model runs late by 4.9 to
-  16.5 ps on every edge at every corner, as section Control node shows.
+* Every point meets ``driver_playback`` at every corner. The worst is the
+  falling output of clkbuf_4 into 27.7 fF at ff, on the slew, 0.742 of the
+  bound. Every cell, edge and corner has its worst at 27.7 fF or below, and
+  the slew sets each of them.
+* From 49 fF up and on the lines the table model stays at 0.489 or under,
+  that worst on the fall of clkbuf_4 into 49 fF at ff. At tt the falling
+  output of clkbuf_4 runs 1.8 to 2.4 ps late in delay from 86.6 fF up and on
+  every line, well inside a bound that has grown to 14 ps or more there.
+* Before this step, over the same loads at tt, the recorded-control model of
+  clkbuf_4 reached 1.534 (section Capacitances). The fit to both runs also
+  lowers the worst of each corner against the fit to the 10 fF run alone
+  (0.652, 0.720 and 0.899).
 * The Thevenin baseline in ngspice stays at 0.168 or under, worst on the
   lines, where the effective capacitance stands in for the line. Into a lumped
   load it meets the sweep's delay and slew at that load by construction, so
-  its figures there, 0.032 or under, show how closely the sweep and its pchip
-  reading match the playback run, not how good the model is.
-* The solver figures follow those of ngspice, with the table model at 0.947
-  against 0.941 at tt. On the lines the solver takes the receiver as its pin
-  capacitance where ngspice runs its transistors, so those columns do not
-  compare the solvers alone.
-* The solver figures are not gated. Spec row ``bench_full``, which will hold
-  the solver against ngspice behind a transistor driver and a ladder, stays on
-  the pending list until the wire bench is written. The bench prints
-  ``playback_excess`` alone today.
+  its figures there show how closely the sweep and its pchip reading match
+  the playback run, not how good the model is.
+* The solver figures follow those of ngspice, 0.576 against 0.574 at tt. On
+  the lines the solver takes the receiver as its pin capacitance where
+  ngspice runs its transistors, so those columns do not compare the solvers
+  alone. They are not gated. Spec row ``bench_full``, which will hold the
+  solver against ngspice behind a transistor driver and a ladder, stays on the
+  pending list until the wire bench is written.
+
+.. list-table:: Table models, one row a stage, capacitances in fF
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Stage
+     - Table
+     - Worst midpoint
+     - Worst swept point
+     - Ground / capacitor / feedthrough, rise
+     - Ground / capacitor / feedthrough, fall
+     - Fit residual, rise / fall
+   * - inv_2
+     - tt
+     - A to Y
+     - 46 x 51
+     - 0.9749
+     - 0.9749 over 37249
+     - 0.628 / 1.366 / 0.000
+     - 0.285 / 1.532 / 0.000
+     - 2.49% / 3.07%
+   * - inv_2
+     - ss
+     - A to Y
+     - 38 x 38
+     - 0.9867
+     - 0.9867 over 37249
+     - 0.771 / 1.326 / 0.000
+     - 0.442 / 1.487 / 0.000
+     - 2.22% / 3.01%
+   * - inv_2
+     - ff
+     - A to Y
+     - 44 x 52
+     - 0.9697
+     - 0.9739 over 37249
+     - 0.471 / 1.409 / 0.000
+     - 0.134 / 1.574 / 0.000
+     - 2.78% / 2.94%
+   * - clkbuf_4
+     - tt
+     - A to a_27_47
+     - 32 x 39
+     - 0.9945
+     - 0.9945 over 37249
+     - 5.998 / 0.590 / 0.000
+     - 7.142 / 0.765 / 0.000
+     - 1.58% / 1.57%
+   * - clkbuf_4
+     - tt
+     - a_27_47 to X (internal control)
+     - 43 x 56
+     - 0.9749
+     - 0.9749 over 37249
+     - 2.176 / 1.361 / 1.053
+     - 2.248 / 0.759 / 2.320
+     - 2.96% / 2.82%
+   * - clkbuf_4
+     - ss
+     - A to a_27_47
+     - 28 x 28
+     - 0.9401
+     - 0.9401 over 37249
+     - 5.613 / 0.704 / 0.000
+     - 6.991 / 0.743 / 0.000
+     - 1.75% / 1.43%
+   * - clkbuf_4
+     - ss
+     - a_27_47 to X (internal control)
+     - 38 x 45
+     - 0.9718
+     - 0.9941 over 37249
+     - 2.408 / 1.368 / 0.885
+     - 2.440 / 0.813 / 2.169
+     - 3.52% / 2.85%
+   * - clkbuf_4
+     - ff
+     - A to a_27_47
+     - 35 x 39
+     - 0.9500
+     - 0.9500 over 37249
+     - 5.725 / 0.836 / 0.000
+     - 7.154 / 0.798 / 0.000
+     - 1.43% / 1.93%
+   * - clkbuf_4
+     - ff
+     - a_27_47 to X (internal control)
+     - 46 x 54
+     - 0.9998
+     - 0.9998 over 37249
+     - 1.972 / 1.366 / 1.102
+     - 2.039 / 0.769 / 2.385
+     - 2.77% / 3.11%
+
+* Every table holds every swept point. The output stage of clkbuf_4 at ff
+  comes closest, at 0.9998 of the bound, and the table sizes run from 28 to 56
+  points an axis. On clkbuf_4 at ss the worst swept point of the output
+  stage, 0.9941, lies off the midpoints, whose worst is 0.9718.
+* The feedthrough of the output stage of clkbuf_4 is 0.89 to 1.10 fF on the
+  rise and 2.17 to 2.39 fF on the fall, beside a capacitor of 1.36 to 1.37 fF
+  and 0.76 to 0.81 fF. The coupling from a_27_47 into X is thus 1.6 to 4.1
+  times the coupling back, in the same sense as the small-signal runs showed.
+* The fit residuals are 1.4% to 3.5% of each node's largest charging current.
 
 Planted fault
 -------------
@@ -753,9 +684,9 @@ finished by the end of the run gives lower bounds of its delay and slew from
 the end of the run, and those bounds must already miss the gate, or else the
 point is undecided and the bench stops. The transistor decks are measured by
 ngspice as before, and an edge of theirs that does not finish stops the bench.
-The table model's output starts at its rail by an ``.ic`` line, as the
-transistors' output does, so that ngspice's operating point does not hunt
-over a table that may be wrong.
+Each stage's output starts at the level of the recorded transistor run by an
+``.ic`` line, so that ngspice's operating point does not hunt over a table
+that may be wrong.
 
 In the run inside CI on commit f2a3920, the entry was caught by
 ``driver_playback`` at 718.58 at ff, with all 108 values over the bound,
@@ -781,30 +712,54 @@ Tests
 * ``tests/test_mna_table.py`` holds the table source in the solver to a hand
   value (a settle at tau ln 2), to ngspice on the same netlist on both edges,
   and the written B-source to ``Table`` at points inside and outside the
-  axes. It runs each count limit and the damping, and a table that the
-  output leaves.
-* ``tests/test_driver.py`` finds the control node of both cells from their
-  netlists and refuses a stage driven from two gates, refuses a missing,
-  short, garbled or shifted DC sweep, refines a synthetic table where its kink
-  lies, takes a midpoint and a swept point off the midpoints just past and
-  just inside the bound, picks the worst swept point and the worst playback
-  in both orders, reads the table bilinearly at every swept point, and holds the playback
-  gate just past and inside 5% and 2 ps. It compares the tt table of inv_2 at
-  two points with a separate ngspice ``.op`` of the transistors within 1%,
-  and the Thevenin resistance of inv_2's fall at 1 pF, from the model's own
-  sweep of the transistors at 0.5, 1 and 2 pF, with the slopes of the
-  committed Liberty, R ln 4 against the transition slope within 10% and R
-  against the delay slope within a factor of 1.6.
+  axes. It runs each count limit and the damping, a table that the output
+  leaves, Newton alone failing in a cell flat in the output, gmin stepping
+  reaching that point, and gmin stepping that fails, with both failures named.
+* ``tests/test_mna.py`` holds ``Feedthrough`` to R C dV/dt by hand for both
+  signs and both edges, and to ngspice on the written deck. It refuses a
+  feedthrough on ground, on one node twice or of zero, an element or node
+  that takes the name of one of its cards or nodes, and counts it as no DC
+  path.
+* ``tests/test_driver.py`` finds the chain of both cells from their netlists
+  and refuses a loop and a node driven from two gates, forces each stage and
+  holds the rest of the chain in the sweep deck, refuses a missing, short,
+  garbled or shifted DC sweep, and refines a synthetic table where its kink
+  lies. It fits the capacitances of made-up runs of a two-stage chain with
+  linear tables, from one run and from two, to within 0.001 fF, holds a
+  feedthrough that wants to be negative at zero, fails a stage with no
+  current, a run that never moves and made-up runs each given the other's
+  load, holds the residual limit just past and inside, refuses an arc whose
+  chain starts at another pin, and refuses model records whose stages do not
+  chain or whose capacitances, levels or residuals are negative or too few. It reads
+  both B-sources of a written two-stage subcircuit in one ngspice run off the
+  grid in both axes and in the last interval against ``Table``, picks the
+  worst swept point, the worst playback and the worst per cell and edge in
+  both orders, and holds the playback gate just past and inside 5% and 2 ps.
+  It compares the tt table of inv_2 at two points with a separate ngspice
+  ``.op`` of the transistors within 1%, and the Thevenin resistance of
+  inv_2's fall at 1 pF with the slopes of the committed Liberty.
+* ``tests/test_internal_node.py`` is the second simulation of the internal
+  node. It builds the clkbuf_4 model at tt and holds a_27_47 in the own
+  solver to the transistors' own a_27_47 into 30 fF, a load that the fit
+  never saw, within 3.5 ps in delay and 8% in slew. The good model lies
+  within 2.2 ps and 3.4%. The same model with its first stage's current
+  doubled misses by 26 to 38 ps, and with its edges exchanged by 6.1 and
+  9.3 ps in delay. It does not see the feedthrough. Without it, or with its
+  sign turned, a_27_47 of the tt model still lies within 2 ps and 4.3%. At X
+  the same two models miss the playback bound in the own solver, at 1.11
+  and 2.08 of it.
 * ``tests/test_playback.py`` measures synthetic waves that finish, stall
   below 20%, between 20% and 50% and between 50% and 80%, holds the lower
   bounds of an unfinished edge just past and inside 1 and in both orders,
-  refuses garbled waves, capacitance records and recorded edges, and holds
-  the delivered charge of an RC step and the effective capacitance of a line
-  to hand values.
+  refuses garbled waves and recorded runs, holds each stage's node in
+  playback to its own table's axis, checks the load list (4.04 loads a
+  decade from 5 fF to 1.5 pF, lines of 1 to 5 mm), and holds the delivered
+  charge of an RC step and the effective capacitance of a line to hand
+  values.
 * ``tests/test_thevenin.py`` holds the ramp response, the crossings, the fit
   and the effective capacitance to hand values and their error paths.
-* ``tests/test_pending.py`` checks that the bench prints the figures of every
-  ``bench.`` row but those that wait for the wire bench.
+* ``tests/test_pending.py`` checks that the driver bench prints the figure of
+  every ``driver.`` row.
 
 What was not run
 ----------------
@@ -815,28 +770,22 @@ What was not run
 * xor2_1 with B = 1 (design review finding 5), where A and B drive the output
   devices directly, waits for its characterisation, and
   ``todo:review:5`` stays open. The build as written stops on two gate nodes
-  at the output. The per-state control pin or the three-dimensional table of
+  at one stage. The per-state control pin or the three-dimensional table of
   that finding is not built.
-* Driver models are built at the 100 ps input slew alone. The table is a DC
-  sweep, but the recorded control, the bias points of the capacitances and
-  the Thevenin sweep are all taken at 100 ps, and no other slew is played
-  back.
+* Driver models are built at the 100 ps input slew alone. The tables are DC
+  sweeps, but the recorded run, the capacitances fitted to it and the
+  Thevenin sweep are all taken at 100 ps, and no other slew is played back.
+* The capacitances are constants fitted to two runs for each edge, into
+  10 fF and 100 fF. How they would vary over the edge is not reported. In the
+  fit to the 10 fF run alone, on commit 1d156d0, the capacitance to ground of
+  inv_2's falling output at ff sat at its bound of zero.
 * The solver figures are not gated, and the Thevenin baseline is not gated in
   either simulator.
-* The recorded control of clkbuf_4 comes from 10 fF alone. A voltage source
-  forces it, so the output cannot act back on it at any load.
-* The capacitances are constants, the mean over nine bias points at one
-  frequency. Their spread over the edge is not reported.
 * The table is judged at every point of the 192-step sweep. Between those
   points nothing is checked.
 * The lines are DC R plus C of m5w4 only. Ladder lines behind a driver belong
   to the wire bench.
 * The playback decks do not run again at half the step, as the decks of the
   solver do.
-* The DC point of the solver fails where Newton starts in a cell that is flat
-  in the output voltage and only capacitors hold that node, which ngspice
-  passes by gmin stepping. ``test_dc_point_from_a_cell_flat_in_the_output`` in
-  ``tests/test_mna_table.py`` holds the case as an expected failure. The
-  solver reached the DC point of every driver table of this step.
 * We did not run the upper-case ``.SUBCKT`` form of a netlist, which the
   netlist readers accept.

@@ -70,7 +70,9 @@ The unknowns are the node voltages and the branch currents of inductors and
 voltage sources. The circuit is G x + C dx/dt = b(t), with the inductances and
 mutual inductances in the branch rows of C.
 
-* The DC point at t = 0 comes from G x = b(0).
+* The DC point at t = 0 comes from G x = b(0). With table sources it comes
+  from damped Newton, and from gmin stepping where that fails (the note
+  Driver models, section In the solver).
 * Integration is trapezoidal in the companion form of SPICE. We carry the
   storage currents C dx/dt from step to step, so every step meets Kirchhoff's
   laws exactly at its own time. In the form that averages G x over the
@@ -87,9 +89,7 @@ mutual inductances in the branch rows of C.
   up to four times. A step whose estimate is under an eighth of the bound
   doubles, up to the largest step.
 * Steps are the largest step over a power of two, except where a corner
-  clips one. The largest step is a fiftieth of the shortest source edge. A
-  sampled wave, such as a recorded node, counts its 20% to 80% time over 0.6
-  as its one edge.
+  clips one. The largest step is a fiftieth of the shortest source edge.
 * The matrix is sparse. Each LU factorisation of G + alpha C is kept,
   sixteen at most, keyed by alpha, so a step size that comes back reuses it.
 * A run stops with an error that names the deck after 2,000,000 steps or

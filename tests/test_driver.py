@@ -360,12 +360,39 @@ def test_fit_of_a_stage_with_no_current_fails():
         driver.fit_capacitances(fit_stages(first=0.0), made_up_records(), CLKBUF.name, "rise")
 
 
-def test_fit_takes_the_load_of_each_run():
+def test_fit_that_leaves_too_much_current_fails():
     # Each run told as the other's load puts X's 90 fF of difference into its capacitance to ground
     swapped = [Trajectory(record.times, record.waves, load)
                for record, load in zip(made_up_records(), reversed(FIT_LOADS))]
-    fits = driver.fit_capacitances(fit_stages(), swapped, CLKBUF.name, "rise")
-    assert fits[1].residual > 1e-2
+    with pytest.raises(DriverError, match=r"node X on output rise: the fitted capacitances leave 4\d\.\d\d% of its "
+                                          r"current, over 10%"):
+        driver.fit_capacitances(fit_stages(), swapped, CLKBUF.name, "rise")
+
+
+@pytest.mark.parametrize("factor, fails", [(0.99, True), (1.01, False)], ids=["just past", "inside"])
+def test_fit_residual_against_its_limit(monkeypatch, factor, fails):
+    records = made_up_records()
+    worst = max(fit.residual for fit in driver.fit_capacitances(fit_stages(), records, CLKBUF.name, "rise"))
+    monkeypatch.setattr(driver, "FIT_RESIDUAL_LIMIT", factor * worst)
+    if fails:
+        with pytest.raises(DriverError, match="the fitted capacitances leave"):
+            driver.fit_capacitances(fit_stages(), records, CLKBUF.name, "rise")
+    else:
+        driver.fit_capacitances(fit_stages(), records, CLKBUF.name, "rise")
+
+
+def test_fit_of_a_run_that_never_moves_fails():
+    times = np.linspace(0.0, 1e-9, 11)
+    still = Trajectory(times, [np.full_like(times, level) for level in (0.0, 0.9, 0.9)], FIT_LOADS[0])
+    with pytest.raises(DriverError, match="node a_27_47 on output rise: the fit leaves it no capacitance"):
+        driver.fit_capacitances(fit_stages(), [still], CLKBUF.name, "rise")
+
+
+def test_chain_of_an_arc_from_another_pin_fails(inv_netlist):
+    transistors = driver.devices(inv_netlist, INV.name)
+    assert driver.arc_chain(transistors, INV, INV.arcs[0])[0].control == Control("A", pin=True)
+    with pytest.raises(DriverError, match="first stage driven by pin A, not by the arc's pin B"):
+        driver.arc_chain(transistors, INV, Arc("B", "Y", "negative_unate"))
 
 
 # Playback bound
@@ -517,6 +544,14 @@ def one_level(record):
     record["edges"]["fall"]["levels"] = [0.0]
 
 
+def one_feed(record):
+    record["edges"]["rise"]["feed"] = [0.0]
+
+
+def one_residual(record):
+    record["edges"]["fall"]["residual"] = [0.02]
+
+
 def falling_axis(record):
     record["stages"][1]["table"]["first"] = [1.8, 1.0, 0.0]
 
@@ -530,8 +565,11 @@ def falling_axis(record):
     (second_marked_a_pin, "stage 1 marks its control a_27_47 as a pin; only the first stage"),
     (first_marked_internal, "stage 0 marks its control A as an internal node"),
     (last_off_the_output, "the last stage drives Y, not the output X"),
-    (one_ground, "rise needs a ground and a Miller capacitance and a level for each of 2 stages"),
-    (one_level, "fall needs a ground and a Miller capacitance and a level for each of 2 stages"),
+    (one_ground, "rise needs a capacitance to ground, a capacitor, a feedthrough, a level and a residual for each "
+                 "of 2 stages"),
+    (one_level, "fall needs a capacitance to ground"),
+    (one_feed, "rise needs a capacitance to ground"),
+    (one_residual, "fall needs a capacitance to ground"),
     (falling_axis, "first axis does not rise"),
 ])
 def test_bad_model_record_fails(tmp_path, change, message):

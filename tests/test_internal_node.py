@@ -24,7 +24,7 @@ LOAD = Load("30fF", lumped=30e-15)
 
 # The good model against the transistors at tt into 30 fF, on a_27_47: output rise 1.0 ps late with a
 # slew 1.5% short, output fall 2.2 ps early with a slew 3.4% long. A doubled first stage is 26 to 38 ps
-# early with a slew 32% to 43% short. Exchanged edges miss on delay alone, by 6.1 and 6.9 ps, so the
+# early with a slew 32% to 43% short. Exchanged edges miss on delay alone, by 6.1 and 9.3 ps, so the
 # delay bound sits between 2.2 and 6.1 ps.
 DELAY_BOUND = 3.5 * PS
 SLEW_SHARE = 0.08

@@ -463,3 +463,29 @@ def test_playback_lines_run_from_1_to_5_mm():
     assert [load.name for load in lines] == ["1mm", "2mm", "3mm", "4mm", "5mm"]
     names = [load.name for load in playback.LOADS]
     assert len(set(names)) == len(names) == len(playback.LUMPED) + len(playback.LENGTHS)
+
+
+# Table axes in playback
+
+def chained_model() -> Model:
+    """Two stages whose output axes differ, so that a check against the wrong stage's axis shows."""
+    density = Density(0.0, 0.0, 0.0, 0.0, 0.0, 1, 0.0)
+    stages = (Stage(Control("A", pin=True), "a_27_47", Table((0.0, 1.8), (0.0, 1.8), np.zeros((2, 2))), density),
+              Stage(Control("a_27_47", pin=False), "X", Table((0.0, 1.8), (-0.45, 2.25), np.zeros((2, 2))), density))
+    return Model("sky130_fd_sc_hd__clkbuf_4", Arc("A", "X", "positive_unate"), "tt", VDD, stages, {})
+
+
+@pytest.mark.parametrize("bottom, top, fails", [
+    (-0.45, 2.25, False), (-0.4501, 1.8, True), (0.0, 2.2501, True), (math.nan, 1.8, True)],
+    ids=["on the ends", "below", "above", "not measured"])
+def test_stage_node_against_its_table_axis(bottom, top, fails):
+    model = chained_model()
+    values = {"table_bottom0": 0.0, "table_top0": 1.8, "table_bottom1": bottom, "table_top1": top}
+    if math.isnan(bottom):
+        values.pop("table_bottom1")
+    nodes = ["xmodel_table.a_27_47", "out_table"]
+    if fails:
+        with pytest.raises(DriverError, match="node out_table spans"):
+            playback.check_spans("spans", model, nodes, values)
+    else:
+        playback.check_spans("spans", model, nodes, values)

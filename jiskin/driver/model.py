@@ -42,6 +42,9 @@ DENSITY_FLOOR = 1e-6
 # The capacitances are fitted to transistor runs of each edge into these loads, which no playback load repeats.
 # Two loads set the output's rate apart from the control's, so that the fit can tell their capacitances apart.
 RECORD_LOADS = (10e-15, 100e-15)
+# Root mean square of a node's misses after the fit, as a share of its largest current. The built models
+# leave 1.4% to 3.5%, and the made-up runs of tests/test_driver.py, each given the other's load, leave 48%.
+FIT_RESIDUAL_LIMIT = 0.1
 
 # Lumped loads of the Thevenin sweep, over every effective capacitance of the playback loads
 THEVENIN_LOADS = tuple(float(value) for value in np.geomspace(3e-15, 3e-12, 16))
@@ -124,6 +127,15 @@ def chain(transistors: list[Device], output: str, inputs) -> list[Link]:
         if any(link.output == control.node for link in links):
             raise DriverError(f"node {control.node} drives itself through {len(links)} stages; a loop has no table model")
         node = control.node
+
+
+def arc_chain(transistors: list[Device], cell: Cell, arc: Arc) -> list[Link]:
+    """The chain of the arc's output, which must start at the arc's own pin."""
+    links = chain(transistors, arc.output, cell.inputs)
+    if links[0].control.node != arc.related:
+        raise DriverError(f"{cell.name}: first stage driven by pin {links[0].control.node}, not by the arc's pin "
+                          f"{arc.related}")
+    return links
 
 
 def nodes_of(links: list[Link]) -> list[str]:
@@ -416,7 +428,8 @@ def trajectory(setting: Setting, output_edge: str, load: float) -> Trajectory:
 
 @dataclass(frozen=True)
 class Fit:
-    """Capacitances of one stage fitted to a recorded run, and the rest of its current as a share of the peak."""
+    """Capacitances of one stage fitted to the recorded runs, and the root mean square of what they leave of
+    its node's current, as a share of the largest current that its capacitances carry."""
 
     ground: float
     miller: float
@@ -431,8 +444,10 @@ def fit_capacitances(stages: list, records: list[Trajectory], cell: str, edge: s
     Stage k drives node k + 1 of the chain, node 0 being the input pin. Its output has a capacitance to
     ground, a capacitor from its control and, behind an internal node, a feedthrough from its control, the
     part of the transistors' forward coupling that the back coupling lacks. The capacitor of stage k + 1
-    also loads node k + 1. Each node's rows of a run are scaled by its largest table current in that run,
-    so that every node and every run counts.
+    also loads node k + 1. Each node's rows of a run are scaled by the largest current that its own
+    capacitances carry in that run, the table current less what the load draws, so that every node and every
+    run counts. A node's residual is the root mean square of its scaled misses, and one over
+    FIT_RESIDUAL_LIMIT stops the build.
     """
     count = len(stages)
     names = [(kind, number) for number in range(count)
@@ -470,8 +485,11 @@ def fit_capacitances(stages: list, records: list[Trajectory], cell: str, edge: s
         ground, miller, feed = values[("ground", number)], values[("miller", number)], values.get(("feed", number), 0.0)
         if not ground + miller > 0.0:
             raise DriverError(f"{cell} node {stage.output} on output {edge}: the fit leaves it no capacitance")
-        rows = np.concatenate(misses[number::count])
-        fits.append(Fit(float(ground), float(miller), float(feed), float(np.sqrt(np.mean(rows ** 2)))))
+        residual = float(np.sqrt(np.mean(np.concatenate(misses[number::count]) ** 2)))
+        if not residual <= FIT_RESIDUAL_LIMIT:
+            raise DriverError(f"{cell} node {stage.output} on output {edge}: the fitted capacitances leave "
+                              f"{residual:.2%} of its current, over {FIT_RESIDUAL_LIMIT:.0%}")
+        fits.append(Fit(float(ground), float(miller), float(feed), residual))
     return fits
 
 
@@ -546,10 +564,7 @@ def build(cell_name: str, corner_name: str, netlists: Path, folder: Path) -> Mod
         raise DriverError(f"{cell.name}: driver models take one arc, not {len(cell.arcs)}")
     arc = cell.arcs[0]
     netlist = netlists / f"{cell.name}.spice"
-    links = chain(devices(netlist, cell.name), arc.output, cell.inputs)
-    if links[0].control.node != arc.related:
-        raise DriverError(f"{cell.name}: first stage driven by pin {links[0].control.node}, not by the arc's pin "
-                          f"{arc.related}")
+    links = arc_chain(devices(netlist, cell.name), cell, arc)
     setting = Setting(cell, arc, corner, netlist, models, folder / f"{cell.short}_{corner.name}", tuple(links))
 
     stages = []
@@ -625,8 +640,8 @@ def read_model(path: Path) -> Model:
             ground, miller, feed, levels, residual = (tuple(float(value) for value in item[name])
                                                       for name in ("ground", "miller", "feed", "levels", "residual"))
             if not len(ground) == len(miller) == len(feed) == len(levels) == len(residual) == len(stages):
-                raise DriverError(f"{path}: {edge} needs a ground and a Miller capacitance and a level for each of "
-                                  f"{len(stages)} stages")
+                raise DriverError(f"{path}: {edge} needs a capacitance to ground, a capacitor, a feedthrough, a level "
+                                  f"and a residual for each of {len(stages)} stages")
             if not all(value >= 0.0 for value in ground + miller + feed):
                 raise DriverError(f"{path}: {edge} capacitances must not be negative")
             edges[edge] = EdgeModel(edge, ground, miller, feed, levels, residual,

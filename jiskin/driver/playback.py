@@ -299,6 +299,16 @@ def table_netlist(model: Model, edge: str, load: Load, wire: Wire) -> mna.Netlis
     return netlist
 
 
+def check_spans(title: str, model: Model, nodes: list[str], values: dict) -> None:
+    """Each stage's output node, as measured in ngspice, must stay inside its table's output axis."""
+    for number, (node, stage) in enumerate(zip(nodes, model.stages)):
+        axis = stage.table.second
+        bottom, top = values.get(f"table_bottom{number}", math.nan), values.get(f"table_top{number}", math.nan)
+        if not axis[0] <= bottom <= top <= axis[-1]:
+            raise DriverError(f"{title}: node {node} spans {bottom!r} to {top!r} V, outside its table's "
+                              f"{axis[0]:.4f} to {axis[-1]:.4f} V")
+
+
 def play(model: Model, model_file: Path, load: Load, edge: str, wire: Wire, netlists: Path, folder: Path,
          solver: bool) -> list[Playback]:
     """One load and output edge: the transistors, then both models in ngspice, and in the solver if asked."""
@@ -354,12 +364,7 @@ def play(model: Model, model_file: Path, load: Load, edge: str, wire: Wire, netl
     start = " ".join(f"v({node})={mna.text_number(level)}" for node, level in zip(stage_nodes, model.edges[edge].levels))
     found, values = run_deck(title, includes, circuit, model_probes, extra, stop, corner, models, folder / "models",
                              waves=True, initial=f".ic {start}")
-    for number, (node, stage) in enumerate(zip(stage_nodes, model.stages)):
-        axis = stage.table.second
-        bottom, top = values.get(f"table_bottom{number}", math.nan), values.get(f"table_top{number}", math.nan)
-        if not axis[0] <= bottom <= top <= axis[-1]:
-            raise DriverError(f"{title}: node {node} spans {bottom!r} to {top!r} V, outside its table's "
-                              f"{axis[0]:.4f} to {axis[-1]:.4f} V")
+    check_spans(title, model, stage_nodes, values)
 
     # The own solver, with the receiver as its input capacitance
     solved = {}
@@ -453,7 +458,7 @@ def report(corner: str, models: list[Model], wire: Wire, results: list[Playback]
             lines.append(f"  output {edge}: " + "; ".join(
                 f"{stage.output} to ground {ground * 1e15:.3f} fF, from {stage.control.node} {miller * 1e15:.3f} fF"
                 + (f" and a feedthrough of {feed * 1e15:.3f} fF" if feed else "")
-                + f", fit residual {residual:.2%} of the peak current"
+                + f", fit residual {residual:.2%} of the largest charging current"
                 for stage, ground, miller, feed, residual
                 in zip(model.stages, item.ground, item.miller, item.feed, item.residual)))
             for load in LUMPED:

@@ -2,7 +2,7 @@
 
 jiskin gives timing engineers wire models that keep what DC RC timing drops. Long sky130 global and clock wires are timed as RC, so skin, proximity and ground-plane eddy currents never reach the delay. jiskin computes R(f) and L(f) of sky130 lines over a ground plane, fits a piecewise series-impedance model, turns it into a passive RL ladder, and shows the effect on the delay of sky130_fd_sc_hd drivers through Liberty, SPEF, SDF and OpenSTA.
 
-Today jiskin characterises sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__clkbuf_4 at the tt corner from our own ngspice runs into Liberty. It also reads the sky130A metal stack from the kit, solves the reference R(f) and L(f) of three line cases at tt, ss and ff with its own filament solver (`doc/filament.rst`), fits the reference paper's piecewise series-impedance model to them (`doc/model.rst`), and turns each written model into a positive RL Foster ladder whose line is checked in ngspice and against the exact line (`doc/ladder.rst`). Its own MNA transient solver runs a fixed list of linear decks, and ngspice runs the same netlists as the reference (`doc/solver.rst`). Each of the two cells has a table current source model and a Thevenin baseline at tt, ss and ff, built from our own ngspice runs of the extracted netlist and played back in ngspice against the transistors (`doc/driver.rst`). Everything else of the design is listed in `signoff/pending`.
+Today jiskin characterises sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__clkbuf_4 at the tt corner from our own ngspice runs into Liberty. It also reads the sky130A metal stack from the kit, solves the reference R(f) and L(f) of three line cases at tt, ss and ff with its own filament solver (`doc/filament.rst`), fits the reference paper's piecewise series-impedance model to them (`doc/model.rst`), and turns each written model into a positive RL Foster ladder whose line is checked in ngspice and against the exact line (`doc/ladder.rst`). Its own MNA transient solver runs a fixed list of linear decks, and ngspice runs the same netlists as the reference (`doc/solver.rst`). Each of the two cells has a table model, a current source for each stage of the cell chained from its input pin, and a Thevenin baseline at tt, ss and ff, built from our own ngspice runs of the extracted netlist and played back in ngspice against the transistors into lumped loads from 5 fF to 1.5 pF and lines of 1 to 5 mm (`doc/driver.rst`). Everything else of the design is listed in `signoff/pending`.
 
 ## Commands
 
