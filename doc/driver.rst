@@ -400,12 +400,21 @@ here from the run of section Results.
   recorded transistor run by an ``.ic`` line.
 
 The bench, ``jiskin driver --bench``, builds both models afresh at the corner
-that signoff names and plays them back in ngspice alone. It prints
-``playback_excess`` for each of the 84 points, with the Thevenin figure on the
-comment line above, and ends with a comment line for each cell and output
-edge that gives its worst excess and the load where it falls. Its models and
-its report go under the run folder, so the files of ``make driver`` stay as
-they were.
+that signoff names and plays back the table model alone, in ngspice alone. It
+prints ``playback_excess`` for each of the 84 points, with the transistor and
+model figures on the comment line above, and ends with a comment line for
+each cell and output edge that gives its worst excess and the load where it
+falls. Its models and its report go under the run folder, so the files of
+``make driver`` stay as they were.
+
+* The bench leaves out the Thevenin baseline, which no row gates. On a line
+  its effective capacitance takes up to 30 runs of the own solver, 8.7 s of
+  the 11.4 s of clkbuf_4's rise on 5 mm at ss, so the bench at ss took 47 s
+  on two cores without it against 93 s with it.
+* ngspice steps the two circuits of a deck together, so the table model's
+  figures move a little when the baseline leaves its deck. At ss the bench's
+  worst per cell and edge lie within 0.001 of the bound of those of the run
+  of section Results.
 
 Results
 ~~~~~~~

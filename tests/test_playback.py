@@ -489,3 +489,15 @@ def test_stage_node_against_its_table_axis(bottom, top, fails):
             playback.check_spans("spans", model, nodes, values)
     else:
         playback.check_spans("spans", model, nodes, values)
+
+
+# Bench without the baseline
+
+def test_bench_and_report_take_points_without_the_thevenin_baseline():
+    transistor, table = Timing(100 * PS, 40 * PS), Timing(101 * PS, 41 * PS)
+    point = Playback("inv_2", "rise", "5fF", "out", transistor, table, None)
+    text = playback.bench_text([point], "tt")
+    assert "playback_excess = 0.5000" in text.splitlines()
+    assert "Thevenin" not in text
+    assert playback.worst([point], "thevenin") == (-math.inf, None)
+    assert playback.worst([point], "table")[0] == pytest.approx(0.5, rel=1e-9)

@@ -117,7 +117,7 @@ class Playback:
     probe: str
     transistor: Timing
     table: Timing
-    thevenin: Timing
+    thevenin: Timing | None
     table_solver: Timing | None = None
     thevenin_solver: Timing | None = None
     table_complete: bool = True
@@ -310,8 +310,9 @@ def check_spans(title: str, model: Model, nodes: list[str], values: dict) -> Non
 
 
 def play(model: Model, model_file: Path, load: Load, edge: str, wire: Wire, netlists: Path, folder: Path,
-         solver: bool) -> list[Playback]:
-    """One load and output edge: the transistors, then both models in ngspice, and in the solver if asked."""
+         full: bool) -> list[Playback]:
+    """One load and output edge: the transistors, then the table model in ngspice. A full run adds the Thevenin
+    baseline in ngspice, and both models in the own solver."""
     corner = find_corner(model.corner)
     cell = find_cell(model.cell)
     arc = model.arc
@@ -344,17 +345,19 @@ def play(model: Model, model_file: Path, load: Load, edge: str, wire: Wire, netl
                                  stop, corner, models, folder / "transistors")
     settled_levels(title, transistor_probes, values, edge, corner.vdd)
 
-    # Both models in one deck, each on its own copy of the load
-    source = source_for(model, edge, load, wire)
-    title = f"{cell.name} output {edge} into {load.name} at {corner.name}, table model and Thevenin baseline"
+    # The models in one deck, each on its own copy of the load
+    title = f"{cell.name} output {edge} into {load.name} at {corner.name}, table model" + (
+        " and Thevenin baseline" if full else "")
     circuit = [f"vin_table in_table 0 {wave.text()}", f"xmodel_table in_table out_table {model.subcircuit(edge)}"]
     circuit += load_lines("_table")
-    circuit.append(f"xmodel_thevenin out_thevenin {model.subcircuit(edge, 'thevenin')} "
-                   f"start={mna.text_number(absolute_start(source))} ramp={mna.text_number(source.ramp)} "
-                   f"r={mna.text_number(source.resistance)}")
-    circuit += load_lines("_thevenin")
-    model_probes = (probes(load, edge, corner.vdd, "_table", "table_")
-                    + probes(load, edge, corner.vdd, "_thevenin", "thevenin_"))
+    model_probes = probes(load, edge, corner.vdd, "_table", "table_")
+    if full:
+        source = source_for(model, edge, load, wire)
+        circuit.append(f"xmodel_thevenin out_thevenin {model.subcircuit(edge, 'thevenin')} "
+                       f"start={mna.text_number(absolute_start(source))} ramp={mna.text_number(source.ramp)} "
+                       f"r={mna.text_number(source.resistance)}")
+        circuit += load_lines("_thevenin")
+        model_probes += probes(load, edge, corner.vdd, "_thevenin", "thevenin_")
     stage_nodes = [f"xmodel_table.{node}" for node in model.internal] + ["out_table"]
     extra = [line for number, node in enumerate(stage_nodes)
              for line in (f"meas tran table_top{number} max v({node})", f"meas tran table_bottom{number} min v({node})")]
@@ -368,7 +371,7 @@ def play(model: Model, model_file: Path, load: Load, edge: str, wire: Wire, netl
 
     # The own solver, with the receiver as its input capacitance
     solved = {}
-    if solver:
+    if full:
         for kind, netlist, end in (("table", table_netlist(model, edge, load, wire), stop),
                                    ("thevenin", *thevenin_netlist(model, edge, load, wire, source, "playback"))):
             result = mna.transient(netlist, max(end, stop))
@@ -378,11 +381,12 @@ def play(model: Model, model_file: Path, load: Load, edge: str, wire: Wire, netl
     results = []
     for probe in transistor_probes:
         name = probe.name
-        table, baseline = found[(f"table_{name}", 1)], found[(f"thevenin_{name}", 1)]
+        table, baseline = found[(f"table_{name}", 1)], found.get((f"thevenin_{name}", 1))
         results.append(Playback(
-            model.short, edge, load.name, name, reference[(name, 1)].timing, table.timing, baseline.timing,
-            solved.get(("table", name)), solved.get(("thevenin", name)), table.complete, baseline.complete,
-            table.delay_exact, baseline.delay_exact))
+            model.short, edge, load.name, name, reference[(name, 1)].timing, table.timing,
+            None if baseline is None else baseline.timing, solved.get(("table", name)),
+            solved.get(("thevenin", name)), table.complete, baseline is None or baseline.complete,
+            table.delay_exact, baseline is not None and baseline.delay_exact))
     return results
 
 
@@ -402,8 +406,8 @@ def models_at(corner: str, cells, netlists: Path, run_folder: Path, pool) -> lis
 
 
 def play_all(models: list[Model], files: dict, wire: Wire, netlists: Path, run_folder: Path, pool,
-             solver: bool) -> list[Playback]:
-    jobs = [pool.submit(_play_job, (model, files[model.stem], load, edge, wire, netlists, run_folder, solver))
+             full: bool) -> list[Playback]:
+    jobs = [pool.submit(_play_job, (model, files[model.stem], load, edge, wire, netlists, run_folder, full))
             for model in models for load in LOADS for edge in ("rise", "fall")]
     return [item for job in jobs for item in job.result()]
 
@@ -488,7 +492,7 @@ def report(corner: str, models: list[Model], wire: Wire, results: list[Playback]
 
 
 def stage(corner: str, cells, netlists: Path, out: Path, report_folder: Path, run_folder: Path, jobs: int | None,
-          solver: bool) -> list[Playback]:
+          full: bool) -> list[Playback]:
     with ProcessPoolExecutor(max_workers=jobs or workers()) as pool:
         built = models_at(corner, cells, netlists, run_folder / corner, pool)
         # Play back the models as read from their files, so that what is judged is what was written
@@ -498,7 +502,7 @@ def stage(corner: str, cells, netlists: Path, out: Path, report_folder: Path, ru
             files[model.stem] = spice
             played.append(read_model(path))
         line = wire(corner, netlists, run_folder / corner)
-        results = play_all(played, files, line, netlists, run_folder / corner, pool, solver)
+        results = play_all(played, files, line, netlists, run_folder / corner, pool, full)
     report_folder.mkdir(parents=True, exist_ok=True)
     (report_folder / f"driver_{corner}.txt").write_text(report(corner, played, line, results))
     return results
@@ -512,7 +516,7 @@ def run(corners: list[str], cells, netlists: Path, out: Path, report_folder: Pat
         jobs: int | None) -> int:
     try:
         for corner in corners:
-            stage(corner, cells, netlists, out, report_folder, run_folder, jobs, solver=True)
+            stage(corner, cells, netlists, out, report_folder, run_folder, jobs, full=True)
             print(f"wrote {out}/*_{corner}.json, their subcircuits and {report_folder}/driver_{corner}.txt")
     except ERRORS as error:
         print(f"jiskin driver: {error}", file=sys.stderr)
@@ -525,24 +529,26 @@ def bench_text(results: list[Playback], corner: str) -> str:
     for result in results:
         value, which = result.excess("table")
         lines.append(f"# {result.cell} output {result.edge} into {result.load} at {result.probe}, {corner}: transistors "
-                     f"{describe(result.transistor)}, table model {_excess_text(result, 'table')}; Thevenin "
-                     f"{_excess_text(result, 'thevenin')} (reported)")
+                     f"{describe(result.transistor)}, table model {_excess_text(result, 'table')}")
         lines.append(f"playback_excess = {value:.4f}")
     lines.extend(f"# {line}" for line in worst_lines(results, corner))
     return "\n".join(lines) + "\n"
 
 
 def bench(run_folder: Path, netlists: Path, jobs: int | None) -> int:
-    """jiskin driver --bench: build both models at signoff's corner afresh and play them back in ngspice.
+    """jiskin driver --bench: build both models at signoff's corner afresh and play back the table models in
+    ngspice, the gated figure alone.
 
-    The models, the report and the ngspice runs go under the bench folder of the run folder, so that the
-    stage's own files stay as make wrote them.
+    The Thevenin baseline is left out, since its effective capacitance on a line takes up to 30 solver runs,
+    three quarters of such a point's time, for a figure that no row gates. The models, the report and the
+    ngspice runs go under the bench folder of the run folder, so that the stage's own files stay as make
+    wrote them.
     """
     try:
         conditions = rl.signoff_conditions()
         corner = find_corner(conditions.corner)
         folder = run_folder / "bench"
-        results = stage(corner.name, CELLS, netlists, folder / "models", folder, folder, jobs, solver=False)
+        results = stage(corner.name, CELLS, netlists, folder / "models", folder, folder, jobs, full=False)
     except ERRORS as error:
         print(f"jiskin driver --bench: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ Today jiskin characterises sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__clkbuf_4 
 | `make fit` | fits the piecewise model of every case at every corner to the solver's CSV files, and writes `build/fit/CASE_CORNER.json` for each model that meets its gates, a plot of each, and `build/report/fit_CORNER.txt` |
 | `make ladder` | synthesises the Foster ladder of every written model at every corner, and writes `build/ladder/CASE_CORNER.json`, a SPICE subcircuit of a 1 mm segment, a plot, and `build/report/ladder_CORNER.txt` with the line points run in ngspice and in the exact line |
 | `make solver` | runs the solver's deck list on the written m5w4 ladder at tt in ngspice, at the reference step and at half of it, and in the own solver, and writes `build/solver/solver.json` and `build/report/solver.txt` |
-| `make driver` | builds the table current source and Thevenin models of inv_2 and clkbuf_4 at tt, ss and ff, writes `build/driver/CELL_ARC_CORNER.json` and a SPICE subcircuit of each, plays them back in ngspice against the transistors and in the own solver, and writes `build/report/driver_CORNER.txt` |
+| `make driver` | builds the chained table models and the Thevenin baselines of inv_2 and clkbuf_4 at tt, ss and ff, writes `build/driver/CELL_ARC_CORNER.json` and a SPICE subcircuit of each, plays them back in ngspice against the transistors and in the own solver, and writes `build/report/driver_CORNER.txt` |
 | `make test` | does the set-up, runs pytest, characterises afresh, runs `signoff run signoff/jiskin.toml` once and prints `signoff/pending` |
 
 `make test` fails when signoff ends in FAIL or ERROR, and when the pending list breaks the rule that a built gate never stands on it. CI runs `.ci/run`, which installs what it uses and calls `make test` with an empty HOME.
