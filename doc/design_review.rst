@@ -227,7 +227,9 @@ Findings of the design review of the architecture
        note that of a run with the ladder bench and its fault added
        (21 min 30 s), the solver note that of a run with the solver bench
        and its fault added (23 min 13 s), and the driver note that of a run
-       with the driver bench and its fault added (26 min 8 s). The bench
+       with the driver bench and its fault added (26 min 8 s) and of one with
+       the chained driver models and the longer playback load list
+       (47 min 6 s). The bench
        part of the budget
        belongs to the Bench stage, and its timed run stands on the pending
        list until it exists.

@@ -380,8 +380,9 @@ here from the run of section Results.
   slew is 100 ps.
 * The transistor run is the extracted cell into the load. On a line the
   receiver is the extracted inv_2, so ngspice runs transistors at the far end
-  in both runs. The second ngspice run holds the table model and the Thevenin
-  baseline, each on its own copy of the load and the receiver.
+  in both runs. The second ngspice run holds the table model and, in
+  ``make driver``, the Thevenin baseline, each on its own copy of the load and
+  the receiver.
 * Delay runs from the input's 50% time to the probe's 50% crossing, and slew
   from its 20% to its 80% crossing. The excess is the model's difference from
   the transistors over 5% of the transistor figure or 2 ps, whichever is
@@ -697,19 +698,24 @@ Each stage's output starts at the level of the recorded transistor run by an
 ``.ic`` line, so that ngspice's operating point does not hunt over a table
 that may be wrong.
 
-In the run inside CI on commit f2a3920, the entry was caught by
-``driver_playback`` at 718.58 at ff, with all 108 values over the bound,
-from 108.13 up.
+In the run inside CI on commit 3d64da9, the entry was caught by
+``driver_playback`` at 771.62 at ff, with all 252 values over the bound,
+from 112.9 up. The clean run of the row there gave 0.7423 at ff.
 
 Cost in CI
 ----------
 
-``.ci/run`` on a clean clone of commit f2a3920, pinned to two cores with
-``taskset``, took 26 min 8 s and ended SIGNOFF OPEN, with the spec benches at
-305 s and the fault entries at 314 s. The run of the solver step took
-23 min 13 s on commit feb64eb. The driver bench builds and plays back both
-models at three corners inside the spec check, and the ``driver_axes`` entry
-does it again in the patched copy.
+``.ci/run`` on a clean clone of commit 3d64da9, pinned to two cores with
+``taskset``, took 47 min 6 s and ended SIGNOFF OPEN. The spec benches took
+715 s and the fault entries 773 s, against 275 s and 288 s in the run of
+commit 973b088, which took 23 min 32 s. The driver bench builds and plays back
+both models at three corners inside the spec check, and the ``driver_axes``
+entry does it again in the patched copy, so the longer load list and the
+second stage count twice.
+
+Commit ddb740d then left the Thevenin baseline out of the bench (section
+Playback), which halved the bench at ss on two cores, from 93 s to 47 s. The
+whole CI run was not timed again for this note.
 
 Tests
 -----
