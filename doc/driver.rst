@@ -798,6 +798,10 @@ What was not run
   either simulator.
 * The table is judged at every point of the 192-step sweep. Between those
   points nothing is checked.
+* The playback is judged at its 16 loads. Between the lumped loads, 1.77
+  times apart, nothing is checked, and the worst of each cell and edge lies
+  at the lightest four, so a miss narrower than two neighbouring loads could
+  still hide there.
 * The lines are DC R plus C of m5w4 only. Ladder lines behind a driver belong
   to the wire bench.
 * The playback decks do not run again at half the step, as the decks of the

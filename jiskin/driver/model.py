@@ -517,8 +517,8 @@ class Stage:
 
 @dataclass(frozen=True)
 class EdgeModel:
-    """Capacitances of one output edge, by stage: from its output to ground, and from its control to its
-    output, with the level each output starts from."""
+    """One output edge, by stage: the capacitance to ground, the capacitor from the control, the feedthrough,
+    the level the output starts from and the residual of the fit."""
 
     edge: str
     ground: tuple

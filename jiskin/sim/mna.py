@@ -791,7 +791,7 @@ def _newton_point(system: System, start: np.ndarray, leak: float) -> np.ndarray:
 def _operating_point(title: str, system: System) -> np.ndarray:
     """DC solution at t = 0, by damped Newton on the whole system when it holds table sources.
 
-    Newton from 0 V can start in a table cell that is flat in the output voltage of a node that only
+    Newton from 0 V can fail, for instance from a table cell flat in the output voltage of a node that only
     capacitors hold otherwise, where the Jacobian is singular. Then, as SPICE does, it steps a conductance
     from every node to ground down from GMIN_STEPS[0] to none, each solution starting the next.
     """
