@@ -47,7 +47,7 @@ def test_lossless_line_behind_its_z0_delays_by_the_flight_time():
     # reads 66.7 ps, twice the L 60.8 ps, and a delay taken from the ramp's start 61.4 ps.
     point = Point("lc", 5e-3, 0.0, math.sqrt(4e-7 / 2e-10), 20 * PS)
     delay = line.timing(uniform(0.0, 4e-7), 2e-10, point).delay
-    assert delay == pytest.approx(5e-3 * math.sqrt(4e-7 * 2e-10), rel=0.01)
+    assert delay == pytest.approx(5e-3 * math.sqrt(4e-7 * 2e-10), rel=0.01, abs=0.0)
 
 
 # measure
@@ -211,3 +211,84 @@ def test_an_unsettled_response_fails():
     point = Point("slow", 10e-3, 0.0, 0.0, 20 * PS)
     with pytest.raises(LineError, match="slow: the far end has not settled"):
         line.timing(uniform(1e7, 0.0), 2e-10, point)
+
+
+# Near end and wire delay
+
+def pi_section(impedance, capacitance, point, f):
+    """V_near / V_source and V_far / V_source of one pi section by hand, for f above 0 Hz."""
+    s = 2j * np.pi * f
+    series = impedance(f) * point.length
+    half = s * capacitance * point.length / 2.0
+    far_admittance = half + s * point.load
+    near_admittance = half + 1.0 / (series + 1.0 / far_admittance)
+    near = 1.0 / (1.0 + point.source_ohms * near_admittance)
+    return near, near / (1.0 + series * far_admittance)
+
+
+@pytest.mark.parametrize("end, which", [("near", 0), ("far", 1)])
+def test_one_pi_section_by_hand(end, which):
+    point = line.POINTS[1]
+    f = np.array([1e8, 1e9, 1e10, 4e10])
+    found = line.sectioned(M5W4.z, M5W4_C, point, 1, f, end=end)
+    assert found == pytest.approx(pi_section(M5W4.z, M5W4_C, point, f)[which], rel=1e-12, abs=0.0)
+    assert line.sectioned(M5W4.z, M5W4_C, point, 1, [0.0], end=end)[0] == 1.0
+
+
+def test_many_sections_meet_the_distributed_near_end():
+    point = line.POINTS[1]
+    exact = line.distributed(M5W4.z, M5W4_C, point, F, end="near")
+    assert exact[0] == 1.0
+    assert np.max(np.abs(line.sectioned(M5W4.z, M5W4_C, point, 2048, F, end="near") - exact)) < 1e-5
+
+
+@pytest.mark.parametrize("form", ["distributed", "sectioned"])
+@pytest.mark.parametrize("end", ["middle", "Far", None])
+def test_a_bad_end_fails(form, end):
+    point = line.POINTS[1]
+    with pytest.raises(LineError, match="not 'far' or 'near'"):
+        if form == "distributed":
+            line.distributed(M5W4.z, M5W4_C, point, F, end=end)
+        else:
+            line.sectioned(M5W4.z, M5W4_C, point, 4, F, end=end)
+
+
+# 41.4 ohm and 0.934 pF of m5w4 into 5 fF, behind 2 kohm and a 1 ns ramp, which are slow beside the line
+SLOW = Point("slow", 5e-3, 5e-15, 2000.0, 1000 * PS)
+RC_R0, RC_C = 8.28e3, 0.1868e-9
+
+
+def test_rc_wire_delay_behind_a_slow_source_is_elmore():
+    elmore = RC_R0 * SLOW.length * (RC_C * SLOW.length / 2.0 + SLOW.load)
+    delay, _ = line.wire_delay(Ladder(RC_R0, 0.0).z, RC_C, SLOW)
+
+    # pytest.approx adds 1e-12 to any tolerance unless abs is given, five times the 1% here
+    assert delay == pytest.approx(elmore, rel=0.01, abs=0.0)
+
+    doubled, _ = line.wire_delay(Ladder(RC_R0, 0.0).z, 2.0 * RC_C, SLOW)
+    assert doubled != pytest.approx(elmore, rel=0.01, abs=0.0)
+
+
+def test_wire_section_count_meets_its_share():
+    point = line.POINTS[1]
+    count, change = line.wire_section_count(M5W4.z, M5W4_C, point, 0.01, 64)
+    exact, samples = line.wire_delay(M5W4.z, M5W4_C, point)
+    found, _ = line.wire_delay(M5W4.z, M5W4_C, point, count, samples)
+
+    assert count & (count - 1) == 0
+    assert found / exact - 1.0 == pytest.approx(change, abs=1e-12)
+    assert abs(change) <= 0.01
+
+    # 4 sections, 0.53% off; 2 miss
+    missed, _ = line.wire_delay(M5W4.z, M5W4_C, point, count // 2, samples)
+    assert abs(missed / exact - 1.0) > 0.01
+
+
+@pytest.mark.parametrize("share, most, message", [
+    (0.0, 64, "share 0.0"),
+    (1.0, 64, "share 1.0"),
+    (0.01, 0, "most is 0"),
+])
+def test_wire_section_count_refuses_a_bad_limit(share, most, message):
+    with pytest.raises(LineError, match=message):
+        line.wire_section_count(M5W4.z, M5W4_C, line.POINTS[1], share, most)

@@ -111,12 +111,20 @@ def _propagation(zy: np.ndarray) -> np.ndarray:
     return np.where(flip, -gamma, gamma)
 
 
-def distributed(impedance, capacitance, point: Point, f) -> np.ndarray:
-    """V_far / V_source of the uniform line between point.source_ohms and point.load at the frequencies f in Hz.
+def _end(end: str) -> str:
+    if end not in ("far", "near"):
+        raise LineError(f"end is {end!r}, not 'far' or 'near'")
+    return end
+
+
+def distributed(impedance, capacitance, point: Point, f, end: str = "far") -> np.ndarray:
+    """V_far / V_source of the uniform line between point.source_ohms and point.load at the frequencies f in Hz,
+    or V_near / V_source with end="near".
 
     The ABCD terms are written in u = exp(-2 gamma len), with Re gamma at least zero, so no
     cosh or sinh is formed and nothing overflows at high f.
     """
+    end = _end(end)
     f = _frequencies(f)
     capacitance = _capacitance(capacitance)
     z = _series(impedance, f)
@@ -136,6 +144,9 @@ def distributed(impedance, capacitance, point: Point, f) -> np.ndarray:
     twice = ((2.0 - one_minus_u) * (1.0 + point.source_ohms * load)
              + one_minus_u * gamma * point.load / capacitance
              + point.source_ohms * y * ratio)
+    if end == "near":
+        # Twice A + B Y_L, times exp(-gamma len), over the same denominator
+        return ((2.0 - one_minus_u) + one_minus_u * gamma * point.load / capacitance) / twice
     return 2.0 * np.exp(-gamma * length) / twice
 
 
@@ -162,8 +173,10 @@ def _power(matrix: np.ndarray, count: int) -> tuple[np.ndarray, np.ndarray]:
     return result, result_scale
 
 
-def sectioned(impedance, capacitance, point: Point, sections: int, f) -> np.ndarray:
-    """V_far / V_source of sections equal pi sections (C len/2N, Z len/N, C len/2N) at the frequencies f in Hz."""
+def sectioned(impedance, capacitance, point: Point, sections: int, f, end: str = "far") -> np.ndarray:
+    """V_far / V_source of sections equal pi sections (C len/2N, Z len/N, C len/2N) at the frequencies f in Hz,
+    or V_near / V_source with end="near"."""
+    end = _end(end)
     f = _frequencies(f)
     capacitance = _capacitance(capacitance)
     sections = _count(sections, "sections")
@@ -189,6 +202,8 @@ def sectioned(impedance, capacitance, point: Point, sections: int, f) -> np.ndar
                    + point.source_ohms * (whole[..., 1, 0] + whole[..., 1, 1] * load))
 
     # At 0 Hz the cascade is the series R alone, and the scaling leaves a rounding error on 1
+    if end == "near":
+        return np.where(f == 0.0, 1.0, (whole[..., 0, 0] + whole[..., 0, 1] * load) / denominator)
     return np.where(f == 0.0, 1.0, np.exp(-scale) / denominator)
 
 
@@ -371,6 +386,44 @@ def section_count(impedance, capacitance, point: Point, share=5e-4, most=1024) -
         sections *= 2
 
     return settled(changes, share, point.name)
+
+
+def wire_delay(impedance, capacitance, point: Point, sections=None, samples: int = WINDOW) -> tuple[float, int]:
+    """Far-end 50% time less near-end 50% time of the line behind the point's source, and the window used."""
+    capacitance = _capacitance(capacitance)
+    if sections is not None:
+        sections = _count(sections, "sections")
+
+    def transfer(end):
+        if sections is None:
+            return lambda f: distributed(impedance, capacitance, point, f, end)
+        return lambda f: sectioned(impedance, capacitance, point, sections, f, end)
+
+    t, far = _response(transfer("far"), point, samples)
+    t_near, near = _response(transfer("near"), point, t.size)
+    if t_near.size != t.size:
+        raise LineError(f"point {point.name}: the near end needs a longer window than the far end")
+    return measure(t, far, point).delay - measure(t, near, point).delay, t.size
+
+
+def wire_section_count(impedance, capacitance, point: Point, share: float, most: int) -> tuple[int, float]:
+    """The least power of two from which every power of two up to most puts the wire delay within share of
+    the distributed line's, and the relative change of the wire delay there."""
+    if not (_real(share) and 0.0 < share < 1.0):
+        raise LineError(f"share {share!r} is not a number between 0 and 1")
+    most = _count(most, "most")
+    exact, samples = wire_delay(impedance, capacitance, point)
+    if not exact > 0.0:
+        raise LineError(f"point {point.name}: the distributed line's wire delay is {exact!r} s, not positive")
+    changes = []
+    sections = 1
+    while sections <= most:
+        found, _ = wire_delay(impedance, capacitance, point, sections, samples)
+        change = (found - exact) / exact
+        changes.append((sections, change, change))
+        sections *= 2
+    count, change, _ = settled(changes, share, point.name)
+    return count, change
 
 
 def settled(changes: list, share: float, name: str) -> tuple[int, float, float]:

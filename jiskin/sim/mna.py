@@ -1,3 +1,4 @@
+import bisect
 import math
 import re
 from dataclasses import dataclass, field
@@ -840,12 +841,44 @@ class Result:
         return self.waves[node]
 
 
-def transient(netlist: Netlist, stop: float, nodes=None, limits: Limits | None = None) -> Result:
-    """Trapezoidal transient from the DC point at t = 0 to stop, recording the probes' nodes and any others given."""
+def step_plan(title: str, plan, stop: float) -> list[tuple[float, float]]:
+    """Checked (start, largest step) pieces, the first from t = 0, their starts rising and inside the run."""
+    try:
+        plan = list(plan)
+    except TypeError:
+        raise MnaError(f"{title}: step plan {plan!r} is not a list of pieces") from None
+    pieces = []
+    for number, piece in enumerate(plan):
+        try:
+            start, largest = piece
+        except (TypeError, ValueError):
+            raise MnaError(f"{title}: step plan piece {piece!r} is not a start and a largest step") from None
+        start = _value(f"{title}: step plan start", start)
+        largest = _value(f"{title}: step plan largest step", largest)
+        if largest <= 0.0:
+            raise MnaError(f"{title}: step plan piece from {start!r} s has a largest step of {largest!r} s")
+        if number == 0 and start != 0.0:
+            raise MnaError(f"{title}: a step plan starts at t = 0, not at {start!r} s")
+        if pieces and not pieces[-1][0] < start < stop:
+            raise MnaError(f"{title}: step plan start {start!r} s does not lie after {pieces[-1][0]!r} s "
+                           f"and before the stop at {stop!r} s")
+        pieces.append((start, largest))
+    if not pieces:
+        raise MnaError(f"{title}: an empty step plan")
+    return pieces
+
+
+def transient(netlist: Netlist, stop: float, nodes=None, limits: Limits | None = None, plan=None) -> Result:
+    """Trapezoidal transient from the DC point at t = 0 to stop, recording the probes' nodes and any others given.
+
+    The largest step is a fiftieth of the shortest source edge, or follows plan, a list of (start, largest
+    step) pieces from t = 0 on. Each piece's start is a corner of the run, where the step starts afresh.
+    """
     limits = limits or Limits()
     stop = _value("stop time", stop)
     if stop <= 0.0:
         raise MnaError(f"{netlist.title}: stop time {stop!r} s is not positive")
+    pieces = [(0.0, netlist.largest_step())] if plan is None else step_plan(netlist.title, plan, stop)
     system = assemble(netlist)
     recorded = list(dict.fromkeys([probe.node for probe in netlist.probes] + list(nodes or [])))
     for node in recorded:
@@ -853,9 +886,10 @@ def transient(netlist: Netlist, stop: float, nodes=None, limits: Limits | None =
             raise MnaError(f"{netlist.title}: no node {node} to record")
     where = np.array([system.index[node] for node in recorded], dtype=int)
 
-    largest = netlist.largest_step()
+    starts = [start for start, _ in pieces]
+    largest = pieces[0][1]
     restart = largest * 2.0 ** -RESTART_HALVINGS
-    corners = [time for time in netlist.corners() if time < stop] + [stop]
+    corners = sorted({time for time in netlist.corners() + starts[1:] if time < stop}) + [stop]
     cache = {}
     factorisations = 0
 
@@ -957,8 +991,9 @@ def transient(netlist: Netlist, stop: float, nodes=None, limits: Limits | None =
         if time >= target:
             corner = min(corner + 1, len(corners) - 1)
             if time < stop:
+                largest = pieces[bisect.bisect_right(starts, time * (1.0 + 1e-12)) - 1][1]
                 euler = EULER_STEPS
-                step = restart
+                step = largest * 2.0 ** -RESTART_HALVINGS
                 history = [(time, x[system.states].copy())]
                 continue
         if euler > 0:
