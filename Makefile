@@ -10,7 +10,7 @@ CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__clkbuf_4
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/jiskin_$(corner).lib)
 # Keep the two stages apart, so that a change to the wire code does not characterise afresh
-WIRE_DECKS := decks/mna_tran.sp decks/segment_ac.sp $(wildcard decks/driver_*.sp)
+WIRE_DECKS := decks/mna_tran.sp decks/segment_ac.sp decks/bench.sp $(wildcard decks/driver_*.sp)
 CHAR_SOURCES := jiskin/cli.py jiskin/kit.py $(addprefix jiskin/common/,corners.py ngspice.py deck.py bounds.py pool.py) \
 	$(filter-out $(WIRE_DECKS),$(wildcard jiskin/char/*.py decks/*.sp))
 RL_SOURCES := jiskin/cli.py jiskin/kit.py jiskin/plots.py jiskin/common/corners.py jiskin/common/pool.py \
@@ -23,16 +23,19 @@ LADDER_SOURCES := $(FIT_SOURCES) $(addprefix jiskin/common/,deck.py ngspice.py m
 SOLVER_SOURCES := $(LADDER_SOURCES) jiskin/ladder/solver.py
 DRIVER_SOURCES := $(LADDER_SOURCES) $(CHAR_SOURCES) $(addprefix jiskin/driver/,model.py thevenin.py playback.py) \
 	$(wildcard decks/driver_*.sp)
+BENCH_SOURCES := $(DRIVER_SOURCES) jiskin/plots.py $(addprefix jiskin/bench/,point.py shift.py stage.py) decks/bench.sp
 
 RL_CORNERS := tt ss ff
 RL_REPORTS := $(RL_CORNERS:%=build/report/rl_%.txt)
 FIT_REPORTS := $(RL_CORNERS:%=build/report/fit_%.txt)
 LADDER_REPORTS := $(RL_CORNERS:%=build/report/ladder_%.txt)
 DRIVER_REPORTS := $(RL_CORNERS:%=build/report/driver_%.txt)
+BENCH_REPORTS := $(RL_CORNERS:%=build/report/bench_%.txt)
+SHIFT_REPORTS := $(RL_CORNERS:%=build/report/shift_%.txt)
 
-.PHONY: all venv netlists lib stack rl fit ladder solver driver test signoff pending clean
+.PHONY: all venv netlists lib stack rl fit ladder solver driver bench test signoff pending clean
 
-all: lib stack rl fit ladder solver driver
+all: lib stack rl fit ladder solver driver bench
 
 venv: $(BIN)/jiskin
 
@@ -90,6 +93,15 @@ driver: $(DRIVER_REPORTS)
 
 $(DRIVER_REPORTS) &: $(NETLISTS) $(DRIVER_SOURCES)
 	$(BIN)/jiskin driver --corner $(RL_CORNERS)
+
+# Each driver into each written ladder at 1 to 5 mm, and the three shift study points, at every corner
+bench: $(BENCH_REPORTS) $(SHIFT_REPORTS)
+
+$(BENCH_REPORTS) &: $(LADDER_REPORTS) $(DRIVER_REPORTS) $(BENCH_SOURCES)
+	$(BIN)/jiskin bench --corner $(RL_CORNERS)
+
+$(SHIFT_REPORTS) &: $(LADDER_REPORTS) $(BENCH_SOURCES)
+	$(BIN)/jiskin shift --corner $(RL_CORNERS)
 
 # Characterise afresh, then sign off once. signoff exits 0 on PASS and OPEN only.
 test: venv netlists

@@ -77,6 +77,24 @@ def driver(args) -> int:
                         Path(args.out), Path(args.report), Path(args.run), args.jobs)
 
 
+def bench(args) -> int:
+    from jiskin.bench import stage
+
+    if args.bench:
+        return stage.bench(Path(args.run), Path(args.netlists), Path(args.pending), args.jobs)
+    return stage.run(args.corner or ["tt"], Path(args.ladders), Path(args.drivers), Path(args.netlists),
+                     Path(args.out), Path(args.report), Path(args.run), Path(args.pending), args.jobs)
+
+
+def shift(args) -> int:
+    from jiskin.bench import stage
+
+    if args.bench:
+        return stage.shift_bench(Path(args.run), args.jobs)
+    return stage.shift_run(args.corner or ["tt"], Path(args.ladders), Path(args.out), Path(args.report),
+                           Path(args.run))
+
+
 def pending(args) -> int:
     from jiskin.pending import PendingError, check
 
@@ -175,6 +193,35 @@ def main(argv=None) -> int:
                          help="signoff bench: build both models at the corner in SIGNOFF_CORNER and print the "
                               "playback figures; the models and the report go under --run")
     command.set_defaults(handler=driver)
+
+    command = commands.add_parser("bench", help="run each driver into each written ladder, full and RC, in ngspice "
+                                                "and in the own solver")
+    command.add_argument("--corner", nargs="*", help="corners (default: tt)")
+    command.add_argument("--ladders", default="build/ladder", help="folder of the written CASE_CORNER.json ladders")
+    command.add_argument("--drivers", default="build/driver", help="folder of the written driver models")
+    command.add_argument("--netlists", default="build/extracted")
+    command.add_argument("--out", default="build/bench")
+    command.add_argument("--report", default="build/report")
+    command.add_argument("--run", default="build/run/bench", help="folder of the ngspice runs")
+    command.add_argument("--pending", default="signoff/pending", help="list that names the cases left out")
+    command.add_argument("--jobs", type=int, help="worker processes (default: one per core this process may use)")
+    command.add_argument("--bench", action="store_true",
+                         help="signoff bench: build the ladders and driver models at the corner in SIGNOFF_CORNER "
+                              "afresh and print the figures of the CI sample; the files go under --run")
+    command.set_defaults(handler=bench)
+
+    command = commands.add_parser("shift", help="run the three shift study points, full and RC, in ngspice and in "
+                                                "the own solver")
+    command.add_argument("--corner", nargs="*", help="corners (default: tt)")
+    command.add_argument("--ladders", default="build/ladder", help="folder of the written CASE_CORNER.json ladders")
+    command.add_argument("--out", default="build/bench")
+    command.add_argument("--report", default="build/report")
+    command.add_argument("--run", default="build/run/shift", help="folder of the ngspice runs")
+    command.add_argument("--jobs", type=int, help="filament solver processes (default: one per core this process may use)")
+    command.add_argument("--bench", action="store_true",
+                         help="signoff bench: synthesise the ladder at the corner in SIGNOFF_CORNER afresh and print "
+                              "the shift figures; the files go under --run")
+    command.set_defaults(handler=shift)
 
     command = commands.add_parser("pending", help="check the list of unmet figures against the gate rule and print it")
     command.add_argument("--pending", default="signoff/pending")

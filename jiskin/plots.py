@@ -1,8 +1,8 @@
 from pathlib import Path
 
 
-def resistance_and_inductance():
-    """A figure of R above L on one log frequency axis."""
+def stacked():
+    """A figure of two plots, one above the other, on one x axis."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -10,6 +10,11 @@ def resistance_and_inductance():
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 6.0))
     return figure, upper, lower
+
+
+def resistance_and_inductance():
+    """A figure of R above L on one log frequency axis."""
+    return stacked()
 
 
 def save(figure, upper, lower, title: str, path: Path, legend: bool = True) -> Path:

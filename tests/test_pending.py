@@ -20,8 +20,9 @@ def rows(*pairs):
 
 
 def test_project_list_keeps_the_gate_rule():
-    listed = check(ROOT / "signoff" / "pending", ROOT / "signoff" / "jiskin.toml")
-    assert any(row.key == "jiskin:spec:shift" for row in listed)
+    keys = {row.key for row in check(ROOT / "signoff" / "pending", ROOT / "signoff" / "jiskin.toml")}
+    assert "jiskin:spec:sta_path" in keys
+    assert not keys & {"jiskin:spec:bench_full", "jiskin:spec:shift"}
 
 
 def test_unbuilt_gate_may_stand():
@@ -125,12 +126,24 @@ def test_every_figure_is_unlisted_without_a_row():
     assert unlisted(["fit_r 1.275"], None) == ["fit_r 1.275"]
 
 
-def test_rows_of_unbuilt_benches_stay_unbuilt_and_the_playback_is_built():
+@pytest.mark.parametrize("row, bench", [("bench_full", "bench"), ("shift", "shift"), ("driver_playback", "driver")])
+def test_rows_of_built_benches_must_be_met(row, bench):
     config = read_config(ROOT / "signoff" / "jiskin.toml")
-    assert gate_problems(rows(("jiskin:spec:shift", "not built yet; no study points")), config, "jiskin") == []
-    assert gate_problems(rows(("jiskin:spec:bench_full", "not built yet; no wire bench")), config, "jiskin") == []
-    problems = gate_problems(rows(("jiskin:spec:driver_playback", "not built yet")), config, "jiskin")
-    assert "is a gate whose bench driver is built" in problems[0]
+    problems = gate_problems(rows((f"jiskin:spec:{row}", "not built yet")), config, "jiskin")
+    assert f"is a gate whose bench {bench} is built" in problems[0]
+
+
+def test_rows_of_unbuilt_benches_stay_unbuilt():
+    config = read_config(ROOT / "signoff" / "jiskin.toml")
+    assert gate_problems(rows(("jiskin:spec:sta_path", "not built yet; no OpenSTA run")), config, "jiskin") == []
+    assert gate_problems(rows(("jiskin:spec:sdf_wire", "not built yet; no SDF")), config, "jiskin") == []
+
+
+def test_sdf_wire_stands_only_while_the_wire_bench_leaves_it_unprinted(monkeypatch):
+    config = read_config(ROOT / "signoff" / "jiskin.toml")
+    listed = rows(("jiskin:spec:sdf_wire", "not built yet; no SDF"))
+    monkeypatch.setattr("jiskin.pending.UNPRINTED", {})
+    assert "is a gate whose bench bench is built" in gate_problems(listed, config, "jiskin")[0]
 
 
 def test_an_unprinted_figure_keeps_its_row_unbuilt(monkeypatch):
@@ -154,3 +167,31 @@ def test_driver_bench_prints_every_figure_but_the_unprinted_ones():
     wanted = {spec["figure"].split(".", 1)[1] for spec in config["spec"] if spec["figure"].startswith("driver.")}
     assert printed == wanted - UNPRINTED.get("driver", frozenset())
     assert describe(figure) in text
+
+
+def test_wire_and_shift_benches_print_every_figure_but_the_unprinted_ones():
+    from jiskin.bench import shift, stage
+    from jiskin.bench.point import SIMULATORS, WIRES, Figures, PointResult, Sections
+    from jiskin.common.measure import Timing
+    from jiskin.ladder import line
+    from jiskin.pending import UNPRINTED
+
+    figure = Timing(100e-12, 50e-12)
+    result = PointResult("m5w4", "tt", "inv_2", 5e-3, Sections(4, "time", 0.004), ("fall", "rise"))
+    result.figures = {(simulator, kind, edge): Figures(figure, figure)
+                      for simulator in SIMULATORS for kind in WIRES for edge in result.edges}
+    halving = {"m5w4": (result, (0.01e-12, "solver full output fall far delay"))}
+    doubling = {"m5w4": (result, (0.002, "output rise"))}
+    found = {"full": figure, "rc": figure}
+    texts = {
+        "bench": stage.bench_text("tt", {"m5eddy": "todo:fit:m5eddy/tt"}, [result], halving, doubling),
+        "shift": shift.bench_text([shift.ShiftPoint("m5w4", "tt", line.POINTS[1], 64, found, found, found)], "tt"),
+    }
+
+    config = read_config(ROOT / "signoff" / "jiskin.toml")
+    assert {"bench", "shift"} <= {bench["name"] for bench in config["bench"]}
+    for bench, text in texts.items():
+        printed = {row.split(" = ")[0] for row in text.splitlines() if not row.startswith("#")}
+        wanted = {spec["figure"].split(".", 1)[1] for spec in config["spec"]
+                  if spec["figure"].startswith(f"{bench}.")}
+        assert printed == wanted - UNPRINTED.get(bench, frozenset()), bench

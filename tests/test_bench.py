@@ -1,0 +1,415 @@
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from conftest import FIXTURES, ROUND_M5W4
+from jiskin.bench import point as points
+from jiskin.bench import stage
+from jiskin.bench.point import (SIMULATORS, WIRES, BenchError, Driver, Figures, PointResult, Sections, Wire,
+                                timing_excess)
+from jiskin.char.cells import cell
+from jiskin.common import ngspice
+from jiskin.common.measure import Timing
+from jiskin.driver.model import CELLS, DriverError, Model
+from jiskin.ladder import foster, line
+from jiskin.ladder.stage import StageError
+from jiskin.sim import mna
+from jiskin.wire import rl
+
+PS = 1e-12
+FF = 1e-15
+INV = cell("sky130_fd_sc_hd__inv_2")
+M5W4_C = 0.1868e-9
+
+# inv_2's pin A at tt, by the driver's output edge
+RECEIVER = {"rise": 4.69 * FF, "fall": 4.61 * FF}
+
+# Far end of each wire at the point, and the driver output under it
+FULL = Timing(100 * PS, 60 * PS)
+RC = Timing(90 * PS, 70 * PS)
+OUT = Timing(70 * PS, 50 * PS)
+
+
+def inv_driver(receiver=RECEIVER) -> Driver:
+    """inv_2 with no tables, which an ngspice deck of the transistors does not need."""
+    model = Model(INV.name, INV.arcs[0], "tt", 1.8, (), {})
+    netlist = FIXTURES / f"{INV.name}.spice"
+    return Driver(model, netlist, netlist, dict(receiver))
+
+
+def point_result(errors=None, case="m5w4", moves=None) -> PointResult:
+    """Hand figures of one point: the solver's full far end off ngspice's by (delay, slew) per edge, and any
+    figure moved by a (simulator, wire, edge, part, name) key."""
+    errors = errors or {}
+    moves = moves or {}
+    result = PointResult(case, "tt", "inv_2", 5e-3, Sections(4, "time", 0.004), ("fall", "rise"))
+    for simulator in SIMULATORS:
+        for kind in WIRES:
+            for edge in result.edges:
+                far = FULL if kind == "full" else RC
+                if simulator == "solver" and kind == "full":
+                    delay, slew = errors.get(edge, (0.0, 0.0))
+                    far = Timing(far.delay + delay, far.slew + slew)
+                parts = {"far": far, "out": OUT}
+                for part in parts:
+                    delay = moves.get((simulator, kind, edge, part, "delay"), 0.0)
+                    slew = moves.get((simulator, kind, edge, part, "slew"), 0.0)
+                    parts[part] = Timing(parts[part].delay + delay, parts[part].slew + slew)
+                result.figures[(simulator, kind, edge)] = Figures(**parts)
+    return result
+
+
+# Figures of a point
+
+def test_figures_by_hand():
+    result = point_result({"fall": (1 * PS, -2 * PS)})
+
+    # pytest.approx adds 1e-12 to any tolerance unless abs is given, a whole picosecond here
+    assert result.figure("ngspice", "full", "fall").wire_delay == pytest.approx(30 * PS, rel=1e-12, abs=0.0)
+    assert result.shift("ngspice", "fall").delay == pytest.approx(10 * PS, rel=1e-12, abs=0.0)
+    assert result.shift("ngspice", "fall").slew == pytest.approx(-10 * PS, rel=1e-12, abs=0.0)
+    assert result.shift("solver", "fall").delay == pytest.approx(11 * PS, rel=1e-12, abs=0.0)
+    assert result.shift("solver", "fall").slew == pytest.approx(-12 * PS, rel=1e-12, abs=0.0)
+
+
+def test_rc_wire_drops_every_inductance():
+    wire = Wire("m5w4", "tt", ROUND_M5W4, M5W4_C)
+    assert wire.ladder_of("full") is ROUND_M5W4
+    assert wire.ladder_of("rc") == foster.Ladder(ROUND_M5W4.r0, 0.0)
+
+
+def test_inverter_output_edges_follow_the_input():
+    assert inv_driver().output_edges() == ("fall", "rise")
+
+
+# Bound of bench_full: 5% of ngspice's figure or 2 ps
+
+@pytest.mark.parametrize("got, want, value, which", [
+    # 5% of 100 ps in delay; with got and want swapped the past case reads 0.97
+    (Timing(105.1 * PS, 60 * PS), FULL, 1.02, "delay"),
+    (Timing(104.9 * PS, 60 * PS), FULL, 0.98, "delay"),
+    (Timing(94.9 * PS, 60 * PS), FULL, 1.02, "delay"),
+    # 5% of 60 ps in slew
+    (Timing(100 * PS, 63.06 * PS), FULL, 1.02, "slew"),
+    (Timing(100 * PS, 62.94 * PS), FULL, 0.98, "slew"),
+    (Timing(100 * PS, 56.94 * PS), FULL, 1.02, "slew"),
+    # 2 ps floor over 5% of 20 ps and of 10 ps
+    (Timing(22.1 * PS, 10 * PS), Timing(20 * PS, 10 * PS), 1.05, "delay"),
+    (Timing(21.9 * PS, 10 * PS), Timing(20 * PS, 10 * PS), 0.95, "delay"),
+    (Timing(20 * PS, 12.1 * PS), Timing(20 * PS, 10 * PS), 1.05, "slew"),
+    (Timing(20 * PS, 7.9 * PS), Timing(20 * PS, 10 * PS), 1.05, "slew"),
+    (Timing(20 * PS, 11.9 * PS), Timing(20 * PS, 10 * PS), 0.95, "slew"),
+])
+def test_bench_full_bound_on_each_side(got, want, value, which):
+    found, name = timing_excess(got, want, points.SHARE, points.FLOOR)
+    assert found == pytest.approx(value, rel=1e-9)
+    assert name == which
+
+
+@pytest.mark.parametrize("got", [Timing(math.nan, 60 * PS), Timing(100 * PS, math.inf)])
+def test_a_figure_that_is_not_a_number_misses(got):
+    assert timing_excess(got, FULL, points.SHARE, points.FLOOR)[0] == math.inf
+
+
+@pytest.mark.parametrize("errors, wanted", [
+    ({"fall": (5.1 * PS, 0.0), "rise": (0.0, 2.7 * PS)}, (1.02, "delay", "fall")),
+    ({"fall": (0.0, 2.7 * PS), "rise": (5.1 * PS, 0.0)}, (1.02, "delay", "rise")),
+    ({"fall": (4.0 * PS, 0.0), "rise": (0.0, -3.3 * PS)}, (1.1, "slew", "rise")),
+    ({"fall": (0.0, -3.3 * PS), "rise": (4.0 * PS, 0.0)}, (1.1, "slew", "fall")),
+])
+def test_full_excess_takes_the_worse_edge(errors, wanted):
+    value, which, edge = point_result(errors).full_excess()
+    assert (round(value, 9), which, edge) == wanted
+
+
+def test_worst_takes_the_worst_point_in_either_order():
+    small = point_result({"fall": (1 * PS, 0.0)}, case="m5w4")
+    large = point_result({"rise": (0.0, 3.3 * PS)}, case="m4w16")
+    for results in ([small, large], [large, small]):
+        value, result, edge, which = stage.worst(results)
+        assert result is large
+        assert (edge, which) == ("rise", "slew")
+        assert value == pytest.approx(1.1, rel=1e-9)
+
+
+def test_worst_of_no_points():
+    assert stage.worst([]) == (-math.inf, None, "", "")
+
+
+# Halving both largest steps
+
+@pytest.mark.parametrize("first, second", [(0.05 * PS, 0.09 * PS), (0.09 * PS, 0.05 * PS)])
+def test_halving_change_takes_the_largest_move(first, second):
+    # A driver output's delay enters the wire delay alone, so each move names one figure
+    base = point_result()
+    halved = point_result(moves={("ngspice", "rc", "rise", "out", "delay"): first,
+                                 ("solver", "full", "fall", "out", "delay"): -second})
+    change, which = points.halving_change(base, halved)
+    assert change == pytest.approx(max(first, second), rel=1e-6, abs=0.0)
+    assert which == ("ngspice rc output rise wire delay" if first > second else "solver full output fall wire delay")
+
+
+def test_halving_change_sees_a_moved_shift():
+    # The full and RC far ends move apart, so the far-end figures and the shift move together
+    base = point_result()
+    halved = point_result(moves={("solver", "rc", "fall", "far", "slew"): 0.07 * PS})
+    change, which = points.halving_change(base, halved)
+    assert change == pytest.approx(0.07 * PS, rel=1e-6, abs=0.0)
+    assert which in ("solver rc output fall far slew", "solver output fall slew shift")
+
+
+def test_halving_change_counts_a_figure_that_is_not_a_number_as_an_infinite_move():
+    halved = point_result(moves={("ngspice", "full", "rise", "far", "slew"): math.nan})
+    assert points.halving_change(point_result(), halved)[0] == math.inf
+
+
+def test_halving_change_of_unmoved_figures_is_zero():
+    assert points.halving_change(point_result(), point_result())[0] == 0.0
+
+
+# Resolution of a shift
+
+@pytest.mark.parametrize("value, text", [
+    (0.79 * PS, "below resolution (+0.790 ps)"),
+    (-0.79 * PS, "below resolution (-0.790 ps)"),
+    (0.81 * PS, "+0.810 ps"),
+    (-0.81 * PS, "-0.810 ps"),
+])
+def test_shift_text_either_side_of_the_resolution(value, text):
+    assert points.below_resolution(value) == (abs(value) < 0.8 * PS)
+    assert points.shift_text(value) == text
+
+
+# Sections
+
+@pytest.mark.parametrize("receiver", [RECEIVER, {"rise": 4.61 * FF, "fall": 4.69 * FF}])
+def test_elmore_takes_the_larger_receiver(receiver):
+    # 41.4 ohm times 467 fF and 4.69 fF
+    wire = Wire("m5w4", "tt", ROUND_M5W4, M5W4_C)
+    delay = points.elmore_wire_delay(wire, inv_driver(receiver), 5e-3)
+    assert delay == pytest.approx(19.528e-12, rel=1e-4, abs=0.0)
+
+
+def settling_solver(wire, driver, length, count, edge, kinds):
+    """A solver whose wire delay moves 7.5%, 1.9% and 0.47% of itself from 1 to 2, 2 to 4 and 4 to 8 sections."""
+    far = Timing(OUT.delay + 20 * PS * (1.0 + 0.1 / count**2), OUT.slew)
+    return {"full": Figures(far, OUT)}, 1 * PS
+
+
+@pytest.mark.parametrize("half_line, rule", [(1.0e-12, "time"), (0.98e-12, "frequency")])
+def test_section_rule_either_side_of_the_step_error(monkeypatch, half_line, rule):
+    # 10 ohm into the half line and 10 fF gives an Elmore delay of 10.1 ps or 9.9 ps, whose 1% lies
+    # either side of ngspice's 0.1 ps step error
+    wire = Wire("flat", "tt", foster.Ladder(1e4, 0.0), 2.0 * half_line / 1e-3)
+    driver = inv_driver({"rise": 10 * FF, "fall": 10 * FF})
+    monkeypatch.setattr(points, "run_solver", settling_solver)
+    monkeypatch.setattr(points, "frequency_sections", lambda wire, driver, length: Sections(2, "frequency", 0.001))
+    assert points.choose_sections(wire, driver, 1e-3).rule == rule
+
+
+def test_time_rule_keeps_the_count_whose_doubling_moves_under_one_percent(monkeypatch):
+    monkeypatch.setattr(points, "run_solver", settling_solver)
+    sections = points.choose_sections(Wire("m5w4", "tt", ROUND_M5W4, M5W4_C), inv_driver(), 5e-3)
+    assert (sections.count, sections.rule) == (4, "time")
+    assert sections.change == pytest.approx(0.1 * (1 / 16 - 1 / 64) / (1 + 0.1 / 64), rel=1e-9)
+
+
+def test_time_rule_fails_when_the_count_never_settles(monkeypatch):
+    def solver(wire, driver, length, count, edge, kinds):
+        return {"full": Figures(Timing(OUT.delay + count * PS, OUT.slew), OUT)}, 1 * PS
+
+    monkeypatch.setattr(points, "run_solver", solver)
+    with pytest.raises(BenchError, match="at 64 sections"):
+        points.choose_sections(Wire("m5w4", "tt", ROUND_M5W4, M5W4_C), inv_driver(), 5e-3)
+
+
+@pytest.mark.parametrize("counts, wanted", [
+    ({"fall": (8, 0.004), "rise": (16, -0.002)}, (16, -0.002)),
+    ({"fall": (16, -0.002), "rise": (8, 0.004)}, (16, -0.002)),
+])
+def test_frequency_rule_takes_the_larger_count(monkeypatch, counts, wanted):
+    monkeypatch.setattr(points, "thevenin_point", lambda wire, driver, length, edge: edge)
+    monkeypatch.setattr(line, "wire_section_count", lambda z, c, point, share, most: counts[point])
+    sections = points.frequency_sections(Wire("m5w4", "tt", ROUND_M5W4, M5W4_C), inv_driver(), 5e-3)
+    assert (sections.count, sections.change, sections.rule) == (*wanted, "frequency")
+
+
+# Settling at the end of a solver run
+
+@pytest.mark.parametrize("edge, level, settled", [
+    ("rise", 1.8 - 0.0179, True),
+    ("rise", 1.8 - 0.0181, False),
+    ("fall", 0.0179, True),
+    ("fall", 0.0181, False),
+])
+def test_settled_at_end_either_side_of_one_percent(edge, level, settled):
+    netlist = mna.Netlist("settling")
+    netlist.probes.append(mna.Probe("far_full", "far_full", 0.0, 1.8, (mna.Edge(edge, 0.0, 0.0),)))
+    result = mna.Result("settling", np.array([0.0, 1e-9]), {"far_full": np.array([0.9, level])}, 1, 0, 1)
+    if settled:
+        points.settled_at_end("settling", result, netlist, edge, 1.8)
+    else:
+        with pytest.raises(BenchError, match="far_full ends at"):
+            points.settled_at_end("settling", result, netlist, edge, 1.8)
+
+
+# Missing or garbled input
+
+def test_a_folder_without_ladders_reads_as_no_wires(tmp_path):
+    assert stage.read_wires(tmp_path, "tt") == {}
+
+
+@pytest.mark.parametrize("text", ["{\"ladder\": ", "{\"generator\": \"jiskin ladder\"}", "{\"ladder\": {\"r0\": -1}}"])
+def test_a_garbled_ladder_fails(tmp_path, text):
+    (tmp_path / "m5w4_tt.json").write_text(text)
+    with pytest.raises(StageError, match="not a ladder record"):
+        stage.read_wires(tmp_path, "tt")
+
+
+def test_a_missing_driver_model_fails(tmp_path):
+    with pytest.raises(DriverError, match="driver model missing"):
+        stage.read_drivers(tmp_path, "tt", FIXTURES, RECEIVER)
+
+
+def test_a_garbled_driver_model_fails(tmp_path):
+    for name in CELLS:
+        (tmp_path / f"{stage.model_stem(name, 'tt')}.json").write_text(json.dumps({"cell": name}))
+    with pytest.raises(DriverError):
+        stage.read_drivers(tmp_path, "tt", FIXTURES, RECEIVER)
+
+
+def pending_list(folder, *rows):
+    path = folder / "pending"
+    path.write_text("".join(f"{key}   {reason}\n" for key, reason in rows))
+    return path
+
+
+def test_left_out_names_the_row_of_each_case_without_a_ladder(tmp_path):
+    pending = pending_list(tmp_path, ("todo:fit:m5eddy/tt", "missed: fit_r 1.2"),
+                           ("todo:ladder:m4w16/tt", "missed: ladder_r 1.1"), ("todo:fit:m5w4/ff", "missed: continuity"))
+    absent = stage.left_out("tt", {"m5w4": None}, pending)
+    assert absent == {"m5eddy": "todo:fit:m5eddy/tt", "m4w16": "todo:ladder:m4w16/tt"}
+
+
+def test_left_out_of_every_case_with_a_ladder_is_empty(tmp_path):
+    pending = pending_list(tmp_path, ("todo:fit:m5w4/tt", "missed: continuity"))
+    assert stage.left_out("tt", {"m5w4": None, "m5eddy": None, "m4w16": None}, pending) == {}
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    [("todo:fit:m5eddy/ss", "missed: fit_r 1.2")],
+    [("todo:driver:m5eddy", "not built yet")],
+    [("todo:fit:m5eddy", "missed: fit_r 1.2")],
+])
+def test_left_out_fails_without_a_row(tmp_path, rows):
+    pending = pending_list(tmp_path, ("todo:ladder:m4w16/tt", "missed: ladder_r 1.1"), *rows)
+    with pytest.raises(BenchError, match="m5eddy has no ladder at tt and no pending row todo:fit:m5eddy/tt"):
+        stage.left_out("tt", {"m5w4": None}, pending)
+
+
+# A signoff bench that stops
+
+def signoff_at_tt(monkeypatch):
+    monkeypatch.setattr(rl, "signoff_conditions", lambda: rl.corner_conditions("tt"))
+
+
+def stopped(*args, **kwargs):
+    raise ngspice.SimulationError("ngspice stopped: timestep too small")
+
+
+def test_bench_fails_when_a_ladder_run_stops(monkeypatch, tmp_path, capsys):
+    signoff_at_tt(monkeypatch)
+    monkeypatch.setattr(stage, "fresh_wires", stopped)
+    assert stage.bench(tmp_path, FIXTURES, tmp_path / "pending", 1) == 1
+    out, err = capsys.readouterr()
+    assert "full_excess =" not in out
+    assert "timestep too small" in err
+
+
+def test_bench_fails_when_a_point_stops(monkeypatch, tmp_path, capsys):
+    # Threads in place of processes, so that the stand-ins reach the workers
+    signoff_at_tt(monkeypatch)
+    wires = {name: Wire(name, "tt", ROUND_M5W4, M5W4_C) for name in stage.CASES}
+    monkeypatch.setattr(stage, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(stage, "fresh_wires", lambda conditions, out, jobs: wires)
+    monkeypatch.setattr(stage, "_build_job", lambda args: None)
+    monkeypatch.setattr(stage.playback, "wire", lambda corner, netlists, folder: SimpleNamespace(receiver=RECEIVER))
+    monkeypatch.setattr(stage, "write_model", lambda model, out: (out / "model.json", out / "model.sp"))
+    monkeypatch.setattr(stage, "read_model", lambda path: inv_driver().model)
+    monkeypatch.setattr(stage, "run_corner", stopped)
+    assert stage.bench(tmp_path, FIXTURES, pending_list(tmp_path), 1) == 1
+    out, err = capsys.readouterr()
+    assert "full_excess =" not in out
+    assert "timestep too small" in err
+
+
+def test_shift_bench_fails_when_the_filament_run_stops(monkeypatch, tmp_path, capsys):
+    signoff_at_tt(monkeypatch)
+    monkeypatch.setattr(rl, "solve", stopped)
+    assert stage.shift_bench(tmp_path, 1) == 1
+    out, err = capsys.readouterr()
+    assert "excess =" not in out
+    assert "timestep too small" in err
+
+
+def test_shift_bench_fails_when_a_study_point_stops(monkeypatch, tmp_path, capsys):
+    signoff_at_tt(monkeypatch)
+    monkeypatch.setattr(rl, "solve", lambda names, conditions, meshes, jobs: [None])
+    monkeypatch.setattr(rl, "write_csv", lambda result, folder: None)
+    monkeypatch.setattr(stage.fit, "fit_all", lambda *args: [SimpleNamespace(met=True, model=None)])
+    monkeypatch.setattr(stage.fit, "read_reference", lambda path: None)
+    monkeypatch.setattr(stage.ladders, "judge", lambda *args: SimpleNamespace(met=True, ladder=ROUND_M5W4,
+                                                                            per_metre=M5W4_C))
+    monkeypatch.setattr(stage.study, "run_all", stopped)
+    assert stage.shift_bench(tmp_path, 1) == 1
+    out, err = capsys.readouterr()
+    assert "excess =" not in out
+    assert "timestep too small" in err
+
+
+@pytest.mark.parametrize("bench", ["bench", "shift_bench"])
+def test_signoff_bench_fails_without_its_corner(monkeypatch, tmp_path, capsys, bench):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("SIGNOFF_RES", "typ")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    runs = {"bench": lambda: stage.bench(tmp_path, FIXTURES, tmp_path / "pending", 1),
+            "shift_bench": lambda: stage.shift_bench(tmp_path, 1)}
+    assert runs[bench]() == 1
+    out, err = capsys.readouterr()
+    assert "excess =" not in out
+    assert "SIGNOFF_CORNER" in err
+
+
+# Wire delay in ngspice against its Elmore value
+
+def test_rc_wire_delay_in_ngspice_meets_elmore(tmp_path):
+    # One pi section has the Elmore value of the line, R (C len / 2 + receiver): 19.53 ps for a rising
+    # output and 19.52 ps for a falling one
+    wire = Wire("m5w4", "tt", ROUND_M5W4, M5W4_C)
+    found, _ = points.run_spice(wire, inv_driver(), 5e-3, 1, 10 * PS, tmp_path, kinds=("rc",))
+    assert set(found) == {("rc", "fall"), ("rc", "rise")}
+    for (_, edge), figures in found.items():
+        elmore = ROUND_M5W4.r0 * 5e-3 * (M5W4_C * 5e-3 / 2.0 + RECEIVER[edge])
+        assert figures.wire_delay == pytest.approx(elmore, rel=0.03, abs=0.0), edge
+        assert figures.wire_delay != pytest.approx(2.0 * elmore, rel=0.03, abs=0.0)
+        assert figures.far.delay > figures.out.delay > 0.0
+
+    # inv_2's PMOS is the weaker, so the rising output is the later by over twice
+    assert found[("rc", "rise")].out.delay > 2.0 * found[("rc", "fall")].out.delay
+
+
+def test_receiver_drives_its_fixed_load_in_the_deck():
+    # STA sets the same 5 fF on the output port, a load on the Liberty's index (design review finding 22)
+    wire = Wire("m5w4", "tt", ROUND_M5W4, M5W4_C)
+    text, probes, span = points.spice_deck(wire, inv_driver(), 5e-3, 2, 10 * PS, points.WIRES)
+    loads = [line.split() for line in text.splitlines() if line.startswith("cload_")]
+    assert sorted(words[0] for words in loads) == ["cload_full", "cload_rc"]
+    for words in loads:
+        assert words[1] == f"receiver_{words[0].removeprefix('cload_')}" and words[2] == "0"
+        assert float(words[3]) == pytest.approx(5e-15, rel=1e-6, abs=0.0)
+    assert sum(line.startswith("xreceiver_") for line in text.splitlines()) == 2
