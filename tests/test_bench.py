@@ -413,3 +413,105 @@ def test_receiver_drives_its_fixed_load_in_the_deck():
         assert words[1] == f"receiver_{words[0].removeprefix('cload_')}" and words[2] == "0"
         assert float(words[3]) == pytest.approx(5e-15, rel=1e-6, abs=0.0)
     assert sum(line.startswith("xreceiver_") for line in text.splitlines()) == 2
+
+
+# Step rule of a run
+
+def stepped_solver(monkeypatch, slews):
+    """run_solver on made-up runs whose edges have the given slews in turn, recording each plan."""
+    plans = []
+    netlist = SimpleNamespace(title="made-up point")
+    monkeypatch.setattr(points, "solver_netlist", lambda *args: netlist)
+    monkeypatch.setattr(points, "edge_span", lambda *args: 10e-9)
+    monkeypatch.setattr(points, "settled_at_end", lambda *args: None)
+    monkeypatch.setattr(points.mna, "transient", lambda netlist, stop, plan: plans.append(plan) or len(plans))
+    monkeypatch.setattr(points.mna, "measure", lambda netlist, run: {
+        (f"{end}_full", 1): Timing(1e-9, slews[run - 1]) for end in ("out", "far")})
+    return plans
+
+
+@pytest.mark.parametrize("share, runs", [(1.0, 1), (1.0 + 1e-6, 2)])
+def test_solver_runs_once_more_only_when_its_edges_ask_for_a_finer_step(monkeypatch, share, runs):
+    plans = stepped_solver(monkeypatch, [400 * PS, 400 * PS])
+    found, largest = points.run_solver(None, inv_driver(), 5e-3, 1, "fall", ("full",), guess=share * 400 * PS)
+    assert len(plans) == runs
+    wanted = share * 400 * PS / points.SOLVER_STEPS if runs == 1 else 0.5 * 400 * PS / points.SOLVER_STEPS
+    assert largest == pytest.approx(wanted, rel=1e-12, abs=0.0)
+    assert plans[-1][1] == (points.START + points.RAMP, largest)
+    assert plans[-1][0] == (0.0, points.RAMP / points.SOLVER_STEPS)
+
+
+def test_halved_solver_plan_halves_both_pieces(monkeypatch):
+    plans = stepped_solver(monkeypatch, [400 * PS])
+    points.run_solver(None, inv_driver(), 5e-3, 1, "fall", ("full",), scale=0.5, guess=400 * PS)
+    assert plans == [[(0.0, 0.5 * points.RAMP / points.SOLVER_STEPS),
+                      (points.START + points.RAMP, 0.5 * 400 * PS / points.SOLVER_STEPS)]]
+
+
+def test_solver_whose_edges_keep_asking_for_a_finer_step_fails(monkeypatch):
+    stepped_solver(monkeypatch, [300 * PS, 100 * PS])
+    with pytest.raises(BenchError, match="still breaks the step rule"):
+        points.run_solver(None, inv_driver(), 5e-3, 1, "fall", ("full",), guess=400 * PS)
+
+
+def stepped_spice(monkeypatch, slews, tmp_path):
+    """run_spice on made-up ngspice output whose edges have the given slews in turn, recording each step."""
+    steps = []
+    wire = Wire("m5w4", "tt", ROUND_M5W4, M5W4_C)
+
+    def run(text, folder, name):
+        steps.append(float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[1]))
+        return str(len(steps))
+
+    def figures(title, probes, output):
+        return {(probe.name, number): Timing(1e-9, slews[int(output) - 1]) for probe in probes for number in (1, 2)}
+
+    def levels(title, output):
+        # Output falls first on inv_2, then rises
+        return {f"{end}_rc_level{number}": level for end in ("out", "far")
+                for number, level in ((1, 0.0), (2, 1.8))}
+
+    monkeypatch.setattr(points.ngspice, "run", run)
+    monkeypatch.setattr(points.mna, "probe_figures", figures)
+    monkeypatch.setattr(points.mna, "measured_values", levels)
+    return wire, steps
+
+
+@pytest.mark.parametrize("share, runs", [(1.0, 1), (1.0 + 1e-6, 2)])
+def test_ngspice_runs_once_more_only_when_its_edges_ask_for_a_finer_step(monkeypatch, tmp_path, share, runs):
+    wire, steps = stepped_spice(monkeypatch, [500 * PS, 500 * PS], tmp_path)
+    found, step = points.run_spice(wire, inv_driver(), 5e-3, 1, share * points.SPICE_SHARE * 500 * PS, tmp_path,
+                                   kinds=("rc",))
+    assert len(steps) == runs
+    wanted = share * points.SPICE_SHARE * 500 * PS if runs == 1 else 0.5 * points.SPICE_SHARE * 500 * PS
+    assert step == pytest.approx(wanted, rel=1e-6, abs=0.0)
+    assert steps[-1] == pytest.approx(wanted, rel=1e-6, abs=0.0)
+
+
+def test_ngspice_whose_edges_keep_asking_for_a_finer_step_fails(monkeypatch, tmp_path):
+    wire, _ = stepped_spice(monkeypatch, [300 * PS, 100 * PS], tmp_path)
+    with pytest.raises(ngspice.SimulationError, match="still breaks the step rule"):
+        points.run_spice(wire, inv_driver(), 5e-3, 1, points.SPICE_SHARE * 500 * PS, tmp_path, kinds=("rc",))
+
+
+def test_halved_point_halves_the_steps_that_its_base_took(monkeypatch, tmp_path):
+    calls = {"solver": [], "spice": []}
+    figures = Figures(FULL, OUT)
+
+    def solver(wire, driver, length, sections, edge, kinds, scale=1.0, guess=None):
+        calls["solver"].append((edge, scale, guess))
+        return {kind: figures for kind in kinds}, 20 * PS
+
+    def spice(wire, driver, length, sections, step, folder, kinds=WIRES):
+        calls["spice"].append((sections, step))
+        return {(kind, edge): figures for kind in kinds for edge in ("fall", "rise")}, step
+
+    monkeypatch.setattr(points, "run_solver", solver)
+    monkeypatch.setattr(points, "run_spice", spice)
+    base = point_result()
+    base.solver_steps = {"fall": 8 * PS, "rise": 24 * PS}
+    base.spice_step = 6 * PS
+    halved = points.run_point(Wire("m5w4", "tt", ROUND_M5W4, M5W4_C), inv_driver(), 5e-3, tmp_path, base)
+    assert calls["solver"] == [("fall", 0.5, 8 * PS * points.SOLVER_STEPS), ("rise", 0.5, 24 * PS * points.SOLVER_STEPS)]
+    assert calls["spice"] == [(base.sections.count, 3 * PS)]
+    assert halved.sections == base.sections
