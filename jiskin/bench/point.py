@@ -10,6 +10,7 @@ from jiskin.common.bounds import excess as share_of
 from jiskin.common.corners import corner as find_corner
 from jiskin.common.measure import SLEW_SHARE, Timing
 from jiskin.driver import thevenin
+from jiskin.driver.playback import add_table_model
 from jiskin.driver.model import (OPTIONS, RAMP, RECEIVER, RECEIVER_PIN, SETTLED, SETTLED_AT, START, Model,
                                  input_edge, input_half, settle_time)
 from jiskin.kit import open_kit
@@ -165,22 +166,6 @@ def total_capacitance(wire: Wire, driver: Driver, length: float, edge: str) -> f
     return wire.capacitance * length + driver.receiver[edge]
 
 
-def add_model(netlist: mna.Netlist, model: Model, edge: str, suffix: str) -> None:
-    """The chained table model of the edge from node in to node out of the suffix."""
-    item = model.edges[edge]
-    names = {model.arc.related: "in", model.arc.output: f"out{suffix}"}
-    for number, stage in enumerate(model.stages):
-        control = names.get(stage.control.node, f"{stage.control.node}{suffix}")
-        output = names.get(stage.output, f"{stage.output}{suffix}")
-        netlist.add(mna.TableCurrent(f"bstage{number}{suffix}", control, output, stage.table))
-        if item.ground[number]:
-            netlist.capacitor(f"cground{number}{suffix}", output, "0", item.ground[number])
-        if item.miller[number]:
-            netlist.capacitor(f"cmiller{number}{suffix}", control, output, item.miller[number])
-        if item.feed[number]:
-            netlist.add(mna.Feedthrough(f"ffeed{number}{suffix}", control, output, item.feed[number]))
-
-
 def add_wire(netlist: mna.Netlist, wire: Wire, kind: str, length: float, sections: int) -> None:
     segment.add_line(netlist, wire.ladder_of(kind), wire.capacitance, length, sections, f"line_{kind}",
                      near=f"out_{kind}", far=f"far_{kind}")
@@ -198,7 +183,7 @@ def solver_netlist(wire: Wire, driver: Driver, length: float, sections: int, edg
     low, high = (0.0, model.vdd) if input_edge(model.arc, edge) == "rise" else (model.vdd, 0.0)
     netlist.voltage("vin", "in", "0", mna.Pwl((0.0, START, START + RAMP), (low, low, high)))
     for kind in kinds:
-        add_model(netlist, model, edge, f"_{kind}")
+        add_table_model(netlist, model, edge, "in", f"out_{kind}", f"_{kind}")
         add_wire(netlist, wire, kind, length, sections)
         netlist.capacitor(f"creceiver_{kind}", f"far_{kind}", "0", driver.receiver[edge])
     netlist.probes.extend(probes(kinds, [mna.Edge(edge, 0.0, input_half())], model.vdd))

@@ -278,21 +278,29 @@ def thevenin_netlist(model: Model, edge: str, load: Load, wire: Wire, source: th
     return netlist, start + source.ramp + 10.0 * source.resistance * total + 0.2e-9
 
 
+def add_table_model(netlist: mna.Netlist, model: Model, edge: str, input_node: str, output_node: str,
+                    suffix: str = "") -> None:
+    """The chained table model of the edge from input_node to output_node, its own elements and internal
+    nodes named with the suffix."""
+    item = model.edges[edge]
+    names = {model.arc.related: input_node, model.arc.output: output_node}
+    for number, stage in enumerate(model.stages):
+        control = names.get(stage.control.node, f"{stage.control.node}{suffix}")
+        output = names.get(stage.output, f"{stage.output}{suffix}")
+        netlist.add(mna.TableCurrent(f"bstage{number}{suffix}", control, output, stage.table))
+        if item.ground[number]:
+            netlist.capacitor(f"cground{number}{suffix}", output, "0", item.ground[number])
+        if item.miller[number]:
+            netlist.capacitor(f"cmiller{number}{suffix}", control, output, item.miller[number])
+        if item.feed[number]:
+            netlist.add(mna.Feedthrough(f"ffeed{number}{suffix}", control, output, item.feed[number]))
+
+
 def table_netlist(model: Model, edge: str, load: Load, wire: Wire) -> mna.Netlist:
     """The chained table model behind its input ramp, with the load after node out."""
-    item = model.edges[edge]
     netlist = mna.Netlist(f"{model.stem} {edge} {load.name} table model in the solver")
     netlist.voltage("vin", "in", "0", mna.Pwl(*input_wave(model.vdd, input_edge(model.arc, edge))))
-    names = {model.arc.related: "in", model.arc.output: "out"}
-    for number, stage in enumerate(model.stages):
-        control, output = names.get(stage.control.node, stage.control.node), names.get(stage.output, stage.output)
-        netlist.add(mna.TableCurrent(f"bstage{number}", control, output, stage.table))
-        if item.ground[number]:
-            netlist.capacitor(f"cground{number}", output, "0", item.ground[number])
-        if item.miller[number]:
-            netlist.capacitor(f"cmiller{number}", control, output, item.miller[number])
-        if item.feed[number]:
-            netlist.add(mna.Feedthrough(f"ffeed{number}", control, output, item.feed[number]))
+    add_table_model(netlist, model, edge, "in", "out")
     add_load(netlist, load, wire, "", wire.receiver[edge] if load.line else None)
     for probe in probes(load, edge, model.vdd):
         netlist.probes.append(probe)
