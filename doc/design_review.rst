@@ -5,30 +5,38 @@ This note is our own table of the faults that reviewers found in the plan.
 Each row gives the failing case, its severity, the fix that we adopted or the
 reason why there is none, and the test or run that shows the fix at work.
 
-The findings come from two places. Findings 1 to 14 are those of the design
-review of the architecture. Three reviewers carried it out before any design
-work, and each of them hunted one kind of failure across the whole plan, so a
-finding that two or three of them reached is listed once. A fourth reviewer
-read only the section Where the effect matters, which was added after that
-review, and found faults 11 to 14. Every one of these findings has a fix, and
-each fix is already part of the architecture, so no row gives a reason for
-leaving a fault unfixed. The second table holds the cases of the second review
-of the plan, in which a person files each case as an issue. The third table
-holds findings 16 to 20, from a review of the plan as it was changed after the
-Filament and Model stages were built.
+The findings come from four reviews, and each review has a table of its own.
+Findings 1 to 14 are those of the design review of the architecture. Three
+reviewers carried it out before any design work, and each of them hunted one
+kind of failure across the whole plan, so a finding that two or three of them
+reached is listed once. A fourth reviewer read only the section Where the
+effect matters, which was added after that review, and found faults 11 to 14.
+Every one of these findings has a fix, and each fix is already part of the
+architecture, so no row of the first table gives a reason for leaving a fault
+unfixed. The second table holds the cases of the second review of the plan,
+in which a person files each case as an issue. The third table holds findings
+16 to 20, from a review of the plan as it was changed after the Filament and
+Model stages were built. The fourth table holds findings 21 to 26, from a
+review of the plan as it was changed again after the ladder, the solver and
+the driver models were built.
 
 So far we have built the first stage, which we call the spine, and the Stack,
 Cross-section, Filament, Model and Ladder stages, the linear part of the
-Solver stage and the driver models of inv_2 and clkbuf_4. The spine characterises sky130_fd_sc_hd__inv_2 and
-sky130_fd_sc_hd__clkbuf_4 at the tt corner in ngspice and writes the result
-as Liberty, and ``signoff run`` judges it in CI. The later stages are those
-of the architecture, section Flow. They are the other cells and corners of
-Characterise, the driver models of the other four cells, Bench and STA. For most rows the
-covering test belongs to one of those later stages. In that case the table
-names the stage, and the test stands on the pending list until it exists.
-Findings 1 to 3 are met by the Model stage, and findings 9 and 16 by the
-Solver stage. Findings 6 and 10 are partly met by the spine, and findings 4
-and 8 by the Filament stage, and their rows say which part.
+Solver stage, the driver models of inv_2 and clkbuf_4, and the Bench stage
+without its SPEF and SDF. The spine characterises sky130_fd_sc_hd__inv_2 and
+sky130_fd_sc_hd__clkbuf_4 at the tt corner in ngspice and writes the result as
+Liberty, and ``signoff run`` judges it in CI. The later stages are those of
+the architecture, section Flow. They are the other cells and corners of
+Characterise, the driver models of the other four cells, the SPEF and SDF of
+the Bench stage, and STA with the Yosys mapping. For many rows the covering
+test belongs to one of those later stages. In that case the table names the
+stage, and the test stands on the pending list until it exists. Findings 1 to
+3 are met by the Model stage, findings 9 and 16 by the Solver stage, findings
+18 and 20 by the Ladder stage, and findings 11, 17 and 21 and the case of the
+second review by the Bench stage. Finding 24 is met by the import-graph test,
+and findings 10 and 14 by the timed CI run named in the note The wire bench.
+Finding 6 is partly met by the spine, findings 4 and 8 by the Filament stage
+and finding 22 by the Bench stage, and their rows say which part.
 
 
 Findings of the design review of the architecture
@@ -219,20 +227,14 @@ Findings of the design review of the architecture
        architecture keeps a CI budget table, and each issue that adds CI work
        times a run pinned to two cores.
      - A timed CI run on two cores.
-     - Partly the spine and the Filament, Model and Ladder stages. The
-       characterisation note gives the time of a CI run pinned to two cores
-       with the Liberty alone, the filament note that of a run with the
-       filament sample added (16 min 51 s), the model note that of a run
-       with the fit bench and its faults added (19 min 3 s), and the ladder
-       note that of a run with the ladder bench and its fault added
-       (21 min 30 s), the solver note that of a run with the solver bench
-       and its fault added (23 min 13 s), and the driver note that of a run
-       with the driver bench and its fault added (26 min 8 s) and of one with
-       the chained driver models and the longer playback load list
-       (47 min 6 s). The bench
-       part of the budget
-       belongs to the Bench stage, and its timed run stands on the pending
-       list until it exists.
+     - Bench, built. The notes of the earlier stages give the time of each run
+       pinned to two cores before the wire bench, the last of them 47 min 6 s
+       with the chained driver models (the note Driver models). The CI run on
+       commit 422a560 pinned to two cores took 36 min 30 s, the spec benches
+       594 s and the fault entries 403 s of it. Over the three corners the wire
+       bench ran for 405 s and the shift bench for 64 s, two commands running
+       side by side. That run ended in SIGNOFF FAIL on the shorted-inductor
+       entry alone (row 11).
    * - 11
      - The delay shift is -0.005 ps for clkbuf_4 on 1 mm and -0.003 ps for
        inv_2 on 5 mm. With a floor of 0.1 ps the shift gate always rests on
@@ -243,10 +245,29 @@ Findings of the design review of the architecture
        points, with shifts of 6 to 10 ps, feed the gate, and the full and RC
        decks of a point run on the same forced time points. Cells under
        0.8 ps are printed as below resolution.
-     - A patch that drops the ladder's inductors in the solver, which must
-       fail row ``shift`` at 25 ohm on 5 mm with a 100 ps edge.
-     - Bench, on the Ladder and Solver stages. The patch stands on the pending
-       list until it exists.
+     - The fault entry ``shorted_inductors``, whose patch
+       ``tests/faults/shorted_inductors.patch`` shorts every inductor in the
+       solver's stamp and must fail spec row ``shift`` at the three study
+       points of the architecture.
+     - Bench, built. The ``shift`` bench runs the three study points, 5 mm into
+       5 fF behind 25 ohm at 100 ps, 25 ohm at 20 ps and 50 ohm at 100 ps, on
+       m5w4 at tt and ss and on m4w16 at ff. The full and RC lines of a point
+       run in one deck, so they share their time points. At tt ngspice gives
+       delay shifts of +3.688, +10.796 and +3.925 ps, and ``shift.excess`` is
+       at most 0.006. A run of the patched copy at ff gave ``shift.excess``
+       10.0 at each point, because the patched solver's shift is zero. In CI
+       signoff printed the same 10.0000 at every corner and took it as a
+       command that ignores its corner, so it counted the entry as an error
+       rather than a catch. The entry stands on the pending list as
+       ``jiskin:faults:shorted_inductors`` with a reason that starts with
+       ``tool:``, and the entry ``shorted_inductors_test`` stands in. It
+       applies the same patch and runs a test of ``tests/test_shift.py`` that
+       holds the solver's shift to the gate at the first study point. In the
+       wire bench every delay shift of the two drivers is below 0.1 ps in size
+       and prints as below resolution. Their slew shifts reach -0.69 ps at tt
+       and -0.40 ps at ss. At ff the falling output of clkbuf_4 on 5 mm of
+       m4w16 reaches -0.98 ps, which is above the resolution of 0.8 ps (the run
+       of make bench named in the note The wire bench).
    * - 12
      - From the kit's delay slopes the Thevenin resistance is 2.9 to 5.7 kohm
        for clkbuf_4, 4.5 to 11.7 kohm for inv_2 and about 20 kohm for xor2_1,
@@ -284,9 +305,13 @@ Findings of the design review of the architecture
        chosen by convergence of the shift to 0.1 ps. CI runs only the three
        shift points.
      - A CI run pinned to two cores with the shift points added.
-     - Bench, where the shift points enter CI. The timed run stands on the
-       pending list until it exists.
-
+     - Bench, built. The three shift points enter CI through the ``shift``
+       bench, and the study stays outside CI under ``make study``. The CI run
+       on commit 422a560 pinned to two cores took 36 min 30 s, the spec benches
+       594 s and the fault entries 403 s of it. Over the three corners the wire
+       bench ran for 405 s and the shift bench for 64 s, two commands running
+       side by side. That run ended in SIGNOFF FAIL on the shorted-inductor
+       entry alone (row 11).
 
 Cases of the second review of the plan
 --------------------------------------
@@ -327,22 +352,32 @@ two can see it.
        the wire delay itself, from driver output to receiver input, changes
        by under 1%, rather than the far-end delay from the driver's input.
        The ngspice check at 2N is held to the same 1% on that wire delay.
-     - The segmented RC line of xor2_1 on 5 mm of m5w4 at tt, compared with
-       the Elmore value of the distributed line, RC/2, within 1%. A second
-       check that doubling the chosen N moves the wire delay by under 1%.
-       The case itself is shown in ngspice by ``tests/test_segment_count.py``
-       on a 40 ohm, 1 pF line behind 20 kohm into 5 fF. With C/N after each
-       segment the wire delay is 40.2 ps at N = 1 and 30.2 ps at N = 2, while
-       the far-end delay from the driver's input (13.95 ns) moves by 5.4 ps,
-       so the plan's 0.1% rule stops at N = 2. Pi sections give 20.2 ps at
-       N = 1 and N = 2, the Elmore value of the line.
-     - Ladder, built for the writer, and Bench, not built yet. The line
-       writer of the Ladder stage puts half of each section's C at either end,
-       and ``tests/test_segment_count.py`` now holds the written pi sections
-       to 20.2 ps at N = 1 and 2 on the case's line. The doubling rule on the
-       wire delay behind a driver and the 2N check run in the bench, and stand
-       on the pending list as ``todo:case:segment_count`` until it exists.
-
+     - The bench's section rule at every point, and spec row
+       ``bench_sections``, where ngspice runs twice the chosen N once per case
+       and corner on clkbuf_4 at the longest line and must move the wire
+       delay by under 1%. A test holds the ngspice RC wire delay of inv_2 on
+       5 mm of m5w4 at tt to its Elmore value, about 19.5 ps. The case itself
+       is shown in ngspice by ``tests/test_segment_count.py`` on a 40 ohm,
+       1 pF line behind 20 kohm into 5 fF. With C/N after each segment the
+       wire delay is 40.2 ps at N = 1 and 30.2 ps at N = 2, while the far-end
+       delay from the driver's input (13.95 ns) moves by 5.4 ps, so the
+       plan's 0.1% rule stops at N = 2. Pi sections give 20.2 ps at N = 1 and
+       N = 2, the Elmore value of the line.
+     - Ladder and Bench, built. The line writer puts half of each section's
+       C at either end, and ``tests/test_segment_count.py`` holds the written
+       pi sections to 20.2 ps at N = 1 and 2 on the case's line. The bench
+       doubles N in the own solver until the wire delay of both edges moves
+       by under 1%. On lines of about 3 mm and shorter, 1% of the Elmore wire
+       delay lies below ngspice's own step error of 0.1 ps, so there N comes
+       from the frequency domain instead. ``line.wire_section_count`` compares
+       the wire delay of the sectioned line with that of the distributed line
+       (``line.wire_delay``) behind the driver's Thevenin source. Every point
+       came out at N = 1, since pi sections carry the Elmore delay exactly
+       and the drivers' edges last hundreds of ps to several ns. With twice
+       the sections ngspice moved the wire delay by at most 0.111% at tt,
+       0.132% at ss and 0.130% at ff (the run of make bench named in the note
+       The wire bench). ``todo:case:segment_count`` has left the pending
+       list.
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -387,13 +422,20 @@ the whole plan.
      - high
      - m4w16, which has a model at every corner, joins the CI bench sample. A
        case without a model at a corner is left out there and listed.
-     - The bench at ff on m4w16, and the shift points' figure at ff stated
-       against the 0.8 ps floor.
-     - Ladder, built for its own gates, and Bench, not built yet. The
-       ``ladder`` bench runs its line points on m4w16 at ff, where m5w4 has no
-       model, and ``ladder_writer`` and ``ladder_model`` get their figures
-       there (``doc/ladder.rst``). The bench at ff stands on the pending list
-       until it exists.
+     - The wire bench and the ``shift`` bench at ff on m4w16, with the shift
+       points' figures at ff stated against the 0.8 ps floor.
+     - Ladder and Bench, built. The ``ladder`` bench runs its line points on
+       m4w16 at ff, where m5w4 has no model, and ``ladder_writer`` and
+       ``ladder_model`` get their figures there (``doc/ladder.rst``). The
+       wire bench at ff runs on m4w16 alone and lists the two cases that it
+       leaves out as ``todo:fit:m5w4/ff`` and ``todo:fit:m5eddy/ff``. There
+       ``bench_full`` comes out at 0.173 at worst, on 1 mm for the falling
+       output of clkbuf_4. The ``shift`` bench at ff runs its three study
+       points on m4w16, where ngspice gives delay shifts of +2.943, +9.300
+       and +3.226 ps and slew shifts of -8.046, -20.640 and -8.764 ps, all
+       above the 0.8 ps floor (the run of make bench named in the note The
+       wire bench). ``sdf_wire`` and ``sta_path`` come with the SPEF and SDF
+       step and the STA step.
    * - 18
      - One exact-line gate of 2% or 1 ps against the filament reference mixes
        the writer with the model and has no budget. A ladder 5% high in R
@@ -446,3 +488,144 @@ the whole plan.
        report gives N and its figure at each point, for example 32 sections
        within 0.0004% in delay and 0.031% in slew on m5w4 at tt, 25 ohm and
        20 ps.
+
+
+Findings of the review of the plan after the driver models
+----------------------------------------------------------
+
+The plan was changed again after the ladder, the solver and the driver models
+were built. The changes touched the bench's receiver and the source of its
+SDF, the shift points, the corners of STA, the Yosys mapping and a folder for
+each stage. One reviewer read the changes with the whole plan, and one more
+fault, finding 26, came out of a run of ``rebuilt`` during that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 22 18 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Stage of the test and status
+   * - 21
+     - The plan budgeted the bench's 324 pairs of ngspice and solver runs at
+       5 to 9 core-minutes, or 0.9 to 1.7 s a pair. With both largest steps
+       set by the 100 ps input ramp, a 5 mm deck costs about 60 ms in ngspice
+       and 27 ms in the solver for each simulated ns. inv_2 on 5 mm runs for
+       about 92 ns, or 8 s a pair, and xor2_1 at ss for about 580 ns, or 51 s
+       a pair. A fault whose ``fails`` names a bench row also reruns that
+       whole bench at three corners. The ladder fault took the fault entries
+       from 144 s to 216 s in this way, and the shift, SDF and axes faults
+       would each rerun the wire bench.
+     - high
+     - The largest step follows the fastest edge that is still to come, and
+       halving it must move no figure by more than 0.1 ps. The rows live in
+       separate benches, ``driver``, ``bench``, ``shift`` and ``sta``, and
+       the figure names of the limits follow them. The inductor fault then
+       reruns only the three shift points and the axes fault only the
+       playback. An own test on one fixed point catches the SDF fault.
+     - A CI run pinned to two cores with the bench and its faults, and its
+       time in the budget table of the architecture, section Build, test and
+       CI.
+     - Bench, built. In the own solver the largest step is a fiftieth of the
+       input ramp while the ramp lasts, and after it a fiftieth of the fastest
+       output-side edge that the run measures. A run whose edges ask for a
+       finer step runs once more at that step. ngspice takes a hundredth of the
+       same edge from the solver's figures as its largest step, with the
+       corners of the input ramp as breakpoints. Our own spec row
+       ``bench_step`` halves both largest steps once per case and corner on
+       inv_2 at the longest line, and the halving moved no figure by more than
+       0.045 ps at tt, 0.051 ps at ss and 0.013 ps at ff. ``bench_full`` came
+       out at 0.184 at tt, 0.165 at ss and 0.173 at ff at worst, each on 1 mm
+       of m4w16 for the falling output of clkbuf_4 (the run of make bench named
+       in the note The wire bench). The wire bench prints ``bench.full_excess``
+       and the ``shift`` bench prints ``shift.excess``. The fault entry
+       ``shorted_inductors`` names ``spec:shift``, so only the ``shift`` bench
+       reruns for it, and the entry ``shorted_inductors_test`` stands in for it
+       while signoff counts it as an error (row 11). The CI run on commit
+       422a560 pinned to two cores took 36 min 30 s, the spec benches 594 s and
+       the fault entries 403 s of it. Over the three corners the wire bench ran
+       for 405 s and the shift bench for 64 s, two commands running side by
+       side. That run ended in SIGNOFF FAIL on the shorted-inductor entry alone
+       (row 11). The SDF fault and its own test belong to the SPEF and SDF
+       step, and the ``sta`` bench to the STA step.
+   * - 22
+     - In ngspice the receiver's output is left open, so STA would see 0 fF
+       on the output port. That load lies below the Liberty's first index
+       point of 0.5 fF, and ``sta/path.tcl`` would then fail every clean path
+       by its own rule against timing outside a table.
+     - medium
+     - The receiver drives a fixed 5 fF in ngspice, and STA puts the same
+       load on the output port.
+     - ``sta/path.tcl`` on every point of the CI sample, with no point
+       outside a table.
+     - Bench, built for the ngspice deck, and STA, not built yet. In the
+       bench's deck the inv_2 receiver drives a fixed 5 fF. The solver takes
+       inv_2's pin A capacitance of each edge in its place, 4.692 fF rising
+       and 4.607 fF falling at tt. The STA script's check comes with the STA
+       step and stands on the pending list under ``todo:sta``.
+   * - 23
+     - Every corner gets its SPEF and SDF, but STA runs only at a corner with
+       a written Liberty, which today is tt alone. So 72 of the files are read
+       by nothing but our own reader, while the specification asks that
+       OpenSTA reads every written file without a warning.
+     - medium
+     - OpenSTA reads the SPEF and SDF of every corner against a written
+       Liberty, with warnings fatal and every net annotated. It times paths
+       only at the corners that have a Liberty of their own.
+     - The STA bench at ss and ff, reading the SPEF and SDF of those corners.
+     - STA, not built yet. The run stands on the pending list as
+       ``todo:review:23``.
+   * - 24
+     - The rule that a folder imports only the folders above it failed on the
+       code as it stood. The solver imported the line's timing and the table
+       type, the ladder and driver modules imported the solver, and the wire
+       and ladder stages imported the corner table and the ngspice runner
+       from ``char/``. No order of the stages could satisfy all of these.
+     - medium
+     - The parts that several stages share move to ``jiskin/common/``. They
+       are the corner table, the ngspice runner, the worker pool, the
+       waveform measures and the table type. The solver comes before the
+       ladder and driver stages, and a test reads every import and fails on
+       one that goes against the order.
+     - The import-graph test, ``tests/test_imports.py``.
+     - Common parts, built with the chained driver models.
+       ``tests/test_imports.py`` reads every import of the package and fails
+       on one that points down the order of the flow, and ``jiskin/common/``
+       holds the shared parts. The order in the test now places the bench
+       folder after the driver folder.
+   * - 25
+     - Yosys 0.69 with ``abc -liberty lib/jiskin_tt.lib`` stops on the parity
+       block, and on a small design of inverters and buffers, with "Library
+       with only 2 cell classes cannot be used". The library of inv_2 and
+       clkbuf_4 therefore cannot be mapped.
+     - low
+     - None for now. The mapping comes with nand2_4 and the other logic
+       drivers, because abc needs a library that holds a two-input gate.
+     - ``sta/map.ys`` on each written library once it holds a two-input gate.
+     - Yosys mapping, not built yet. It waits for nand2_4 and the logic
+       drivers, and stands on the pending list as ``todo:yosys`` and
+       ``todo:review:25``.
+   * - 26
+     - ``rebuilt`` compares whole files. A built Liberty that held every
+       other index point of the committed tables failed with 36 entries
+       differing, and one that held inv_2 alone failed on its cell groups. A
+       CI sample on part of the grid or part of the cells can therefore never
+       pass it.
+     - high
+     - CI characterises a fixed list of cells afresh at every written corner
+       into ``lib/sample_CORNER.lib``. That file is committed beside the
+       library, built by the same code on the same index and held by a
+       ``[[rebuilt]]`` entry. A test holds each cell group of the sample
+       equal to the same cell in the full library.
+     - ``rebuilt`` on the sample library in a CI run pinned to two cores.
+     - Characterise, in the Liberty step, not built yet. The run stands on
+       the pending list as ``todo:review:26``.
+
+The review also showed two cases below its cut, and they have no row. On
+inv_2 and 5 mm of m5w4 the rising and falling wire delays lie about 0.004 ps
+apart, so no check could see them swapped in the SDF, and none is asked for.
+A patch that removed the ladder's inductors would open the series branch and
+stop the bench rather than fail ``shift``, so our planted patch shorts them.

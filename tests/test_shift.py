@@ -84,3 +84,12 @@ def test_ngspice_shift_meets_the_exact_line(tmp_path, point):
         assert abs(got - want) <= max(0.02 * abs(want), 0.1 * PS), f"{point.name} {name}: {got} against {want}"
         assert abs(got) >= 2 * PS
     assert spice.delay > 0.0 > spice.slew
+
+
+def test_solver_shift_meets_the_gate_at_the_first_study_point(tmp_path):
+    # The fault entry shorted_inductors_test runs this test, standing in for spec row shift, whose
+    # patched run signoff counts as an error rather than a failure (see signoff/pending)
+    result = shift.run("m5w4", "tt", ROUND_M5W4, M5W4_C, line.POINTS[0], tmp_path)
+    value, which = result.excess()
+    assert value <= 1.0, f"{which}: solver shift {result.shift('solver')} against ngspice {result.shift('spice')}"
+    assert abs(result.shift("solver").delay) >= 2 * PS

@@ -18,7 +18,7 @@ def read(path: Path) -> dict:
 
 def shift_cell(full: dict, rc: dict) -> str:
     delay, slew = full["delay_s"] - rc["delay_s"], full["slew_s"] - rc["slew_s"]
-    marks = ["*" if abs(value) >= RESOLUTION else "" for value in (delay, slew)]
+    marks = [" (above resolution)" if abs(value) >= RESOLUTION else "" for value in (delay, slew)]
     return f"{delay * PS:+.3f}{marks[0]} / {slew * PS:+.3f}{marks[1]}"
 
 
