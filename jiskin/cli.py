@@ -90,9 +90,9 @@ def shift(args) -> int:
     from jiskin.bench import stage
 
     if args.bench:
-        return stage.shift_bench(Path(args.run), args.jobs)
+        return stage.shift_bench(Path(args.run), Path(args.pending), args.jobs)
     return stage.shift_run(args.corner or ["tt"], Path(args.ladders), Path(args.out), Path(args.report),
-                           Path(args.run))
+                           Path(args.run), Path(args.pending))
 
 
 def pending(args) -> int:
@@ -217,6 +217,7 @@ def main(argv=None) -> int:
     command.add_argument("--out", default="build/bench")
     command.add_argument("--report", default="build/report")
     command.add_argument("--run", default="build/run/shift", help="folder of the ngspice runs")
+    command.add_argument("--pending", default="signoff/pending", help="list that names the cases passed over")
     command.add_argument("--jobs", type=int, help="filament solver processes (default: one per core this process may use)")
     command.add_argument("--bench", action="store_true",
                          help="signoff bench: synthesise the ladder at the corner in SIGNOFF_CORNER afresh and print "

@@ -111,8 +111,9 @@ def test_bench_full_bound_on_each_side(got, want, value, which):
 
 
 @pytest.mark.parametrize("got", [Timing(math.nan, 60 * PS), Timing(100 * PS, math.inf)])
-def test_a_figure_that_is_not_a_number_misses(got):
-    assert timing_excess(got, FULL, points.SHARE, points.FLOOR)[0] == math.inf
+def test_a_figure_that_is_not_a_number_stops_the_bench(got):
+    with pytest.raises(StageError, match="not a number"):
+        timing_excess(got, FULL, points.SHARE, points.FLOOR)
 
 
 @pytest.mark.parametrize("errors, wanted", [
@@ -351,7 +352,7 @@ def test_bench_fails_when_a_point_stops(monkeypatch, tmp_path, capsys):
 def test_shift_bench_fails_when_the_filament_run_stops(monkeypatch, tmp_path, capsys):
     signoff_at_tt(monkeypatch)
     monkeypatch.setattr(rl, "solve", stopped)
-    assert stage.shift_bench(tmp_path, 1) == 1
+    assert stage.shift_bench(tmp_path, tmp_path / "pending", 1) == 1
     out, err = capsys.readouterr()
     assert "excess =" not in out
     assert "timestep too small" in err
@@ -361,12 +362,13 @@ def test_shift_bench_fails_when_a_study_point_stops(monkeypatch, tmp_path, capsy
     signoff_at_tt(monkeypatch)
     monkeypatch.setattr(rl, "solve", lambda names, conditions, meshes, jobs: [None])
     monkeypatch.setattr(rl, "write_csv", lambda result, folder: None)
-    monkeypatch.setattr(stage.fit, "fit_all", lambda *args: [SimpleNamespace(met=True, model=None)])
+    monkeypatch.setattr(stage.fit, "fit_all", lambda *args: [SimpleNamespace(met=True, model=None,
+                                                                             line=SimpleNamespace(name="m5w4"))])
     monkeypatch.setattr(stage.fit, "read_reference", lambda path: None)
     monkeypatch.setattr(stage.ladders, "judge", lambda *args: SimpleNamespace(met=True, ladder=ROUND_M5W4,
                                                                             per_metre=M5W4_C))
     monkeypatch.setattr(stage.study, "run_all", stopped)
-    assert stage.shift_bench(tmp_path, 1) == 1
+    assert stage.shift_bench(tmp_path, pending_list(tmp_path), 1) == 1
     out, err = capsys.readouterr()
     assert "excess =" not in out
     assert "timestep too small" in err
@@ -378,7 +380,7 @@ def test_signoff_bench_fails_without_its_corner(monkeypatch, tmp_path, capsys, b
     monkeypatch.setenv("SIGNOFF_RES", "typ")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     runs = {"bench": lambda: stage.bench(tmp_path, FIXTURES, tmp_path / "pending", 1),
-            "shift_bench": lambda: stage.shift_bench(tmp_path, 1)}
+            "shift_bench": lambda: stage.shift_bench(tmp_path, tmp_path / "pending", 1)}
     assert runs[bench]() == 1
     out, err = capsys.readouterr()
     assert "excess =" not in out
@@ -515,3 +517,22 @@ def test_halved_point_halves_the_steps_that_its_base_took(monkeypatch, tmp_path)
     assert calls["solver"] == [("fall", 0.5, 8 * PS * points.SOLVER_STEPS), ("rise", 0.5, 24 * PS * points.SOLVER_STEPS)]
     assert calls["spice"] == [(base.sections.count, 3 * PS)]
     assert halved.sections == base.sections
+
+
+def test_study_points_pass_over_a_case_only_with_its_pending_row(monkeypatch, tmp_path):
+    monkeypatch.setattr(stage.study, "run_all", lambda *args: [])
+    wires = {"m4w16": Wire("m4w16", "ff", ROUND_M5W4, M5W4_C)}
+    listed = tmp_path / "pending"
+    listed.write_text("todo:fit:m5w4/ff   missed: continuity 2.84%\n")
+    assert stage.shift_corner(wires, "ff", tmp_path, listed) == ([], {"m5w4": "todo:fit:m5w4/ff"})
+    listed.write_text("todo:fit:m5w4/tt   missed: continuity 2.84%\n")
+    with pytest.raises(BenchError, match="m5w4 has no ladder at ff"):
+        stage.shift_corner(wires, "ff", tmp_path, listed)
+
+
+def test_study_points_take_the_first_line_case_and_pass_over_no_other(monkeypatch, tmp_path):
+    monkeypatch.setattr(stage.study, "run_all", lambda case, *args: [case])
+    wires = {name: Wire(name, "tt", ROUND_M5W4, M5W4_C) for name in ("m5w4", "m4w16")}
+    listed = tmp_path / "pending"
+    listed.write_text("")
+    assert stage.shift_corner(wires, "tt", tmp_path, listed) == (["m5w4"], {})

@@ -48,6 +48,21 @@ def error_line(data: dict) -> str:
     return f"worst bench_full {value:.3f}, {cell} on {length * 1e3:g} mm of {case}, output {edge}"
 
 
+def checks_line(data: dict) -> str:
+    """Largest move of any figure at half the steps over every point, and of the wire delay at 2N over the
+    points whose N the time rule chose."""
+    points = data["points"]
+    halving = max(points, key=lambda point: point["halving_move_s"])
+    doubled = [point for point in points if point["doubled_change"] is not None]
+    text = (f"halving {halving['halving_move_s'] * PS:.4f} ps at most over {len(points)} points "
+            f"({halving['cell']} on {halving['length_m'] * 1e3:g} mm of {halving['case']})")
+    if not doubled:
+        return text + "; no point took the time rule, so none ran at 2N"
+    worst = max(doubled, key=lambda point: point["doubled_change"])
+    return (text + f"; 2N {worst['doubled_change']:.3%} at most over {len(doubled)} points "
+            f"({worst['cell']} on {worst['length_m'] * 1e3:g} mm of {worst['case']})")
+
+
 def cost_line(data: dict) -> str:
     points = data["points"]
     count = len(points)
@@ -77,7 +92,8 @@ def main() -> None:
     studies = []
     for corner in args.corner:
         data = read(folder / f"bench_{corner}.json")
-        print(f"{corner}: {error_line(data)}; {cost_line(data)}; left out: {data['absent'] or 'none'}")
+        print(f"{corner}: {error_line(data)}; {checks_line(data)}; {cost_line(data)}; "
+              f"left out: {data['absent'] or 'none'}")
         print()
         print("\n".join(bench_table(data)))
         print()

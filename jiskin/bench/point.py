@@ -6,7 +6,6 @@ from pathlib import Path
 from jiskin.char.cells import cell as find_cell
 from jiskin.char.netlist import pin_nodes
 from jiskin.common import deck, ngspice
-from jiskin.common.bounds import excess as share_of
 from jiskin.common.corners import corner as find_corner
 from jiskin.common.measure import SLEW_SHARE, Timing
 from jiskin.driver import thevenin
@@ -15,6 +14,7 @@ from jiskin.driver.model import (OPTIONS, RAMP, RECEIVER, RECEIVER_PIN, SETTLED,
                                  input_edge, input_half, settle_time)
 from jiskin.kit import open_kit
 from jiskin.ladder import foster, line, segment
+from jiskin.ladder.stage import timing_excess
 from jiskin.sim import mna
 
 # The receiver drives this fixed load in ngspice, a load on the Liberty's index (design review finding 22)
@@ -142,13 +142,6 @@ class PointResult:
 
     def full_excess(self) -> tuple[float, str, str]:
         return max((*self.error(edge), edge) for edge in self.edges)
-
-
-def timing_excess(got: Timing, want: Timing, share: float, floor: float) -> tuple[float, str]:
-    """Worst of delay and slew over share of the wanted figure or the floor, and which it is."""
-    found = [(share_of(getattr(got, name) - getattr(want, name), max(share * abs(getattr(want, name)), floor)), name)
-             for name in ("delay", "slew")]
-    return max(found)
 
 
 def below_resolution(value: float) -> bool:

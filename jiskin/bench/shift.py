@@ -91,10 +91,11 @@ def text_of(result: ShiftPoint) -> str:
     return "; ".join(parts)
 
 
-def report(results: list[ShiftPoint], corner: str, absent: list[str]) -> str:
+def report(results: list[ShiftPoint], corner: str, absent: dict) -> str:
     lines = [f"Shift study points at {corner}: 5 mm into 5 fF behind an ideal ramp, full minus RC far-end figures.",
              f"Gate shift: the solver's shift against ngspice's within {SHARE:.0%} of it or {FLOOR * PS:g} ps.", ""]
-    lines += [f"{name}: no written ladder at {corner}, so no study points on it" for name in absent]
+    lines += [f"{name}: no written ladder at {corner}, so no study points on it; listed as {key}"
+              for name, key in absent.items()]
     lines.append("case | point | sections | ngspice full | ngspice RC | solver full | solver RC | shifts | excess")
     for result in results:
         value, which = result.excess()

@@ -30,11 +30,6 @@ LENGTHS = (1e-3, 2e-3, 3e-3, 4e-3, 5e-3)
 # The CI sample runs these lengths
 SAMPLE_LENGTHS = (1e-3, 3e-3, 5e-3)
 
-# Once per case and corner, on the longest line: the halving of both largest steps on the slowest driver,
-# whose steps after the input are the longest, and ngspice at 2N on the fastest, whose edges ask most of N
-HALVING_CELL = "sky130_fd_sc_hd__inv_2"
-DOUBLING_CELL = "sky130_fd_sc_hd__clkbuf_4"
-
 GENERATOR = "jiskin bench (jiskin/bench/stage.py)"
 
 ERRORS = (BenchError, DriverError, TableError, thevenin.TheveninError, mna.MnaError, ngspice.SimulationError,
@@ -47,11 +42,11 @@ def model_stem(cell_name: str, corner: str) -> str:
     return f"{cell.short}_{cell.arcs[0].name}_{corner}"
 
 
-def left_out(corner: str, wires: dict, pending: Path) -> dict:
-    """The pending row of each case without a ladder at the corner; a case with neither stops the run."""
+def left_out(corner: str, wires: dict, pending: Path, cases=CASES) -> dict:
+    """The pending row of each of the cases without a ladder at the corner; a case with neither stops the run."""
     rows = {**ladders.listed(pending, corner), **fit.listed(pending, corner)}
     absent = {}
-    for name in CASES:
+    for name in cases:
         if name in wires:
             continue
         if name not in rows:
@@ -97,27 +92,24 @@ def _doubled_job(args):
     return points.doubled_change(*args)
 
 
-def longest(results: list[PointResult], case: str, cell: str) -> PointResult | None:
-    found = [result for result in results if result.case == case and find_cell(result.cell).name == cell]
-    return max(found, key=lambda result: result.length, default=None)
+def point_folder(folder: Path, wire: Wire, driver: Driver, length: float) -> Path:
+    return folder / f"{wire.case}_{driver.model.short}_{length * 1e3:g}mm"
 
 
 def run_corner(wires: dict, drivers: list[Driver], lengths, folder: Path, pool) -> tuple[list, dict, dict]:
-    """Every point, then the halving and 2N checks of each case on its longest line."""
-    jobs = [pool.submit(_point_job, (wire, driver, length, folder / f"{wire.case}_{driver.model.short}_{length * 1e3:g}mm"))
-            for wire in wires.values() for driver in drivers for length in lengths]
+    """Every point, then each point again at half its largest steps, and ngspice at 2N on each point whose N
+    the time rule chose. The frequency rule chooses N where 1% of the wire delay lies under ngspice's own
+    step error, so ngspice at 2N could not judge it there."""
+    points_of = [(wire, driver, length) for wire in wires.values() for driver in drivers for length in lengths]
+    jobs = [pool.submit(_point_job, (wire, driver, length, point_folder(folder, wire, driver, length)))
+            for wire, driver, length in points_of]
     results = [job.result() for job in jobs]
-    by_cell = {driver.model.cell: driver for driver in drivers}
     halving, doubling = {}, {}
-    for name, wire in wires.items():
-        base = longest(results, name, HALVING_CELL)
-        if base is not None:
-            halving[name] = (base, pool.submit(_point_job, (wire, by_cell[HALVING_CELL], base.length,
-                                                            folder / f"{name}_halved", base)))
-        base = longest(results, name, DOUBLING_CELL)
-        if base is not None:
-            doubling[name] = (base, pool.submit(_doubled_job, (wire, by_cell[DOUBLING_CELL], base.length, base,
-                                                               folder / f"{name}_doubled")))
+    for (wire, driver, length), base in zip(points_of, results):
+        place = point_folder(folder, wire, driver, length)
+        halving[base.name] = (base, pool.submit(_point_job, (wire, driver, length, place / "halved", base)))
+        if base.sections.rule == "time":
+            doubling[base.name] = (base, pool.submit(_doubled_job, (wire, driver, length, base, place / "doubled")))
     halving = {name: (base, points.halving_change(base, job.result())) for name, (base, job) in halving.items()}
     doubling = {name: (base, job.result()) for name, (base, job) in doubling.items()}
     return results, halving, doubling
@@ -182,21 +174,26 @@ def report(corner: str, wires: dict, drivers: list[Driver], absent: dict, result
                      f"{result.spice_seconds:.2f} | {result.solver_seconds:.2f} | {result.spice_step * PS:.3f}")
     lines.append("")
     for name, (base, (change, which)) in halving.items():
-        lines.append(f"halving: {base.name}, both largest steps halved, largest move {change * PS:.4f} ps on {which}")
+        lines.append(f"halving: {name}, both largest steps halved, largest move {change * PS:.4f} ps on {which}")
     for name, (base, (change, which)) in doubling.items():
-        lines.append(f"2N: {base.name}, ngspice at {2 * base.sections.count} sections moves the wire delay by "
+        lines.append(f"2N: {name}, ngspice at {2 * base.sections.count} sections moves the wire delay by "
                      f"{change:.3%} on {which}")
+    lines.append("2N: the frequency rule's points run no ngspice check at 2N, since 1% of their wire delay lies "
+                 "under ngspice's own step error")
     value, result, edge, which = worst(results)
     if result is not None:
         lines.append(f"worst bench_full: {value:.3f}, {result.name} output {edge} {which}")
     return "\n".join(lines) + "\n"
 
 
-def record(results: list[PointResult]) -> list[dict]:
+def record(results: list[PointResult], halving: dict, doubling: dict) -> list[dict]:
     found = []
     for result in results:
+        doubled = doubling.get(result.name)
         item = {"case": result.case, "cell": result.cell, "length_m": result.length, "corner": result.corner,
                 "sections": result.sections.count, "section_rule": result.sections.rule,
+                "halving_move_s": halving[result.name][1][0],
+                "doubled_change": None if doubled is None else doubled[1][0],
                 "section_seconds": result.section_seconds, "spice_seconds": result.spice_seconds,
                 "solver_seconds": result.solver_seconds, "edges": {}}
         for edge in result.edges:
@@ -251,7 +248,7 @@ def write_all(corner: str, wires: dict, drivers: list[Driver], absent: dict, res
     path.write_text(report(corner, wires, drivers, absent, results, halving, doubling))
     data = out / f"bench_{corner}.json"
     data.write_text(json.dumps({"generator": GENERATOR, "corner": corner, "absent": absent,
-                                "points": record(results)}, indent=1, allow_nan=False) + "\n")
+                                "points": record(results, halving, doubling)}, indent=1, allow_nan=False) + "\n")
     return [path, data] + write_plots(results, corner, report_folder)
 
 
@@ -281,16 +278,18 @@ def fresh_wires(conditions: rl.Conditions, out: Path, jobs: int | None) -> dict:
     """Every case solved, fitted and synthesised afresh at the corner; those that meet their gates."""
     stack = read_stack()
     fits = fit.solve_and_fit(conditions, stack, out / "fit", out / "fit", jobs)
-    wires = {}
-    for result in fits:
-        name = result.line.name
-        if not result.met:
-            continue
-        reference = fit.read_reference(out / "fit" / "reference" / f"{name}_{conditions.corner}.csv")
-        judged = ladders.judge(name, conditions.corner, result.model, reference, stack, foster.SECTIONS, None)
-        if judged.met:
-            wires[name] = Wire(name, conditions.corner, judged.ladder, judged.per_metre)
-    return {name: wires[name] for name in CASES if name in wires}
+    wires = {result.line.name: fresh_wire(result, conditions.corner, out / "fit" / "reference", stack) for result in fits}
+    return {name: wires[name] for name in CASES if wires.get(name) is not None}
+
+
+def fresh_wire(result: fit.CaseFit, corner: str, reference_folder: Path, stack) -> Wire | None:
+    """The ladder of a fitted case and its C per metre, or None where the fit or the ladder misses its gates."""
+    if not result.met:
+        return None
+    name = result.line.name
+    reference = fit.read_reference(reference_folder / f"{name}_{corner}.csv")
+    judged = ladders.judge(name, corner, result.model, reference, stack, foster.SECTIONS, None)
+    return Wire(name, corner, judged.ladder, judged.per_metre) if judged.met else None
 
 
 def bench_text(corner: str, absent: dict, results: list[PointResult], halving: dict, doubling: dict) -> str:
@@ -309,10 +308,10 @@ def bench_text(corner: str, absent: dict, results: list[PointResult], halving: d
         lines.append(f"# {result.name}: worst output {edge} {which}")
         lines.append(f"full_excess = {value:.4f}")
     for name, (base, (change, which)) in halving.items():
-        lines.append(f"# {base.name}, both largest steps halved: largest move on {which}")
+        lines.append(f"# {name}, both largest steps halved: largest move on {which}")
         lines.append(f"halving_ps = {change * PS:.4f}")
     for name, (base, (change, which)) in doubling.items():
-        lines.append(f"# {base.name}, ngspice at {2 * base.sections.count} sections: wire delay move on {which}")
+        lines.append(f"# {name}, ngspice at {2 * base.sections.count} sections: wire delay move on {which}")
         lines.append(f"sections_change_pct = {change * 100:.4f}")
     return "\n".join(lines) + "\n"
 
@@ -339,10 +338,11 @@ def bench(run_folder: Path, netlists: Path, pending: Path, jobs: int | None) -> 
             drivers = drivers_of(models, netlists, receiver)
             results, halving, doubling = run_corner(wires, drivers, SAMPLE_LENGTHS, folder / "points", pool)
         write_all(corner, wires, drivers, absent, results, halving, doubling, folder, folder)
+        text = bench_text(corner, absent, results, halving, doubling)
     except ERRORS as error:
         print(f"jiskin bench --bench: {error}", file=sys.stderr)
         return 1
-    print(bench_text(corner, absent, results, halving, doubling), end="")
+    print(text, end="")
     return 0
 
 
@@ -355,23 +355,24 @@ def shift_wire(wires: dict) -> Wire | None:
     return None
 
 
-def shift_corner(wires: dict, corner: str, run_folder: Path) -> tuple[list, list[str]]:
+def shift_corner(wires: dict, corner: str, run_folder: Path, pending: Path) -> tuple[list, dict]:
+    """The study points on the first line case with a ladder; each case passed over needs its pending row."""
     wire = shift_wire(wires)
     if wire is None:
         raise BenchError(f"none of {', '.join(ladders.LINE_CASES)} has a written ladder at {corner}, so the shift "
                          f"study points have no line")
-    skipped = [name for name in ladders.LINE_CASES if name != wire.case and ladders.LINE_CASES.index(name)
-               < ladders.LINE_CASES.index(wire.case)]
+    skipped = left_out(corner, wires, pending, ladders.LINE_CASES[:ladders.LINE_CASES.index(wire.case)])
     return study.run_all(wire.case, corner, wire.ladder, wire.capacitance, run_folder / corner / "shift"), skipped
 
 
-def shift_run(corners: list[str], ladder_folder: Path, out: Path, report_folder: Path, run_folder: Path) -> int:
+def shift_run(corners: list[str], ladder_folder: Path, out: Path, report_folder: Path, run_folder: Path,
+              pending: Path) -> int:
     try:
         report_folder.mkdir(parents=True, exist_ok=True)
         out.mkdir(parents=True, exist_ok=True)
         for corner in corners:
             rl.corner_conditions(corner)
-            results, skipped = shift_corner(read_wires(ladder_folder, corner), corner, run_folder)
+            results, skipped = shift_corner(read_wires(ladder_folder, corner), corner, run_folder, pending)
             data = out / f"shift_{corner}.json"
             data.write_text(json.dumps({"generator": GENERATOR, "corner": corner, "skipped": skipped,
                                         "points": study.record(results)}, indent=1, allow_nan=False) + "\n")
@@ -385,27 +386,23 @@ def shift_run(corners: list[str], ladder_folder: Path, out: Path, report_folder:
     return 0
 
 
-def shift_bench(run_folder: Path, jobs: int | None) -> int:
+def shift_bench(run_folder: Path, pending: Path, jobs: int | None) -> int:
     """jiskin shift --bench: the three study points at signoff's corner on a ladder synthesised afresh."""
     try:
         conditions = rl.signoff_conditions()
         folder = run_folder / "bench"
         stack = read_stack()
+        reference_folder = folder / "reference"
+        reference_folder.mkdir(parents=True, exist_ok=True)
         wires = {}
         for name in ladders.LINE_CASES:
-            solved = rl.solve([name], conditions, [], jobs or workers())
-            reference_folder = folder / "reference"
-            reference_folder.mkdir(parents=True, exist_ok=True)
-            rl.write_csv(solved[0], reference_folder)
+            rl.write_csv(rl.solve([name], conditions, [], jobs or workers())[0], reference_folder)
             result = fit.fit_all([name], conditions.corner, conditions.res, conditions.temp, reference_folder, stack)[0]
-            if not result.met:
-                continue
-            reference = fit.read_reference(reference_folder / f"{name}_{conditions.corner}.csv")
-            judged = ladders.judge(name, conditions.corner, result.model, reference, stack, foster.SECTIONS, None)
-            if judged.met:
-                wires[name] = Wire(name, conditions.corner, judged.ladder, judged.per_metre)
+            wires[name] = fresh_wire(result, conditions.corner, reference_folder, stack)
+            if wires[name] is not None:
                 break
-        results, skipped = shift_corner(wires, conditions.corner, folder)
+        results, skipped = shift_corner({name: wire for name, wire in wires.items() if wire is not None},
+                                        conditions.corner, folder, pending)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / f"shift_{conditions.corner}.txt").write_text(study.report(results, conditions.corner, skipped))
     except ERRORS as error:
