@@ -111,9 +111,9 @@ follows the fastest edge still to come.
   edge, the reference rule, from the solver's figures with a margin of 10%.
   The corners of the input ramp are breakpoints, where ngspice starts its step
   afresh. A run whose own edges ask for a finer step runs once more.
-* Once per case and corner we halve every largest step of both simulators on
-  inv_2 at the longest line, whose steps after the input are the longest.
-  No figure may move by more than 0.1 ps (own spec row ``bench_step``).
+* Every point runs again with every largest step of both simulators halved,
+  at the N and the steps that the point took. No figure may move by more than
+  0.1 ps (own spec row ``bench_step``).
 
 Sections
 ~~~~~~~~
@@ -129,8 +129,11 @@ the least power of two from which every count up to 64 stays within 1% of the
 distributed line's wire delay. Today the frequency domain serves the lines of
 up to 2 or 3 mm, whose Elmore wire delay is under 10 ps.
 
-Once per case and corner ngspice runs clkbuf_4 on the longest line at 2N. Its
-wire delay may move by under 1% (own spec row ``bench_sections``). The rule is
+At every point whose N the time rule chose, ngspice runs the full line at 2N,
+and its wire delay may move by under 1% (own spec row ``bench_sections``). At
+the points of the frequency rule, 1% of the wire delay lies under ngspice's
+own step error, so ngspice at 2N could not judge them, and the frequency
+domain's own comparison with the distributed line stands there. The rule is
 taken on the wire delay, not on the far-end delay, because the wire is a few
 tens of picoseconds beside nanoseconds of driver delay (design review finding
 15).
@@ -231,8 +234,10 @@ first study point. That test fails on the patched copy.
 Results
 -------
 
-The figures below come from ``make bench`` on commit 422a560, printed by
+The figures below come from ``make bench`` on commit 5393baf, printed by
 ``tools/bench_table.py``. Every point of every corner meets ``bench_full``.
+Every point ran again at half its largest steps, and every point whose N the
+time rule chose ran in ngspice at 2N.
 
 .. list-table:: Gates and checks by corner
    :header-rows: 1
@@ -240,23 +245,23 @@ The figures below come from ``make bench`` on commit 422a560, printed by
    * - Corner
      - Points
      - Worst ``bench_full``
-     - Halving, largest move
+     - Halving, largest move over every point
      - ngspice at 2N, largest move of the wire delay
    * - tt
      - 30
      - 0.184, clkbuf_4 on 1 mm of m4w16, output fall, delay
-     - 0.045 ps
-     - 0.112%
+     - 0.045 ps, inv_2 on 5 mm of m4w16
+     - 0.112% over 16 points, clkbuf_4 on 5 mm of m4w16
    * - ss
      - 30
      - 0.165, the same point
-     - 0.051 ps
-     - 0.112%
+     - 0.051 ps, inv_2 on 5 mm of m5w4
+     - 0.117% over 22 points, clkbuf_4 on 4 mm of m4w16
    * - ff
      - 10, on m4w16 alone
      - 0.173, the same point
-     - 0.013 ps
-     - 0.130%
+     - 0.019 ps, clkbuf_4 on 5 mm of m4w16
+     - 0.185% over 6 points, inv_2 on 5 mm of m4w16
 
 Every point at tt and ss takes N = 1. At ff the 1 mm lines take 8 and 16
 sections from the frequency domain, and all others take 1. A pi section
@@ -639,7 +644,8 @@ Cost
 ~~~~
 
 Mean seconds of one worker per point in the same run, for both edges, both
-wires and both simulators. The solver's time is that of the table model with
+wires and both simulators. The run at half the steps and the run at 2N come on
+top of these. The solver's time is that of the table model with
 both lines, and the choice of N is mostly solver runs at 1 and 2 sections.
 
 .. list-table::
@@ -652,19 +658,19 @@ both lines, and the choice of N is mostly solver runs at 1 and 2 sections.
      - Solver
    * - tt
      - 30
-     - 2.71
-     - 0.92
-     - 2.57
+     - 2.43
+     - 0.89
+     - 2.23
    * - ss
      - 30
-     - 2.33
-     - 0.58
+     - 2.20
+     - 0.60
      - 1.63
    * - ff
      - 10
-     - 2.25
-     - 1.05
-     - 3.19
+     - 2.40
+     - 1.03
+     - 2.94
 
 The solver is slower than ngspice on these points. Its Newton steps on the
 chained table sources and its step control in Python cost more than
@@ -718,10 +724,12 @@ What was not run
 
 * The bench writes no SPEF or SDF yet, so ``sdf_wire`` stands on the pending
   list. SPEF, SDF and STA are the next step.
-* The section rule and the halving and 2N checks run on one point per case and
-  corner or on the solver alone. Nothing checks the shift itself for its
-  convergence in N, which the drivers' shifts, far below resolution, do not
-  need.
+* The points of the frequency rule run no ngspice check at 2N, because 1% of
+  their wire delay lies under ngspice's own step error. Nothing checks the
+  shift itself for its convergence in N, which the drivers' shifts, far below
+  resolution, do not need.
+* The solver runs at 1 and 2 sections while the time rule chooses N, and then
+  again at the chosen N with both wires, so the run at N is made twice.
 * The frequency-domain rule drives the line through the Thevenin source fitted
   at the whole capacitance, not through the table model.
 * ngspice's largest step comes from the solver's edges. Its own edges are

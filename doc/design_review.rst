@@ -353,9 +353,9 @@ two can see it.
        by under 1%, rather than the far-end delay from the driver's input.
        The ngspice check at 2N is held to the same 1% on that wire delay.
      - The bench's section rule at every point, and spec row
-       ``bench_sections``, where ngspice runs twice the chosen N once per case
-       and corner on clkbuf_4 at the longest line and must move the wire
-       delay by under 1%. A test holds the ngspice RC wire delay of inv_2 on
+       ``bench_sections``, where ngspice runs twice the chosen N at every
+       point whose N the time rule chose and must move the wire delay by
+       under 1%. A test holds the ngspice RC wire delay of inv_2 on
        5 mm of m5w4 at tt to its Elmore value, about 19.5 ps. The case itself
        is shown in ngspice by ``tests/test_segment_count.py`` on a 40 ohm,
        1 pF line behind 20 kohm into 5 fF. With C/N after each segment the
@@ -374,8 +374,8 @@ two can see it.
        (``line.wire_delay``) behind the driver's Thevenin source. Every point
        came out at N = 1, since pi sections carry the Elmore delay exactly
        and the drivers' edges last hundreds of ps to several ns. With twice
-       the sections ngspice moved the wire delay by at most 0.111% at tt,
-       0.132% at ss and 0.130% at ff (the run of make bench named in the note
+       the sections ngspice moved the wire delay by at most 0.112% at tt,
+       0.117% at ss and 0.185% at ff (the run of make bench named in the note
        The wire bench). ``todo:case:segment_count`` has left the pending
        list.
 
@@ -535,9 +535,9 @@ fault, finding 26, came out of a run of ``rebuilt`` during that review.
        finer step runs once more at that step. ngspice takes a hundredth of the
        same edge from the solver's figures as its largest step, with the
        corners of the input ramp as breakpoints. Our own spec row
-       ``bench_step`` halves both largest steps once per case and corner on
-       inv_2 at the longest line, and the halving moved no figure by more than
-       0.045 ps at tt, 0.051 ps at ss and 0.013 ps at ff. ``bench_full`` came
+       ``bench_step`` halves both largest steps at every point, and the
+       halving moved no figure by more than
+       0.045 ps at tt, 0.051 ps at ss and 0.019 ps at ff. ``bench_full`` came
        out at 0.184 at tt, 0.165 at ss and 0.173 at ff at worst, each on 1 mm
        of m4w16 for the falling output of clkbuf_4 (the run of make bench named
        in the note The wire bench). The wire bench prints ``bench.full_excess``
