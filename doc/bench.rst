@@ -164,9 +164,14 @@ Gates
      - ``bench.sections_change_pct``
      - the ngspice wire delay at 2N, 1%
      - ``bench``
+   * - ``shift_step``
+     - ``shift.halving_ps``
+     - any far-end figure or shift of a study point when both largest steps
+       are halved, 0.05 ps
+     - ``shift``
 
-The first two rows are the specification's and locked. The last two are our
-own, in ``signoff/jiskin.toml``. Each figure that has two bounds is printed as
+The first two rows are the specification's and locked. The other three are
+our own, in ``signoff/jiskin.toml``. Each figure that has two bounds is printed as
 the worst share of the looser bound, one line per point.
 
 Normal operation
@@ -204,7 +209,10 @@ large. Each is 5 mm into 5 fF behind an ideal ramp, through 25 ohm at 100 ps,
 m4w16 at ff, where m5w4 has no model. The full and RC lines of a point lie in
 one netlist behind one ramp, each through its own source resistor, in both
 simulators. N is the ladder stage's count from the frequency domain, and
-ngspice takes a largest step of a hundredth of the input slew.
+ngspice takes a largest step of a hundredth of the input slew, the solver a
+fiftieth. Each point runs again with both largest steps halved, and no
+far-end figure or shift may move by more than 0.05 ps, the architecture's
+bound for a reference deck (own spec row ``shift_step``).
 
 Planted fault
 ~~~~~~~~~~~~~
@@ -222,14 +230,13 @@ With the inductors shorted the solver's shift is zero, so each study point's
 ``shift.excess`` is its ngspice shift over 10% of it, exactly 10.0000, at
 every point of every corner. signoff takes a command that prints the same at
 every corner and never reads ``$SIGNOFF_HEADER`` as one that ignores its
-corner, and it reported ``spec:shift`` as an error rather than a failure. The
-``shift`` bench reads its corner from ``SIGNOFF_CORNER``, ``SIGNOFF_RES`` and
-``SIGNOFF_TEMP`` and runs no transistor, so it has no use for the header. The
-entry stays, and stands on the pending list as
-``jiskin:faults:shorted_inductors`` with a reason that starts with ``tool:``.
-A second entry, ``shorted_inductors_test``, applies the same patch and runs
+corner, and it reported ``spec:shift`` as an error rather than a failure.
+Since the shift bench prints the halving figure of each study point as well,
+its output differs by corner under the patch too, and
+``signoff run --only faults`` counted all 12 entries as caught. A second
+entry, ``shorted_inductors_test``, applies the same patch and runs
 ``tests/test_shift.py``, whose test holds the solver's shift to the gate at the
-first study point. That test fails on the patched copy.
+first study point without a bench run.
 
 Results
 -------

@@ -255,14 +255,16 @@ Findings of the design review of the architecture
        run in one deck, so they share their time points. At tt ngspice gives
        delay shifts of +3.688, +10.796 and +3.925 ps, and ``shift.excess`` is
        at most 0.006. A run of the patched copy at ff gave ``shift.excess``
-       10.0 at each point, because the patched solver's shift is zero. In CI
-       signoff printed the same 10.0000 at every corner and took it as a
-       command that ignores its corner, so it counted the entry as an error
-       rather than a catch. The entry stands on the pending list as
-       ``jiskin:faults:shorted_inductors`` with a reason that starts with
-       ``tool:``, and the entry ``shorted_inductors_test`` stands in. It
-       applies the same patch and runs a test of ``tests/test_shift.py`` that
-       holds the solver's shift to the gate at the first study point. In the
+       10.0 at each point, because the patched solver's shift is zero. In the CI
+       run on commit 422a560 signoff printed the same 10.0000 at every corner
+       and took it as a command that ignores its corner, so it counted the
+       entry as an error rather than a catch. The shift bench now prints the
+       halving figure of each study point too (own spec row ``shift_step``),
+       so its output differs by corner under the patch as well, and
+       ``signoff run --only faults`` counted all 12 entries as caught. The
+       entry ``shorted_inductors_test`` applies the same patch and runs a test
+       of ``tests/test_shift.py`` that holds the solver's shift to the gate at
+       the first study point. In the
        wire bench every delay shift of the two drivers is below 0.1 ps in size
        and prints as below resolution. Their slew shifts reach -0.69 ps at tt
        and -0.40 ps at ss. At ff the falling output of clkbuf_4 on 5 mm of
@@ -543,13 +545,13 @@ fault, finding 26, came out of a run of ``rebuilt`` during that review.
        in the note The wire bench). The wire bench prints ``bench.full_excess``
        and the ``shift`` bench prints ``shift.excess``. The fault entry
        ``shorted_inductors`` names ``spec:shift``, so only the ``shift`` bench
-       reruns for it, and the entry ``shorted_inductors_test`` stands in for it
-       while signoff counts it as an error (row 11). The CI run on commit
+       reruns for it, and the entry ``shorted_inductors_test`` catches the same
+       patch by an own test (row 11). The CI run on commit
        422a560 pinned to two cores took 36 min 30 s, the spec benches 594 s and
        the fault entries 403 s of it. Over the three corners the wire bench ran
        for 405 s and the shift bench for 64 s, two commands running side by
-       side. That run ended in SIGNOFF FAIL on the shorted-inductor entry alone
-       (row 11). The SDF fault and its own test belong to the SPEF and SDF
+       side. That run ended in SIGNOFF FAIL on the shorted-inductor entry alone,
+       which is mended (row 11). The SDF fault and its own test belong to the SPEF and SDF
        step, and the ``sta`` bench to the STA step.
    * - 22
      - In ngspice the receiver's output is left open, so STA would see 0 fF

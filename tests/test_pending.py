@@ -185,7 +185,8 @@ def test_wire_and_shift_benches_print_every_figure_but_the_unprinted_ones():
     found = {"full": figure, "rc": figure}
     texts = {
         "bench": stage.bench_text("tt", {"m5eddy": "todo:fit:m5eddy/tt"}, [result], halving, doubling),
-        "shift": shift.bench_text([shift.ShiftPoint("m5w4", "tt", line.POINTS[1], 64, found, found, found)], "tt"),
+        "shift": shift.bench_text([shift.ShiftPoint("m5w4", "tt", line.POINTS[1], 64, found, found, found,
+                                           (0.01e-12, "spice full delay"))], "tt"),
     }
 
     config = read_config(ROOT / "signoff" / "jiskin.toml")

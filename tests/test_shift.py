@@ -19,7 +19,8 @@ def study_point(spice_shift: Timing, solver_shift: Timing) -> ShiftPoint:
     def found(moved):
         return {"full": Timing(RC.delay + moved.delay, RC.slew + moved.slew), "rc": RC}
 
-    return ShiftPoint("m5w4", "tt", line.POINTS[1], 64, found(spice_shift), found(solver_shift), found(spice_shift))
+    return ShiftPoint("m5w4", "tt", line.POINTS[1], 64, found(spice_shift), found(solver_shift), found(spice_shift),
+                      (0.01e-12, "spice full delay"))
 
 
 # Bound of shift: 10% of ngspice's shift or 0.8 ps
@@ -87,9 +88,33 @@ def test_ngspice_shift_meets_the_exact_line(tmp_path, point):
 
 
 def test_solver_shift_meets_the_gate_at_the_first_study_point(tmp_path):
-    # The fault entry shorted_inductors_test runs this test, standing in for spec row shift, whose
-    # patched run signoff counts as an error rather than a failure (see signoff/pending)
+    # The fault entry shorted_inductors_test runs this test
     result = shift.run("m5w4", "tt", ROUND_M5W4, M5W4_C, line.POINTS[0], tmp_path)
     value, which = result.excess()
     assert value <= 1.0, f"{which}: solver shift {result.shift('solver')} against ngspice {result.shift('spice')}"
     assert abs(result.shift("solver").delay) >= 2 * PS
+
+
+def figures_of(full_delay: float) -> dict:
+    rc = Timing(90 * PS, 70 * PS)
+    return {source: {"full": Timing(full_delay, 60 * PS), "rc": rc} for source in ("spice", "solver")}
+
+
+@pytest.mark.parametrize("first, second, which", [
+    (100.02 * PS, 100.05 * PS, "delay"),
+    (100.05 * PS, 100.02 * PS, "delay"),
+])
+def test_halving_move_takes_the_largest_in_either_order(first, second, which):
+    base = figures_of(100 * PS)
+    halved = figures_of(100 * PS)
+    halved["spice"]["full"] = Timing(first, 60 * PS)
+    halved["solver"]["rc"] = Timing(90 * PS + second - 100 * PS, 70 * PS)
+    move, where = shift.halving_move(base, halved)
+    assert move == pytest.approx(max(first, second) - 100 * PS, rel=1e-6, abs=0.0)
+    assert where.startswith("spice" if first > second else "solver")
+
+
+def test_halving_move_of_a_figure_that_is_not_a_number_is_infinite():
+    halved = figures_of(100 * PS)
+    halved["solver"]["full"] = Timing(float("nan"), 60 * PS)
+    assert shift.halving_move(figures_of(100 * PS), halved)[0] == float("inf")

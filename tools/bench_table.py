@@ -73,13 +73,15 @@ def cost_line(data: dict) -> str:
 
 def shift_table(found: list[dict]) -> list[str]:
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Case", "     - Point",
-             "     - ngspice delay / slew shift (ps)", "     - solver (ps)", "     - exact line (ps)", "     - shift"]
+             "     - ngspice delay / slew shift (ps)", "     - solver (ps)", "     - exact line (ps)", "     - shift",
+             "     - halving (ps)"]
     for item in found:
         lines += [f"   * - {item['corner']}", f"     - {item['case']}", f"     - {item['point']}"]
         for source in ("spice", "solver", "exact"):
             shift = item[source]
             lines.append(f"     - {shift['delay_shift_s'] * PS:+.3f} / {shift['slew_shift_s'] * PS:+.3f}")
         lines.append(f"     - {item['excess']:.3f}")
+        lines.append(f"     - {item['halving_move_s'] * PS:.4f}")
     return lines
 
 

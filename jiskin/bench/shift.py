@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,6 +28,7 @@ class ShiftPoint:
     spice: dict
     solver: dict
     exact: dict
+    halving: tuple
 
     def shift(self, source: str) -> Timing:
         found = getattr(self, source)
@@ -59,22 +61,44 @@ def netlist_of(ladder: foster.Ladder, capacitance: float, point: line.Point, sec
     return netlist, stop
 
 
-def run(case: str, corner: str, ladder: foster.Ladder, capacitance: float, point: line.Point,
-        folder: Path) -> ShiftPoint:
-    sections, _, _ = line.section_count(ladder.z, capacitance, point)
-    netlist, stop = netlist_of(ladder, capacitance, point, sections)
-    output = ngspice.run(netlist.deck(stop, segment.STEP_SHARE * point.slew), folder / point.name, "shift.sp")
+def simulate(netlist: mna.Netlist, stop: float, point: line.Point, scale: float, folder: Path) -> dict:
+    """Far-end figures of both wires in ngspice at scale times the reference step and in the solver at scale
+    times its own largest step, by simulator and wire."""
+    output = ngspice.run(netlist.deck(stop, scale * segment.STEP_SHARE * point.slew), folder, "shift.sp")
     try:
         spice = mna.reference_figures(netlist, output)
     except mna.MnaError as error:
-        raise ngspice.SimulationError(f"{case} at {corner}, {point.name}: {error}") from None
-    solved = mna.measure(netlist, mna.transient(netlist, stop))
+        raise ngspice.SimulationError(f"{netlist.title}: {error}") from None
+    solved = mna.measure(netlist, mna.transient(netlist, stop, plan=[(0.0, scale * netlist.largest_step())]))
+    return {name: {kind: found[(f"far_{kind}", 1)] for kind in WIRES} for name, found in (("spice", spice),
+                                                                                          ("solver", solved))}
+
+
+def halving_move(base: dict, halved: dict) -> tuple[float, str]:
+    """Largest move of a far-end figure or of a shift at half the steps, in s; one not a number is infinite."""
+    worst = (-math.inf, "")
+    for source in base:
+        for name in ("delay", "slew"):
+            pairs = [(getattr(base[source][kind], name), getattr(halved[source][kind], name), f"{kind} {name}")
+                     for kind in WIRES]
+            pairs.append((pairs[0][0] - pairs[1][0], pairs[0][1] - pairs[1][1], f"{name} shift"))
+            for first, second, what in pairs:
+                size = abs(first - second)
+                worst = max(worst, (size if math.isfinite(size) else math.inf, f"{source} {what}"))
+    return worst
+
+
+def run(case: str, corner: str, ladder: foster.Ladder, capacitance: float, point: line.Point,
+        folder: Path) -> ShiftPoint:
+    """One study point at the reference steps, and again at half of them."""
+    sections, _, _ = line.section_count(ladder.z, capacitance, point)
+    netlist, stop = netlist_of(ladder, capacitance, point, sections)
+    figures = simulate(netlist, stop, point, 1.0, folder / point.name)
+    halved = simulate(netlist, stop, point, 0.5, folder / point.name / "halved")
     exact = {"full": line.timing(ladder.z, capacitance, point),
              "rc": line.timing(foster.Ladder(ladder.r0, 0.0).z, capacitance, point)}
-    figures = {}
-    for name, found in (("spice", spice), ("solver", solved)):
-        figures[name] = {kind: found[(f"far_{kind}", 1)] for kind in WIRES}
-    return ShiftPoint(case, corner, point, sections, figures["spice"], figures["solver"], exact)
+    return ShiftPoint(case, corner, point, sections, figures["spice"], figures["solver"], exact,
+                      halving_move(figures, halved))
 
 
 def run_all(case: str, corner: str, ladder: foster.Ladder, capacitance: float, folder: Path) -> list[ShiftPoint]:
@@ -96,14 +120,15 @@ def report(results: list[ShiftPoint], corner: str, absent: dict) -> str:
              f"Gate shift: the solver's shift against ngspice's within {SHARE:.0%} of it or {FLOOR * PS:g} ps.", ""]
     lines += [f"{name}: no written ladder at {corner}, so no study points on it; listed as {key}"
               for name, key in absent.items()]
-    lines.append("case | point | sections | ngspice full | ngspice RC | solver full | solver RC | shifts | excess")
+    lines.append("case | point | sections | ngspice full | ngspice RC | solver full | solver RC | shifts | excess | "
+                 "move at half the steps")
     for result in results:
         value, which = result.excess()
         lines.append(" | ".join([
             result.case, result.point.name, str(result.sections),
             *(f"{getattr(result, source)[kind].delay * PS:.3f}/{getattr(result, source)[kind].slew * PS:.3f} ps"
               for source in ("spice", "solver") for kind in WIRES),
-            text_of(result), f"{value:.3f} on {which}"]))
+            text_of(result), f"{value:.3f} on {which}", f"{result.halving[0] * PS:.4f} ps on {result.halving[1]}"]))
     return "\n".join(lines) + "\n"
 
 
@@ -111,7 +136,7 @@ def record(results: list[ShiftPoint]) -> list[dict]:
     found = []
     for result in results:
         item = {"case": result.case, "corner": result.corner, "point": result.point.name,
-                "sections": result.sections, "excess": result.excess()[0]}
+                "sections": result.sections, "excess": result.excess()[0], "halving_move_s": result.halving[0]}
         for source in ("spice", "solver", "exact"):
             shift = result.shift(source)
             item[source] = {"delay_shift_s": shift.delay, "slew_shift_s": shift.slew}
@@ -126,4 +151,8 @@ def bench_text(results: list[ShiftPoint], corner: str) -> str:
         lines.append(f"# {result.case} at {corner}, {result.point.name}, {result.sections} sections: {text_of(result)}; "
                      f"worst {which}")
         lines.append(f"excess = {value:.4f}")
+        move, which = result.halving
+        lines.append(f"# {result.case} at {corner}, {result.point.name}: both largest steps halved, largest move on "
+                     f"{which}")
+        lines.append(f"halving_ps = {move * PS:.4f}")
     return "\n".join(lines) + "\n"
