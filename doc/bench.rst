@@ -241,7 +241,7 @@ first study point without a bench run.
 Results
 -------
 
-The figures below come from ``make bench`` on commit 5393baf, printed by
+The figures below come from ``make bench`` on commit 9ab505a, printed by
 ``tools/bench_table.py``. Every point of every corner meets ``bench_full``.
 Every point ran again at half its largest steps, and every point whose N the
 time rule chose ran in ngspice at 2N.
@@ -546,7 +546,7 @@ at every point.
 Shift study points
 ~~~~~~~~~~~~~~~~~~
 
-The last column is ``shift.excess``. At tt the delay shifts repeat the ladder
+The last two columns are ``shift.excess`` and ``shift.halving_ps``. At tt the delay shifts repeat the ladder
 stage's +3.69, +10.80 and +3.93 ps. On m4w16 at ff, the corner of design
 review finding 17, every shift lies well above the 0.8 ps floor, the
 smallest being +2.943 ps in delay.
@@ -561,6 +561,7 @@ smallest being +2.943 ps in delay.
      - solver (ps)
      - exact line (ps)
      - shift
+     - halving (ps)
    * - tt
      - m5w4
      - r25_s100
@@ -568,6 +569,7 @@ smallest being +2.943 ps in delay.
      - +3.689 / -8.829
      - +3.701 / -8.801
      - 0.003
+     - 0.0039
    * - tt
      - m5w4
      - r25_s20
@@ -575,6 +577,7 @@ smallest being +2.943 ps in delay.
      - +10.795 / -26.243
      - +10.796 / -26.234
      - 0.000
+     - 0.0002
    * - tt
      - m5w4
      - r50_s100
@@ -582,6 +585,7 @@ smallest being +2.943 ps in delay.
      - +3.924 / -12.786
      - +3.925 / -12.805
      - 0.006
+     - 0.0042
    * - ss
      - m5w4
      - r25_s100
@@ -589,6 +593,7 @@ smallest being +2.943 ps in delay.
      - +5.041 / -12.776
      - +5.033 / -12.798
      - 0.003
+     - 0.0031
    * - ss
      - m5w4
      - r25_s20
@@ -596,6 +601,7 @@ smallest being +2.943 ps in delay.
      - +5.757 / -25.035
      - +5.729 / -25.034
      - 0.003
+     - 0.0035
    * - ss
      - m5w4
      - r50_s100
@@ -603,6 +609,7 @@ smallest being +2.943 ps in delay.
      - +4.624 / -15.132
      - +4.619 / -15.132
      - 0.006
+     - 0.0118
    * - ff
      - m4w16
      - r25_s100
@@ -610,6 +617,7 @@ smallest being +2.943 ps in delay.
      - +2.943 / -8.047
      - +2.933 / -7.947
      - 0.000
+     - 0.0035
    * - ff
      - m4w16
      - r25_s20
@@ -617,6 +625,7 @@ smallest being +2.943 ps in delay.
      - +9.301 / -20.641
      - +9.301 / -20.658
      - 0.001
+     - 0.0005
    * - ff
      - m4w16
      - r50_s100
@@ -624,6 +633,7 @@ smallest being +2.943 ps in delay.
      - +3.226 / -8.765
      - +3.206 / -8.768
      - 0.001
+     - 0.0039
 
 What it means for timing
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -665,19 +675,19 @@ both lines, and the choice of N is mostly solver runs at 1 and 2 sections.
      - Solver
    * - tt
      - 30
-     - 2.43
-     - 0.89
-     - 2.23
+     - 2.47
+     - 0.85
+     - 2.37
    * - ss
      - 30
-     - 2.20
-     - 0.60
-     - 1.63
+     - 2.63
+     - 0.67
+     - 2.00
    * - ff
      - 10
-     - 2.40
-     - 1.03
-     - 2.94
+     - 2.81
+     - 1.24
+     - 3.72
 
 The solver is slower than ngspice on these points. Its Newton steps on the
 chained table sources and its step control in Python cost more than
@@ -686,15 +696,18 @@ ngspice's compiled transient, even though ngspice runs the transistors.
 Cost in CI
 ~~~~~~~~~~
 
-The CI run on commit 422a560, ``.ci/run`` on a clean clone pinned to two
-cores, took 36 min 30 s. Its spec benches took 594 s and its fault entries
-403 s. Over the three corners the wire bench ran for 405 s and the shift bench
-for 64 s, with signoff running two commands side by side. The patched copy of
-the shorted-inductor entry ran the shift bench for 70 s. The run ended in
-SIGNOFF FAIL on that entry alone, which the section Planted fault explains.
-Against the architecture's budget of about 8 s a point for inv_2 on 5 mm,
-the 18 points of tt took 151 s of one command on two cores with the ladders
-and models built afresh.
+The CI run on commit 27a188a, ``.ci/run`` on a clean clone pinned to two
+cores, took 41 min 56 s and ended in SIGNOFF OPEN. Its spec benches took
+819 s and its fault entries 445 s. Over the three corners the wire bench ran
+for 715 s and the shift bench for 92 s, with signoff running two commands side
+by side. That run halved every bench point and ran ngspice at 2N on every
+point of the time rule. It came before the shift bench halved its study
+points, so the shorted-inductor entry still stood on the pending list there.
+The earlier run on commit 422a560, which halved one point per case and
+corner, took 36 min 30 s, with 405 s of wire bench. Against the architecture's
+budget of about 8 s a point for inv_2 on 5 mm, the 18 points of tt took 284 s
+of one command on two cores in the later run, with the ladders and models
+built afresh and every point run twice.
 
 Second simulations
 ------------------

@@ -230,11 +230,12 @@ Findings of the design review of the architecture
      - Bench, built. The notes of the earlier stages give the time of each run
        pinned to two cores before the wire bench, the last of them 47 min 6 s
        with the chained driver models (the note Driver models). The CI run on
-       commit 422a560 pinned to two cores took 36 min 30 s, the spec benches
-       594 s and the fault entries 403 s of it. Over the three corners the wire
-       bench ran for 405 s and the shift bench for 64 s, two commands running
-       side by side. That run ended in SIGNOFF FAIL on the shorted-inductor
-       entry alone (row 11).
+       commit 27a188a pinned to two cores took 41 min 56 s and ended in SIGNOFF
+       OPEN, with the spec benches at 819 s and the fault entries at 445 s.
+       Over the three corners the wire bench ran for 715 s and the shift bench
+       for 92 s, two commands running side by side, with every bench point
+       halved (the note The wire bench). An earlier run on commit 422a560,
+       which halved one point per case and corner, took 36 min 30 s.
    * - 11
      - The delay shift is -0.005 ps for clkbuf_4 on 1 mm and -0.003 ps for
        inv_2 on 5 mm. With a floor of 0.1 ps the shift gate always rests on
@@ -309,11 +310,12 @@ Findings of the design review of the architecture
      - A CI run pinned to two cores with the shift points added.
      - Bench, built. The three shift points enter CI through the ``shift``
        bench, and the study stays outside CI under ``make study``. The CI run
-       on commit 422a560 pinned to two cores took 36 min 30 s, the spec benches
-       594 s and the fault entries 403 s of it. Over the three corners the wire
-       bench ran for 405 s and the shift bench for 64 s, two commands running
-       side by side. That run ended in SIGNOFF FAIL on the shorted-inductor
-       entry alone (row 11).
+       on commit 27a188a pinned to two cores took 41 min 56 s and ended in
+       SIGNOFF OPEN, with the spec benches at 819 s and the fault entries at
+       445 s. Over the three corners the wire bench ran for 715 s and the shift
+       bench for 92 s, two commands running side by side, with every bench
+       point halved (the note The wire bench). An earlier run on commit
+       422a560, which halved one point per case and corner, took 36 min 30 s.
 
 Cases of the second review of the plan
 --------------------------------------
@@ -537,22 +539,23 @@ fault, finding 26, came out of a run of ``rebuilt`` during that review.
        finer step runs once more at that step. ngspice takes a hundredth of the
        same edge from the solver's figures as its largest step, with the
        corners of the input ramp as breakpoints. Our own spec row
-       ``bench_step`` halves both largest steps at every point, and the
-       halving moved no figure by more than
-       0.045 ps at tt, 0.051 ps at ss and 0.019 ps at ff. ``bench_full`` came
-       out at 0.184 at tt, 0.165 at ss and 0.173 at ff at worst, each on 1 mm
-       of m4w16 for the falling output of clkbuf_4 (the run of make bench named
-       in the note The wire bench). The wire bench prints ``bench.full_excess``
-       and the ``shift`` bench prints ``shift.excess``. The fault entry
-       ``shorted_inductors`` names ``spec:shift``, so only the ``shift`` bench
-       reruns for it, and the entry ``shorted_inductors_test`` catches the same
-       patch by an own test (row 11). The CI run on commit
-       422a560 pinned to two cores took 36 min 30 s, the spec benches 594 s and
-       the fault entries 403 s of it. Over the three corners the wire bench ran
-       for 405 s and the shift bench for 64 s, two commands running side by
-       side. That run ended in SIGNOFF FAIL on the shorted-inductor entry alone,
-       which is mended (row 11). The SDF fault and its own test belong to the SPEF and SDF
-       step, and the ``sta`` bench to the STA step.
+       ``bench_step`` halves both largest steps at every point, and the halving
+       moved no figure by more than 0.045 ps at tt, 0.051 ps at ss and 0.019 ps
+       at ff. ``bench_full`` came out at 0.184 at tt, 0.165 at ss and 0.173 at
+       ff at worst, each on 1 mm of m4w16 for the falling output of clkbuf_4
+       (the run of make bench named in the note The wire bench). The wire bench
+       prints ``bench.full_excess`` and the ``shift`` bench prints
+       ``shift.excess``. The fault entry ``shorted_inductors`` names
+       ``spec:shift``, so only the ``shift`` bench reruns for it, and the entry
+       ``shorted_inductors_test`` catches the same patch by an own test (row
+       11). The CI run on commit 27a188a pinned to two cores took 41 min 56 s
+       and ended in SIGNOFF OPEN, with the spec benches at 819 s and the fault
+       entries at 445 s. Over the three corners the wire bench ran for 715 s
+       and the shift bench for 92 s, two commands running side by side, with
+       every bench point halved (the note The wire bench). An earlier run on
+       commit 422a560, which halved one point per case and corner, took 36 min
+       30 s. The SDF fault and its own test belong to the SPEF and SDF step,
+       and the ``sta`` bench to the STA step.
    * - 22
      - In ngspice the receiver's output is left open, so STA would see 0 fF
        on the output port. That load lies below the Liberty's first index
