@@ -23,7 +23,10 @@ LADDER_SOURCES := $(FIT_SOURCES) $(addprefix jiskin/common/,deck.py ngspice.py m
 SOLVER_SOURCES := $(LADDER_SOURCES) jiskin/ladder/solver.py
 DRIVER_SOURCES := $(LADDER_SOURCES) $(CHAR_SOURCES) $(addprefix jiskin/driver/,model.py thevenin.py playback.py) \
 	$(wildcard decks/driver_*.sp)
-BENCH_SOURCES := $(DRIVER_SOURCES) jiskin/plots.py $(addprefix jiskin/bench/,point.py shift.py stage.py) decks/bench.sp
+BENCH_SOURCES := $(DRIVER_SOURCES) jiskin/plots.py \
+	$(addprefix jiskin/bench/,point.py shift.py stage.py files.py spef.py sdf.py verilog.py opensta.py) \
+	decks/bench.sp sta/path.tcl
+STA_SOURCES := $(BENCH_SOURCES) jiskin/sta/stage.py
 
 RL_CORNERS := tt ss ff
 RL_REPORTS := $(RL_CORNERS:%=build/report/rl_%.txt)
@@ -32,10 +35,11 @@ LADDER_REPORTS := $(RL_CORNERS:%=build/report/ladder_%.txt)
 DRIVER_REPORTS := $(RL_CORNERS:%=build/report/driver_%.txt)
 BENCH_REPORTS := $(RL_CORNERS:%=build/report/bench_%.txt)
 SHIFT_REPORTS := $(RL_CORNERS:%=build/report/shift_%.txt)
+STA_REPORTS := $(RL_CORNERS:%=build/report/sta_%.txt)
 
-.PHONY: all venv netlists lib stack rl fit ladder solver driver bench test signoff pending clean
+.PHONY: all venv netlists lib stack rl fit ladder solver driver bench sta test signoff pending clean
 
-all: lib stack rl fit ladder solver driver bench
+all: lib stack rl fit ladder solver driver bench sta
 
 venv: $(BIN)/jiskin
 
@@ -102,6 +106,13 @@ $(BENCH_REPORTS) &: $(LADDER_REPORTS) $(DRIVER_REPORTS) $(BENCH_SOURCES)
 
 $(SHIFT_REPORTS) &: $(LADDER_REPORTS) $(BENCH_SOURCES)
 	$(BIN)/jiskin shift --corner $(RL_CORNERS)
+
+# OpenSTA on every bench point's files: timed against ngspice where the corner has its own Liberty, with the
+# RC timing's error as a histogram per length, and read and annotated only elsewhere
+sta: $(STA_REPORTS)
+
+$(STA_REPORTS) &: $(BENCH_REPORTS) $(LIBS) $(STA_SOURCES) $(CONFIG)
+	$(BIN)/jiskin sta --corner $(RL_CORNERS)
 
 # Characterise afresh, then sign off once. signoff exits 0 on PASS and OPEN only.
 test: venv netlists

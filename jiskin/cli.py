@@ -81,7 +81,7 @@ def bench(args) -> int:
     from jiskin.bench import stage
 
     if args.bench:
-        return stage.bench(Path(args.run), Path(args.netlists), Path(args.pending), args.jobs)
+        return stage.bench(Path(args.run), Path(args.netlists), Path(args.pending), Path(args.config), args.jobs)
     return stage.run(args.corner or ["tt"], Path(args.ladders), Path(args.drivers), Path(args.netlists),
                      Path(args.out), Path(args.report), Path(args.run), Path(args.pending), args.jobs)
 
@@ -93,6 +93,15 @@ def shift(args) -> int:
         return stage.shift_bench(Path(args.run), Path(args.pending), args.jobs)
     return stage.shift_run(args.corner or ["tt"], Path(args.ladders), Path(args.out), Path(args.report),
                            Path(args.run), Path(args.pending))
+
+
+def sta(args) -> int:
+    from jiskin.sta import stage
+
+    if args.bench:
+        return stage.bench(Path(args.run), Path(args.netlists), Path(args.pending), Path(args.config), args.jobs)
+    return stage.run(args.corner or ["tt"], Path(args.benches), Path(args.report), Path(args.run), Path(args.config),
+                     args.jobs)
 
 
 def pending(args) -> int:
@@ -204,6 +213,8 @@ def main(argv=None) -> int:
     command.add_argument("--report", default="build/report")
     command.add_argument("--run", default="build/run/bench", help="folder of the ngspice runs")
     command.add_argument("--pending", default="signoff/pending", help="list that names the cases left out")
+    command.add_argument("--config", default="signoff/jiskin.toml",
+                         help="configuration that names each written Liberty, against which OpenSTA reads the files")
     command.add_argument("--jobs", type=int, help="worker processes (default: one per core this process may use)")
     command.add_argument("--bench", action="store_true",
                          help="signoff bench: build the ladders and driver models at the corner in SIGNOFF_CORNER "
@@ -223,6 +234,21 @@ def main(argv=None) -> int:
                          help="signoff bench: synthesise the ladder at the corner in SIGNOFF_CORNER afresh and print "
                               "the shift figures; the files go under --run")
     command.set_defaults(handler=shift)
+
+    command = commands.add_parser("sta", help="time each bench path in OpenSTA with Liberty and SPEF, and with the "
+                                              "SDF wire delay added, against ngspice")
+    command.add_argument("--corner", nargs="*", help="corners (default: tt)")
+    command.add_argument("--benches", default="build/bench", help="folder of the bench records and their files")
+    command.add_argument("--report", default="build/report")
+    command.add_argument("--run", default="build/run/sta", help="folder of the OpenSTA and ngspice runs")
+    command.add_argument("--config", default="signoff/jiskin.toml", help="configuration that names each written Liberty")
+    command.add_argument("--netlists", default="build/extracted")
+    command.add_argument("--pending", default="signoff/pending", help="list that names the cases left out")
+    command.add_argument("--jobs", type=int, help="worker processes (default: one per core this process may use)")
+    command.add_argument("--bench", action="store_true",
+                         help="signoff bench: build the ladders and driver models at the corner in SIGNOFF_CORNER "
+                              "afresh, write the CI sample's files and time them in OpenSTA; the files go under --run")
+    command.set_defaults(handler=sta)
 
     command = commands.add_parser("pending", help="check the list of unmet figures against the gate rule and print it")
     command.add_argument("--pending", default="signoff/pending")

@@ -82,8 +82,8 @@ GATES = frozenset({
 })
 
 
-# Figures of a built bench that it does not print yet, by bench. The wire bench writes no SDF yet.
-UNPRINTED: dict[str, frozenset] = {"bench": frozenset({"sdf_wire_excess"})}
+# Figures of a built bench that it does not print yet, by bench. Every built bench prints all of its figures.
+UNPRINTED: dict[str, frozenset] = {}
 
 
 def gate_problems(rows: list[Row], config: dict, name: str) -> list[str]:

@@ -6,7 +6,7 @@ import pytest
 PACKAGE = Path(__file__).resolve().parents[1] / "jiskin"
 
 # Stage folders in the order of the flow; a folder imports only itself and those before it
-STAGES = ("common", "wire", "model", "sim", "ladder", "char", "driver", "bench")
+STAGES = ("common", "wire", "model", "sim", "ladder", "char", "driver", "bench", "sta")
 SHARED = ("__init__", "kit", "pending", "plots")
 
 

@@ -92,10 +92,12 @@ class Driver:
 
 @dataclass(frozen=True)
 class Figures:
-    """Far end from the input's 50%, and the driver output, of one simulator, wire and output edge."""
+    """Far end from the input's 50%, and the driver output, of one simulator, wire and output edge. ngspice
+    also gives the receiver's output, the end of the path that STA times."""
 
     far: Timing
     out: Timing
+    end: Timing | None = None
 
     @property
     def wire_delay(self) -> float:
@@ -169,6 +171,13 @@ def probes(kinds, edges: list[mna.Edge], vdd: float) -> list[mna.Probe]:
             for end in ("out", "far")]
 
 
+def receiver_probes(kinds, edges: list[mna.Edge], vdd: float) -> list[mna.Probe]:
+    """The receiver's output of each wire kind, on the edges that the line's edges give through inv_2."""
+    arc = find_cell(RECEIVER).arcs[0]
+    turned = tuple(mna.Edge(arc.output_edge(edge.sense), edge.after, edge.reference) for edge in edges)
+    return [mna.Probe(f"end_{kind}", f"receiver_{kind}", 0.0, vdd, turned) for kind in kinds]
+
+
 def solver_netlist(wire: Wire, driver: Driver, length: float, sections: int, edge: str, kinds) -> mna.Netlist:
     """One output edge in the solver: the table model and line of each wire kind behind one input ramp."""
     model = driver.model
@@ -223,7 +232,8 @@ def run_solver(wire: Wire, driver: Driver, length: float, sections: int, edge: s
 
 
 def spice_deck(wire: Wire, driver: Driver, length: float, sections: int, step: float, kinds) -> tuple[str, list, float]:
-    """Both edges of every wire kind in one ngspice deck on the same time points, its probes and its span."""
+    """Both edges of every wire kind in one ngspice deck on the same time points, its probes and its span. The
+    receiver's output is probed too, and its level checked at the end of each edge."""
     model, cell = driver.model, driver.cell
     corner = find_corner(model.corner)
     span = edge_span(driver, wire, length)
@@ -242,7 +252,7 @@ def spice_deck(wire: Wire, driver: Driver, length: float, sections: int, step: f
         lines.append(f"xreceiver_{kind} {pins} {receiver.name}")
         lines.append(f"cload_{kind} receiver_{kind} 0 {mna.text_number(RECEIVER_LOAD)}")
     edges = [mna.Edge(first, 0.0, input_half()), mna.Edge(second, span, span + input_half())]
-    probe_list = probes(kinds, edges, corner.vdd)
+    probe_list = probes(kinds, edges, corner.vdd) + receiver_probes(kinds, edges, corner.vdd)
     levels = []
     for number, at in enumerate((span, SETTLED_AT * 2.0 * span), start=1):
         levels += [f"meas tran {probe.name}_level{number} find v({probe.node}) at={mna.text_number(at)}"
@@ -272,16 +282,19 @@ def run_spice(wire: Wire, driver: Driver, length: float, sections: int, step: fl
             values = mna.measured_values(title, output)
         except mna.MnaError as error:
             raise ngspice.SimulationError(str(error)) from None
-        for number, edge in enumerate(edges, start=1):
-            rail = corner.vdd if edge == "rise" else 0.0
+        for number in range(1, len(edges) + 1):
             for probe in probe_list:
+                rail = corner.vdd if probe.edges[number - 1].sense == "rise" else 0.0
                 level = values.get(f"{probe.name}_level{number}")
                 if level is None or abs(level - rail) > SETTLED * corner.vdd:
                     raise ngspice.SimulationError(f"{title}: {probe.node} is at {level!r} V after edge {number}, "
                                                   f"not settled at {rail:g} V")
-        slews = [figure.slew for figure in found.values()]
+        # The step follows the line. The receiver's output edge into its 5 fF is far faster, and a step set
+        # by it would cost ngspice several times over on every point, so its move is held by the halving.
+        slews = [figure.slew for (name, _), figure in found.items() if not name.startswith("end_")]
         if step <= SPICE_SHARE * min(slews) * (1.0 + 1e-9):
-            return {(kind, edge): Figures(found[(f"far_{kind}", number)], found[(f"out_{kind}", number)])
+            return {(kind, edge): Figures(found[(f"far_{kind}", number)], found[(f"out_{kind}", number)],
+                                          found[(f"end_{kind}", number)])
                     for kind in kinds for number, edge in enumerate(edges, start=1)}, step
         step = 0.5 * SPICE_SHARE * min(slews)
     raise ngspice.SimulationError(f"{wire.case} {driver.model.short} {length * 1e3:g} mm: the largest step still "
@@ -362,6 +375,30 @@ def run_point(wire: Wire, driver: Driver, length: float, folder: Path, base: Poi
     return result
 
 
+def run_full(wire: Wire, driver: Driver, length: float, folder: Path, spice: bool = True) -> PointResult:
+    """The full wire alone at the N that the bench chooses: the solver's figures, which give the SDF, and where
+    asked ngspice's, which give the path to the receiver's output."""
+    chosen = time.perf_counter()
+    sections = choose_sections(wire, driver, length)
+    started = time.perf_counter()
+    result = PointResult(wire.case, wire.corner, driver.model.short, length, sections, driver.output_edges())
+    result.section_seconds = started - chosen
+    for edge in result.edges:
+        found, largest = run_solver(wire, driver, length, sections.count, edge, ("full",))
+        result.solver_steps[edge] = largest
+        result.figures[("solver", "full", edge)] = found["full"]
+    solved = time.perf_counter()
+    result.solver_seconds = solved - started
+    if spice:
+        fastest = min(min(figures.out.slew, figures.far.slew) for figures in result.figures.values())
+        found, result.spice_step = run_spice(wire, driver, length, sections.count, SPICE_MARGIN * SPICE_SHARE * fastest,
+                                             folder, ("full",))
+        for (kind, edge), figures in found.items():
+            result.figures[("ngspice", kind, edge)] = figures
+        result.spice_seconds = time.perf_counter() - solved
+    return result
+
+
 def moved(first: float, second: float) -> float:
     """Size of a move between two figures; one that is not a number counts as an infinite move."""
     size = abs(first - second)
@@ -381,6 +418,19 @@ def halving_change(base: PointResult, halved: PointResult) -> tuple[float, str]:
             for name in ("delay", "slew"):
                 a, b = getattr(base.shift(simulator, edge), name), getattr(halved.shift(simulator, edge), name)
                 worst = max(worst, (moved(a, b), f"{simulator} output {edge} {name} shift"))
+    return worst
+
+
+def path_halving_change(base: PointResult, halved: PointResult) -> tuple[float, str]:
+    """Largest move of ngspice's delay to the receiver's output between a point and the same point at half the
+    largest steps, in s. It feeds STA's 10% path gate alone, so it stands apart from the bench's own figures."""
+    worst = (-math.inf, "")
+    for kind in WIRES:
+        for edge in base.edges:
+            one, two = base.figure("ngspice", kind, edge).end, halved.figure("ngspice", kind, edge).end
+            if one is None or two is None:
+                raise BenchError(f"{base.name}: ngspice {kind} output {edge} has no receiver output in both runs")
+            worst = max(worst, (moved(one.delay, two.delay), f"ngspice {kind} output {edge} path delay"))
     return worst
 
 

@@ -5,16 +5,19 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from jiskin import plots
+from jiskin.bench import files as timing_files
+from jiskin.bench import opensta, sdf, spef
 from jiskin.bench import point as points
 from jiskin.bench import shift as study
 from jiskin.bench.point import PS, SIMULATORS, WIRES, BenchError, Driver, PointResult, Wire, shift_text
+from jiskin.bench.verilog import bench_path
 from jiskin.char.cells import cell as find_cell
 from jiskin.char.netlist import NetlistError
 from jiskin.common import ngspice
 from jiskin.common.pool import workers
 from jiskin.common.table import TableError
 from jiskin.driver import playback, thevenin
-from jiskin.driver.model import CELLS, RECEIVER, DriverError, build, read_model, write_model
+from jiskin.driver.model import CELLS, RAMP, RECEIVER, DriverError, build, read_model, write_model
 from jiskin.kit import KitError
 from jiskin.ladder import foster, line, segment
 from jiskin.ladder import stage as ladders
@@ -34,7 +37,8 @@ GENERATOR = "jiskin bench (jiskin/bench/stage.py)"
 
 ERRORS = (BenchError, DriverError, TableError, thevenin.TheveninError, mna.MnaError, ngspice.SimulationError,
           NetlistError, KitError, StackError, ladders.StageError, rl.RunError, fit.FitError, foster.LadderError,
-          line.LineError, segment.SegmentError, PendingError, ValueError)
+          line.LineError, segment.SegmentError, PendingError, sdf.SdfError, spef.SpefError, opensta.StaError,
+          ValueError)
 
 
 def model_stem(cell_name: str, corner: str) -> str:
@@ -110,9 +114,27 @@ def run_corner(wires: dict, drivers: list[Driver], lengths, folder: Path, pool) 
         halving[base.name] = (base, pool.submit(_point_job, (wire, driver, length, place / "halved", base)))
         if base.sections.rule == "time":
             doubling[base.name] = (base, pool.submit(_doubled_job, (wire, driver, length, base, place / "doubled")))
-    halving = {name: (base, points.halving_change(base, job.result())) for name, (base, job) in halving.items()}
+    halved = {name: (base, job.result()) for name, (base, job) in halving.items()}
+    halving = {name: (base, points.halving_change(base, again), points.path_halving_change(base, again))
+               for name, (base, again) in halved.items()}
     doubling = {name: (base, job.result()) for name, (base, job) in doubling.items()}
     return results, halving, doubling
+
+
+def annotate(results: list[PointResult], wires: dict, drivers: list[Driver], folder: Path,
+             liberty: Path | None = None) -> dict:
+    """The Verilog, SPEF and SDF of every point, and its SDF read back against ngspice, by point name. Given a
+    Liberty, OpenSTA also reads and annotates each point's files against it, with warnings fatal."""
+    by_cell = {driver.model.short: driver for driver in drivers}
+    found = {}
+    for result in results:
+        driver = by_cell[result.cell]
+        files = timing_files.write_point(result, wires[result.case], driver, folder)
+        if liberty is not None:
+            opensta.run_path(bench_path(driver.model.cell), files, liberty, RAMP, points.RECEIVER_LOAD, False,
+                             folder / "sta" / timing_files.stem(result))
+        found[result.name] = (files, timing_files.sdf_excess(result, driver, files))
+    return found
 
 
 def worst(results: list[PointResult]) -> tuple[float, PointResult | None, str, str]:
@@ -142,7 +164,7 @@ def edge_row(result: PointResult, edge: str) -> str:
 
 
 def report(corner: str, wires: dict, drivers: list[Driver], absent: dict, results: list[PointResult],
-           halving: dict, doubling: dict) -> str:
+           halving: dict, doubling: dict, annotations: dict) -> str:
     receiver = drivers[0].receiver if drivers else {}
     lines = [f"Wire bench at {corner}, from {GENERATOR}",
              f"Each driver behind a {100:g} ps input ramp (20% to 80%), rising and then falling in one ngspice run, into "
@@ -173,35 +195,52 @@ def report(corner: str, wires: dict, drivers: list[Driver], absent: dict, result
         lines.append(f"{result.case} | {result.cell} | {result.length * 1e3:g} | {result.section_seconds:.2f} | "
                      f"{result.spice_seconds:.2f} | {result.solver_seconds:.2f} | {result.spice_step * PS:.3f}")
     lines.append("")
-    for name, (base, (change, which)) in halving.items():
-        lines.append(f"halving: {name}, both largest steps halved, largest move {change * PS:.4f} ps on {which}")
+    for name, (base, (change, which), (path_move, path_which)) in halving.items():
+        lines.append(f"halving: {name}, both largest steps halved, largest move {change * PS:.4f} ps on {which}; "
+                     f"the path to the receiver's output moves by {path_move * PS:.4f} ps on {path_which}")
     for name, (base, (change, which)) in doubling.items():
         lines.append(f"2N: {name}, ngspice at {2 * base.sections.count} sections moves the wire delay by "
                      f"{change:.3%} on {which}")
     lines.append("2N: the frequency rule's points run no ngspice check at 2N, since 1% of their wire delay lies "
                  "under ngspice's own step error")
+    lines.append("")
+    lines.append(f"Gate sdf_wire: each wire delay read back from the written SDF against ngspice's full wire delay, within "
+                 f"{timing_files.SDF_SHARE:.0%} or {timing_files.SDF_FLOOR * PS:g} ps, as the worst share of that bound. "
+                 f"Per point: SDF rise/fall, ngspice rise/fall in ps, then the figure.")
+    for result in results:
+        files, (value, edge, read) = annotations[result.name]
+        spice = [result.figure("ngspice", "full", item).wire_delay * PS for item in ("rise", "fall")]
+        lines.append(f"sdf_wire: {result.name}: {read['rise'] * PS:.3f}/{read['fall'] * PS:.3f} against "
+                     f"{spice[0]:.3f}/{spice[1]:.3f}, {value:.3f} on the line's {edge}, {files.sdf.name}")
     value, result, edge, which = worst(results)
     if result is not None:
         lines.append(f"worst bench_full: {value:.3f}, {result.name} output {edge} {which}")
     return "\n".join(lines) + "\n"
 
 
-def record(results: list[PointResult], halving: dict, doubling: dict) -> list[dict]:
+def record(results: list[PointResult], halving: dict, doubling: dict, annotations: dict) -> list[dict]:
     found = []
     for result in results:
         doubled = doubling.get(result.name)
+        files, (sdf_value, _, read) = annotations[result.name]
         item = {"case": result.case, "cell": result.cell, "length_m": result.length, "corner": result.corner,
                 "sections": result.sections.count, "section_rule": result.sections.rule,
-                "halving_move_s": halving[result.name][1][0],
+                "halving_move_s": halving[result.name][1][0], "path_halving_move_s": halving[result.name][2][0],
                 "doubled_change": None if doubled is None else doubled[1][0],
                 "section_seconds": result.section_seconds, "spice_seconds": result.spice_seconds,
-                "solver_seconds": result.solver_seconds, "edges": {}}
+                "solver_seconds": result.solver_seconds, "files": files.record(), "sdf_wire_excess": sdf_value,
+                "edges": {}}
         for edge in result.edges:
             figures = {f"{simulator}_{kind}": {"delay_s": result.figure(simulator, kind, edge).far.delay,
                                                  "slew_s": result.figure(simulator, kind, edge).far.slew,
                                                  "wire_delay_s": result.figure(simulator, kind, edge).wire_delay}
                        for simulator in SIMULATORS for kind in WIRES}
+            for kind in WIRES:
+                end = result.figure("ngspice", kind, edge).end
+                figures[f"ngspice_{kind}"]["path_delay_s"] = end.delay
+                figures[f"ngspice_{kind}"]["path_slew_s"] = end.slew
             figures["full_excess"] = result.error(edge)[0]
+            figures["sdf_s"] = read[edge]
             item["edges"][edge] = figures
         found.append(item)
     return found
@@ -241,14 +280,15 @@ def write_plots(results: list[PointResult], corner: str, folder: Path) -> list[P
 
 
 def write_all(corner: str, wires: dict, drivers: list[Driver], absent: dict, results: list[PointResult],
-              halving: dict, doubling: dict, out: Path, report_folder: Path) -> list[Path]:
+              halving: dict, doubling: dict, annotations: dict, out: Path, report_folder: Path) -> list[Path]:
     out.mkdir(parents=True, exist_ok=True)
     report_folder.mkdir(parents=True, exist_ok=True)
     path = report_folder / f"bench_{corner}.txt"
-    path.write_text(report(corner, wires, drivers, absent, results, halving, doubling))
+    path.write_text(report(corner, wires, drivers, absent, results, halving, doubling, annotations))
     data = out / f"bench_{corner}.json"
     data.write_text(json.dumps({"generator": GENERATOR, "corner": corner, "absent": absent,
-                                "points": record(results, halving, doubling)}, indent=1, allow_nan=False) + "\n")
+                                "points": record(results, halving, doubling, annotations)}, indent=1,
+                               allow_nan=False) + "\n")
     return [path, data] + write_plots(results, corner, report_folder)
 
 
@@ -264,7 +304,9 @@ def run(corners: list[str], ladder_folder: Path, driver_folder: Path, netlists: 
                 receiver = playback.wire(corner, netlists, run_folder / corner).receiver
                 drivers = read_drivers(driver_folder, corner, netlists, receiver)
                 results, halving, doubling = run_corner(wires, drivers, LENGTHS, run_folder / corner, pool)
-                for path in write_all(corner, wires, drivers, absent, results, halving, doubling, out, report_folder):
+                annotations = annotate(results, wires, drivers, out / corner)
+                for path in write_all(corner, wires, drivers, absent, results, halving, doubling, annotations, out,
+                                      report_folder):
                     print(f"wrote {path}")
     except ERRORS as error:
         print(f"jiskin bench: {error}", file=sys.stderr)
@@ -292,7 +334,24 @@ def fresh_wire(result: fit.CaseFit, corner: str, reference_folder: Path, stack) 
     return Wire(name, corner, judged.ladder, judged.per_metre) if judged.met else None
 
 
-def bench_text(corner: str, absent: dict, results: list[PointResult], halving: dict, doubling: dict) -> str:
+def fresh_setting(conditions: rl.Conditions, netlists: Path, pending: Path, folder: Path, pool,
+                  jobs: int | None) -> tuple[dict, dict, list[Driver]]:
+    """The ladders, the cases left out with their rows, and both drivers with the receiver, all built afresh at
+    the corner for a signoff bench."""
+    corner = conditions.corner
+    wires = fresh_wires(conditions, folder / "wire", jobs)
+    absent = left_out(corner, wires, pending)
+    jobs_of = [pool.submit(_build_job, (name, corner, netlists, folder / "driver")) for name in CELLS]
+    models = []
+    for job in jobs_of:
+        path, _ = write_model(job.result(), folder / "models")
+        models.append(read_model(path))
+    receiver = playback.wire(corner, netlists, folder / "driver").receiver
+    return wires, absent, drivers_of(models, netlists, receiver)
+
+
+def bench_text(corner: str, absent: dict, results: list[PointResult], halving: dict, doubling: dict,
+               annotations: dict) -> str:
     lines = [f"# {name} at {corner}: no written ladder, listed as {key}" for name, key in absent.items()]
     for result in results:
         value, which, edge = result.full_excess()
@@ -307,7 +366,13 @@ def bench_text(corner: str, absent: dict, results: list[PointResult], halving: d
                          f"{shift_text(result.shift('solver', item).delay)}")
         lines.append(f"# {result.name}: worst output {edge} {which}")
         lines.append(f"full_excess = {value:.4f}")
-    for name, (base, (change, which)) in halving.items():
+    for result in results:
+        files, (value, edge, read) = annotations[result.name]
+        lines.append(f"# {result.name}: SDF {read['rise'] * PS:.3f}/{read['fall'] * PS:.3f} ps rise/fall against "
+                     f"ngspice {result.figure('ngspice', 'full', 'rise').wire_delay * PS:.3f}/"
+                     f"{result.figure('ngspice', 'full', 'fall').wire_delay * PS:.3f} ps, worst on the line's {edge}")
+        lines.append(f"sdf_wire_excess = {value:.4f}")
+    for name, (base, (change, which), _) in halving.items():
         lines.append(f"# {name}, both largest steps halved: largest move on {which}")
         lines.append(f"halving_ps = {change * PS:.4f}")
     for name, (base, (change, which)) in doubling.items():
@@ -316,29 +381,24 @@ def bench_text(corner: str, absent: dict, results: list[PointResult], halving: d
     return "\n".join(lines) + "\n"
 
 
-def bench(run_folder: Path, netlists: Path, pending: Path, jobs: int | None) -> int:
+def bench(run_folder: Path, netlists: Path, pending: Path, config: Path, jobs: int | None) -> int:
     """jiskin bench --bench: the CI sample at signoff's corner, with its ladders and driver models built afresh.
 
-    Everything it writes goes under the bench folder of the run folder, so that the stage's own files
-    stay as make wrote them.
+    Everything it writes goes under the corner's folder in the bench folder of the run folder, so that the
+    stage's own files stay as make wrote them. signoff runs two corners side by side, which must not share
+    an ngspice folder.
     """
     try:
         conditions = rl.signoff_conditions()
         corner = conditions.corner
-        folder = run_folder / "bench"
+        folder = run_folder / "bench" / corner
+        liberty, _ = opensta.liberty_of(corner, opensta.liberties(config))
         with ProcessPoolExecutor(max_workers=jobs or workers()) as pool:
-            wires = fresh_wires(conditions, folder / "wire", jobs)
-            absent = left_out(corner, wires, pending)
-            jobs_of = [pool.submit(_build_job, (name, corner, netlists, folder / "driver")) for name in CELLS]
-            models = []
-            for job in jobs_of:
-                path, _ = write_model(job.result(), folder / "models")
-                models.append(read_model(path))
-            receiver = playback.wire(corner, netlists, folder / "driver").receiver
-            drivers = drivers_of(models, netlists, receiver)
+            wires, absent, drivers = fresh_setting(conditions, netlists, pending, folder, pool, jobs)
             results, halving, doubling = run_corner(wires, drivers, SAMPLE_LENGTHS, folder / "points", pool)
-        write_all(corner, wires, drivers, absent, results, halving, doubling, folder, folder)
-        text = bench_text(corner, absent, results, halving, doubling)
+        annotations = annotate(results, wires, drivers, folder / "files", liberty)
+        write_all(corner, wires, drivers, absent, results, halving, doubling, annotations, folder, folder)
+        text = bench_text(corner, absent, results, halving, doubling, annotations)
     except ERRORS as error:
         print(f"jiskin bench --bench: {error}", file=sys.stderr)
         return 1
