@@ -63,6 +63,10 @@ by the characterisation's own pin-capacitance run.
    * - ``jiskin/bench/stage.py``
      - ``jiskin bench`` and ``jiskin shift``, their signoff benches, the report,
        the JSON records and the plots
+   * - ``jiskin/bench/files.py``
+     - the Verilog, SPEF and SDF of a point, and ``sdf_wire``, with their
+       writers in ``verilog.py``, ``spef.py`` and ``sdf.py`` and the OpenSTA
+       runner in ``opensta.py`` (the note STA of the bench path)
    * - ``decks/bench.sp``
      - the ngspice deck template of a point
    * - ``tools/bench_table.py``
@@ -73,7 +77,8 @@ Figures
 
 For each run and output edge we measure the far-end delay (input 50% to
 receiver input 50%), the far-end slew (20% to 80%) and the wire delay (driver
-output 50% to receiver input 50%). From these come the shift, full minus RC,
+output 50% to receiver input 50%). ngspice also gives the delay from the input
+to the receiver's output, the path that STA times. From these come the shift, full minus RC,
 of delay and of slew in each simulator, and the solver's error against
 ngspice. A shift under 0.8 ps, the summed budgets of the reference and the
 solver over two runs, is printed as below resolution with its value.
@@ -114,6 +119,12 @@ follows the fastest edge still to come.
 * Every point runs again with every largest step of both simulators halved,
   at the N and the steps that the point took. No figure may move by more than
   0.1 ps (own spec row ``bench_step``).
+* The receiver's output edge into its 5 fF is far faster than the line's, and
+  a step set by it would cost ngspice several times over on every point, so
+  it sets no step. That delay is the reference of STA's 10% path gate alone,
+  so its move under halving has a bound of its own, 0.5 ps (own spec row
+  ``bench_path_step``). The bound is under a fiftieth of the path gate on the
+  shortest bench path, about 260 ps for inv_2 on 1 mm of m4w16 at ff.
 
 Sections
 ~~~~~~~~
@@ -169,9 +180,19 @@ Gates
      - any far-end figure or shift of a study point when both largest steps
        are halved, 0.05 ps
      - ``shift``
+   * - ``bench_path_step``
+     - ``bench.path_halving_ps``
+     - ngspice's delay from the input to the receiver's output when both
+       largest steps are halved, 0.5 ps
+     - ``bench``
+   * - ``sdf_wire``
+     - ``bench.sdf_wire_excess``
+     - each SDF wire delay read back against ngspice's full wire delay, 5% or
+       2 ps (the note STA of the bench path)
+     - ``bench``
 
-The first two rows are the specification's and locked. The other three are
-our own, in ``signoff/jiskin.toml``. Each figure that has two bounds is printed as
+The rows ``bench_full``, ``shift`` and ``sdf_wire`` are the specification's and
+locked. The other four are our own, in ``signoff/jiskin.toml``. Each figure that has two bounds is printed as
 the worst share of the looser bound, one line per point.
 
 Normal operation
@@ -737,13 +758,11 @@ than it took and stops when they still do, and the halved point at half the
 steps that its base took. ``tests/test_mna_plan.py`` holds the
 solver's step plan, its refusals of a bad plan, and its steps against each
 piece's bound. ``tests/test_pending.py`` holds that the bench prints every
-figure of its rows but ``sdf_wire_excess``.
+figure of its rows.
 
 What was not run
 ----------------
 
-* The bench writes no SPEF or SDF yet, so ``sdf_wire`` stands on the pending
-  list. SPEF, SDF and STA are the next step.
 * The points of the frequency rule run no ngspice check at 2N, because 1% of
   their wire delay lies under ngspice's own step error. Nothing checks the
   shift itself for its convergence in N, which the drivers' shifts, far below

@@ -50,9 +50,10 @@ proc check_tables {from to} {
                 if {[llength $points] != 2} {
                     fail "$from to $to: report_dcalc gives [llength $points] index points of $name, not two"
                 }
+                # report_dcalc prints six decimals, so a value on an index point may read one unit past it
                 set low [lindex $points 0]
                 set high [lindex $points 1]
-                if {$value < $low || $value > $high} {
+                if {$value < $low - 2e-6 || $value > $high + 2e-6} {
                     fail "$from to $to: $name $value lies outside its table, beyond index points $low and $high"
                 }
             }

@@ -1,12 +1,15 @@
+import contextlib
+import dataclasses
 import json
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from conftest import FIXTURES, ROUND_M5W4
+from conftest import FIXTURES, ROOT, ROUND_M5W4
 from jiskin.bench import point as points
 from jiskin.bench import stage
 from jiskin.bench.point import (SIMULATORS, WIRES, BenchError, Driver, Figures, PointResult, Sections, Wire,
@@ -23,7 +26,9 @@ from jiskin.wire import rl
 PS = 1e-12
 FF = 1e-15
 INV = cell("sky130_fd_sc_hd__inv_2")
+CLKBUF = cell("sky130_fd_sc_hd__clkbuf_4")
 M5W4_C = 0.1868e-9
+CONFIG = ROOT / "signoff" / "jiskin.toml"
 
 # inv_2's pin A at tt, by the driver's output edge
 RECEIVER = {"rise": 4.69 * FF, "fall": 4.61 * FF}
@@ -33,6 +38,9 @@ FULL = Timing(100 * PS, 60 * PS)
 RC = Timing(90 * PS, 70 * PS)
 OUT = Timing(70 * PS, 50 * PS)
 
+# Receiver output of each wire in ngspice
+END = Timing(130 * PS, 20 * PS)
+
 
 def inv_driver(receiver=RECEIVER) -> Driver:
     """inv_2 with no tables, which an ngspice deck of the transistors does not need."""
@@ -41,9 +49,15 @@ def inv_driver(receiver=RECEIVER) -> Driver:
     return Driver(model, netlist, netlist, dict(receiver))
 
 
+def clkbuf_driver(receiver=RECEIVER) -> Driver:
+    """clkbuf_4 with no tables, into the inv_2 receiver."""
+    model = Model(CLKBUF.name, CLKBUF.arcs[0], "tt", 1.8, (), {})
+    return Driver(model, FIXTURES / f"{CLKBUF.name}.spice", FIXTURES / f"{INV.name}.spice", dict(receiver))
+
+
 def point_result(errors=None, case="m5w4", moves=None) -> PointResult:
     """Hand figures of one point: the solver's full far end off ngspice's by (delay, slew) per edge, and any
-    figure moved by a (simulator, wire, edge, part, name) key."""
+    figure moved by a (simulator, wire, edge, part, name) key. ngspice alone has the receiver's output, part end."""
     errors = errors or {}
     moves = moves or {}
     result = PointResult(case, "tt", "inv_2", 5e-3, Sections(4, "time", 0.004), ("fall", "rise"))
@@ -54,7 +68,7 @@ def point_result(errors=None, case="m5w4", moves=None) -> PointResult:
                 if simulator == "solver" and kind == "full":
                     delay, slew = errors.get(edge, (0.0, 0.0))
                     far = Timing(far.delay + delay, far.slew + slew)
-                parts = {"far": far, "out": OUT}
+                parts = {"far": far, "out": OUT} | ({"end": END} if simulator == "ngspice" else {})
                 for part in parts:
                     delay = moves.get((simulator, kind, edge, part, "delay"), 0.0)
                     slew = moves.get((simulator, kind, edge, part, "slew"), 0.0)
@@ -170,6 +184,49 @@ def test_halving_change_counts_a_figure_that_is_not_a_number_as_an_infinite_move
 
 def test_halving_change_of_unmoved_figures_is_zero():
     assert points.halving_change(point_result(), point_result())[0] == 0.0
+
+
+def test_halving_change_does_not_look_at_the_receiver_output():
+    # The receiver's output feeds STA's path gate alone, through path_halving_change
+    halved = point_result(moves={("ngspice", "full", "rise", "end", "delay"): 0.3 * PS,
+                                 ("ngspice", "rc", "fall", "end", "slew"): math.nan})
+    assert points.halving_change(point_result(), halved)[0] == 0.0
+
+
+@pytest.mark.parametrize("first, second", [(0.05 * PS, 0.09 * PS), (0.09 * PS, 0.05 * PS)])
+def test_path_halving_change_takes_the_largest_move(first, second):
+    base = point_result()
+    halved = point_result(moves={("ngspice", "full", "rise", "end", "delay"): first,
+                                 ("ngspice", "rc", "fall", "end", "delay"): -second,
+                                 ("ngspice", "full", "fall", "far", "delay"): 0.2 * PS,
+                                 ("solver", "rc", "rise", "out", "delay"): 0.2 * PS})
+    change, which = points.path_halving_change(base, halved)
+    assert change == pytest.approx(max(first, second), rel=1e-6, abs=0.0)
+    assert which == ("ngspice full output rise path delay" if first > second else "ngspice rc output fall path delay")
+
+
+def test_path_halving_change_looks_at_the_delay_alone():
+    halved = point_result(moves={("ngspice", "full", "rise", "end", "slew"): 0.3 * PS})
+    assert points.path_halving_change(point_result(), halved)[0] == 0.0
+
+
+def test_path_halving_change_counts_a_delay_that_is_not_a_number_as_an_infinite_move():
+    halved = point_result(moves={("ngspice", "rc", "rise", "end", "delay"): math.nan})
+    assert points.path_halving_change(point_result(), halved) == (math.inf, "ngspice rc output rise path delay")
+
+
+def without_end(result: PointResult, kind: str, edge: str) -> PointResult:
+    key = ("ngspice", kind, edge)
+    result.figures[key] = dataclasses.replace(result.figures[key], end=None)
+    return result
+
+
+@pytest.mark.parametrize("lacking", ["base", "halved"])
+def test_path_halving_change_fails_when_one_run_lacks_the_receiver_output(lacking):
+    runs = {"base": point_result(), "halved": point_result()}
+    without_end(runs[lacking], "rc", "fall")
+    with pytest.raises(BenchError, match="ngspice rc output fall has no receiver output in both runs"):
+        points.path_halving_change(runs["base"], runs["halved"])
 
 
 # Resolution of a shift
@@ -325,11 +382,37 @@ def stopped(*args, **kwargs):
 
 def test_bench_fails_when_a_ladder_run_stops(monkeypatch, tmp_path, capsys):
     signoff_at_tt(monkeypatch)
-    monkeypatch.setattr(stage, "fresh_wires", stopped)
-    assert stage.bench(tmp_path, FIXTURES, tmp_path / "pending", 1) == 1
+    folders = []
+
+    def fresh_wires(conditions, out, jobs):
+        folders.append(out)
+        stopped()
+
+    monkeypatch.setattr(stage, "fresh_wires", fresh_wires)
+    assert stage.bench(tmp_path, FIXTURES, tmp_path / "pending", CONFIG, 1) == 1
     out, err = capsys.readouterr()
     assert "full_excess =" not in out
     assert "timestep too small" in err
+
+    # Each corner has a folder of its own, since signoff runs two side by side
+    assert folders == [tmp_path / "bench" / "tt" / "wire"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "configuration missing"),
+    ('[[corner]]\nname = "tt"\n', "no corner has a written Liberty"),
+])
+def test_bench_fails_without_a_liberty_in_its_configuration(monkeypatch, tmp_path, capsys, text, message):
+    signoff_at_tt(monkeypatch)
+    config = tmp_path / "signoff" / "jiskin.toml"
+    if text is not None:
+        config.parent.mkdir()
+        config.write_text(text)
+    monkeypatch.setattr(stage, "fresh_setting", stopped)
+    assert stage.bench(tmp_path, FIXTURES, tmp_path / "pending", config, 1) == 1
+    out, err = capsys.readouterr()
+    assert "excess =" not in out
+    assert message in err
 
 
 def test_bench_fails_when_a_point_stops(monkeypatch, tmp_path, capsys):
@@ -343,7 +426,7 @@ def test_bench_fails_when_a_point_stops(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(stage, "write_model", lambda model, out: (out / "model.json", out / "model.sp"))
     monkeypatch.setattr(stage, "read_model", lambda path: inv_driver().model)
     monkeypatch.setattr(stage, "run_corner", stopped)
-    assert stage.bench(tmp_path, FIXTURES, pending_list(tmp_path), 1) == 1
+    assert stage.bench(tmp_path, FIXTURES, pending_list(tmp_path), CONFIG, 1) == 1
     out, err = capsys.readouterr()
     assert "full_excess =" not in out
     assert "timestep too small" in err
@@ -379,7 +462,7 @@ def test_signoff_bench_fails_without_its_corner(monkeypatch, tmp_path, capsys, b
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.setenv("SIGNOFF_RES", "typ")
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    runs = {"bench": lambda: stage.bench(tmp_path, FIXTURES, tmp_path / "pending", 1),
+    runs = {"bench": lambda: stage.bench(tmp_path, FIXTURES, tmp_path / "pending", CONFIG, 1),
             "shift_bench": lambda: stage.shift_bench(tmp_path, tmp_path / "pending", 1)}
     assert runs[bench]() == 1
     out, err = capsys.readouterr()
@@ -415,6 +498,28 @@ def test_receiver_drives_its_fixed_load_in_the_deck():
         assert words[1] == f"receiver_{words[0].removeprefix('cload_')}" and words[2] == "0"
         assert float(words[3]) == pytest.approx(5e-15, rel=1e-6, abs=0.0)
     assert sum(line.startswith("xreceiver_") for line in text.splitlines()) == 2
+
+
+@pytest.mark.parametrize("driver, line_edges", [(inv_driver(), ("fall", "rise")), (clkbuf_driver(), ("rise", "fall"))])
+def test_deck_probes_the_receiver_output_with_the_line_edges_turned(driver, line_edges):
+    wire = Wire("m5w4", "tt", ROUND_M5W4, M5W4_C)
+    text, probes, span = points.spice_deck(wire, driver, 5e-3, 2, 10 * PS, points.WIRES)
+    by_name = {probe.name: probe for probe in probes}
+    assert set(by_name) == {f"{end}_{kind}" for end in ("out", "far", "end") for kind in points.WIRES}
+
+    # inv_2 turns the line's edges, and the second edge is looked for from the span on
+    turned = {"rise": "fall", "fall": "rise"}
+    half = points.input_half()
+    for kind in points.WIRES:
+        line_probe, end_probe = by_name[f"far_{kind}"], by_name[f"end_{kind}"]
+        assert end_probe.node == f"receiver_{kind}"
+        assert tuple(edge.sense for edge in line_probe.edges) == line_edges
+        assert end_probe.edges == (mna.Edge(turned[line_edges[0]], 0.0, half),
+                                   mna.Edge(turned[line_edges[1]], span, span + half))
+        assert (end_probe.low, end_probe.high) == (0.0, 1.8)
+        for number in (1, 2):
+            assert f"meas tran end_{kind}_level{number} find v(receiver_{kind}) " in text
+        assert f"meas tran end_{kind}_2_delay trig at={mna.text_number(span + half)} targ v(receiver_{kind})" in text
 
 
 # Step rule of a run
@@ -456,8 +561,9 @@ def test_solver_whose_edges_keep_asking_for_a_finer_step_fails(monkeypatch):
         points.run_solver(None, inv_driver(), 5e-3, 1, "fall", ("full",), guess=400 * PS)
 
 
-def stepped_spice(monkeypatch, slews, tmp_path):
-    """run_spice on made-up ngspice output whose edges have the given slews in turn, recording each step."""
+def stepped_spice(monkeypatch, slews, tmp_path, ends=None):
+    """run_spice on made-up ngspice output whose line edges have the given slews in turn, recording each step;
+    ends sets levels of the receiver's output."""
     steps = []
     wire = Wire("m5w4", "tt", ROUND_M5W4, M5W4_C)
 
@@ -466,12 +572,16 @@ def stepped_spice(monkeypatch, slews, tmp_path):
         return str(len(steps))
 
     def figures(title, probes, output):
-        return {(probe.name, number): Timing(1e-9, slews[int(output) - 1]) for probe in probes for number in (1, 2)}
+        # The receiver's output edge is far faster than the line's, and the step rule passes over it
+        slew = slews[int(output) - 1]
+        return {(probe.name, number): Timing(1e-9, END.slew if probe.name.startswith("end_") else slew)
+                for probe in probes for number in (1, 2)}
 
     def levels(title, output):
-        # Output falls first on inv_2, then rises
-        return {f"{end}_rc_level{number}": level for end in ("out", "far")
-                for number, level in ((1, 0.0), (2, 1.8))}
+        # Output falls first on inv_2, then rises, and the receiver turns each edge
+        found = {f"{end}_rc_level{number}": level for end in ("out", "far") for number, level in ((1, 0.0), (2, 1.8))}
+        found.update({f"end_rc_level{number}": level for number, level in ((1, 1.8), (2, 0.0))})
+        return found | (ends or {})
 
     monkeypatch.setattr(points.ngspice, "run", run)
     monkeypatch.setattr(points.mna, "probe_figures", figures)
@@ -488,6 +598,31 @@ def test_ngspice_runs_once_more_only_when_its_edges_ask_for_a_finer_step(monkeyp
     wanted = share * points.SPICE_SHARE * 500 * PS if runs == 1 else 0.5 * points.SPICE_SHARE * 500 * PS
     assert step == pytest.approx(wanted, rel=1e-6, abs=0.0)
     assert steps[-1] == pytest.approx(wanted, rel=1e-6, abs=0.0)
+    assert found[("rc", "fall")].end == Timing(1e-9, END.slew)
+    assert found[("rc", "rise")].end == Timing(1e-9, END.slew)
+
+
+@pytest.mark.parametrize("number, level, settled", [
+    # The line falls first, so the receiver's output settles high, then low
+    (1, 1.8 - 0.0179, True),
+    (1, 1.8 - 0.0181, False),
+    (1, 0.0, False),
+    (2, 0.0179, True),
+    (2, 0.0181, False),
+    (2, 1.8, False),
+])
+def test_ngspice_receiver_output_settles_at_the_rail_of_its_own_edge(monkeypatch, tmp_path, number, level, settled):
+    wire, _ = stepped_spice(monkeypatch, [500 * PS], tmp_path, ends={f"end_rc_level{number}": level})
+    rail = 1.8 if number == 1 else 0.0
+    message = f"receiver_rc is at {re.escape(repr(level))} V after edge {number}, not settled at {rail:g} V"
+    with contextlib.nullcontext() if settled else pytest.raises(ngspice.SimulationError, match=message):
+        points.run_spice(wire, inv_driver(), 5e-3, 1, points.SPICE_SHARE * 500 * PS, tmp_path, kinds=("rc",))
+
+
+def test_ngspice_without_the_receiver_output_level_fails(monkeypatch, tmp_path):
+    wire, _ = stepped_spice(monkeypatch, [500 * PS], tmp_path, ends={"end_rc_level2": None})
+    with pytest.raises(ngspice.SimulationError, match="receiver_rc is at None V after edge 2"):
+        points.run_spice(wire, inv_driver(), 5e-3, 1, points.SPICE_SHARE * 500 * PS, tmp_path, kinds=("rc",))
 
 
 def test_ngspice_whose_edges_keep_asking_for_a_finer_step_fails(monkeypatch, tmp_path):

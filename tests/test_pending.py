@@ -21,8 +21,10 @@ def rows(*pairs):
 
 def test_project_list_keeps_the_gate_rule():
     keys = {row.key for row in check(ROOT / "signoff" / "pending", ROOT / "signoff" / "jiskin.toml")}
-    assert "jiskin:spec:sta_path" in keys
-    assert not keys & {"jiskin:spec:bench_full", "jiskin:spec:shift"}
+    assert not keys & {"jiskin:spec:bench_full", "jiskin:spec:shift", "jiskin:spec:sta_path", "jiskin:spec:sdf_wire"}
+
+    # The wire bench writes its SPEF and SDF and the STA bench times them, so neither stage stands as unbuilt
+    assert not keys & {"todo:bench", "todo:sta", "todo:review:7", "todo:review:23"}
 
 
 def test_unbuilt_gate_may_stand():
@@ -133,17 +135,25 @@ def test_rows_of_built_benches_must_be_met(row, bench):
     assert f"is a gate whose bench {bench} is built" in problems[0]
 
 
-def test_rows_of_unbuilt_benches_stay_unbuilt():
+@pytest.mark.parametrize("row, reason, bench", [
+    ("sta_path", "not built yet; no OpenSTA run", "sta"),
+    ("sdf_wire", "not built yet; no SDF", "bench"),
+    ("sta_path", "missed: 12.5% on m5w4 inv_2 5 mm", "sta"),
+    ("sdf_wire", "missed: 1.3 on m5w4 clkbuf_4 5 mm", "bench"),
+])
+def test_rows_of_the_sta_and_sdf_benches_must_be_met(row, reason, bench):
     config = read_config(ROOT / "signoff" / "jiskin.toml")
-    assert gate_problems(rows(("jiskin:spec:sta_path", "not built yet; no OpenSTA run")), config, "jiskin") == []
-    assert gate_problems(rows(("jiskin:spec:sdf_wire", "not built yet; no SDF")), config, "jiskin") == []
+    problems = gate_problems(rows((f"jiskin:spec:{row}", reason)), config, "jiskin")
+    assert len(problems) == 1
+    assert f"jiskin:spec:{row} is a gate whose bench {bench} is built" in problems[0]
 
 
 def test_sdf_wire_stands_only_while_the_wire_bench_leaves_it_unprinted(monkeypatch):
     config = read_config(ROOT / "signoff" / "jiskin.toml")
     listed = rows(("jiskin:spec:sdf_wire", "not built yet; no SDF"))
-    monkeypatch.setattr("jiskin.pending.UNPRINTED", {})
     assert "is a gate whose bench bench is built" in gate_problems(listed, config, "jiskin")[0]
+    monkeypatch.setattr("jiskin.pending.UNPRINTED", {"bench": frozenset({"sdf_wire_excess"})})
+    assert gate_problems(listed, config, "jiskin") == []
 
 
 def test_an_unprinted_figure_keeps_its_row_unbuilt(monkeypatch):
@@ -169,30 +179,39 @@ def test_driver_bench_prints_every_figure_but_the_unprinted_ones():
     assert describe(figure) in text
 
 
-def test_wire_and_shift_benches_print_every_figure_but_the_unprinted_ones():
+def test_wire_shift_and_sta_benches_print_every_figure_but_the_unprinted_ones():
     from jiskin.bench import shift, stage
+    from jiskin.bench.files import PointFiles
     from jiskin.bench.point import SIMULATORS, WIRES, Figures, PointResult, Sections
     from jiskin.common.measure import Timing
     from jiskin.ladder import line
     from jiskin.pending import UNPRINTED
+    from jiskin.sta import stage as sta
 
     figure = Timing(100e-12, 50e-12)
     result = PointResult("m5w4", "tt", "inv_2", 5e-3, Sections(4, "time", 0.004), ("fall", "rise"))
-    result.figures = {(simulator, kind, edge): Figures(figure, figure)
+    result.figures = {(simulator, kind, edge): Figures(figure, figure, figure if simulator == "ngspice" else None)
                       for simulator in SIMULATORS for kind in WIRES for edge in result.edges}
-    halving = {"m5w4": (result, (0.01e-12, "solver full output fall far delay"))}
+    halving = {"m5w4": (result, (0.01e-12, "solver full output fall far delay"),
+                        (0.02e-12, "ngspice full output rise path delay"))}
     doubling = {"m5w4": (result, (0.002, "output rise"))}
+    files = PointFiles(Path("m5w4_inv_2_5mm.v"), Path("m5w4_inv_2_5mm.spef"), Path("m5w4_inv_2_5mm.sdf"))
+    annotations = {result.name: (files, (0.4, "rise", {"rise": 30.1e-12, "fall": 29.4e-12}))}
     found = {"full": figure, "rc": figure}
+    sta_point = sta.StaPoint("m5w4", "inv_2", 5e-3, "tt", files, {"rise": 150e-12, "fall": 140e-12})
+    arrivals = {(run, edge): {"arrival": 145e-12, "wire": 30e-12} for run in ("rc", "sdf") for edge in ("rise", "fall")}
     texts = {
-        "bench": stage.bench_text("tt", {"m5eddy": "todo:fit:m5eddy/tt"}, [result], halving, doubling),
+        "bench": stage.bench_text("tt", {"m5eddy": "todo:fit:m5eddy/tt"}, [result], halving, doubling, annotations),
         "shift": shift.bench_text([shift.ShiftPoint("m5w4", "tt", line.POINTS[1], 64, found, found, found,
                                            (0.01e-12, "spice full delay"))], "tt"),
+        "sta": sta.bench_text("tt", {"m5eddy": "todo:fit:m5eddy/tt"}, True, [sta_point], [arrivals]),
     }
 
     config = read_config(ROOT / "signoff" / "jiskin.toml")
-    assert {"bench", "shift"} <= {bench["name"] for bench in config["bench"]}
+    assert {"bench", "shift", "sta"} <= {bench["name"] for bench in config["bench"]}
     for bench, text in texts.items():
         printed = {row.split(" = ")[0] for row in text.splitlines() if not row.startswith("#")}
         wanted = {spec["figure"].split(".", 1)[1] for spec in config["spec"]
                   if spec["figure"].startswith(f"{bench}.")}
+        assert wanted, bench
         assert printed == wanted - UNPRINTED.get(bench, frozenset()), bench

@@ -114,7 +114,10 @@ def run_path(path: BenchPath, files: PointFiles, liberty: Path, ramp: float, loa
         raise StaError("sta (OpenSTA) is not on PATH")
     if not SCRIPT.is_file():
         raise StaError(f"script missing: {SCRIPT}")
-    sdf.wire_delays(path, files.sdf)
+    try:
+        sdf.wire_delays(path, files.sdf)
+    except sdf.SdfError as error:
+        raise StaError(f"SDF not read: {error}") from None
     units = liberty_units(liberty)
     folder.mkdir(parents=True, exist_ok=True)
     settings = {
@@ -131,19 +134,21 @@ def run_path(path: BenchPath, files: PointFiles, liberty: Path, ramp: float, loa
     output = result.stdout + result.stderr
     (folder / "path.out").write_text(output)
     if result.returncode != 0:
-        tail = " | ".join(line.strip() for line in output.splitlines()[-3:])
-        raise StaError(f"OpenSTA exited {result.returncode} on {files.spef.name}: {tail}")
+        said = [line.strip() for line in output.splitlines() if line.startswith("path.tcl:") or MESSAGE.match(line)]
+        raise StaError(f"OpenSTA exited {result.returncode} on {files.spef.name}: "
+                       + " | ".join(said or [line.strip() for line in output.splitlines()[-3:]]))
     return {key: {name: value * units.time for name, value in values.items()}
             for key, values in read_records(output, timed).items()}
 
 
 def liberties(config: Path) -> dict:
-    """The written Liberty of each corner of the signoff configuration, in its order."""
+    """The written Liberty of each corner of the signoff configuration, in its order, from the project's root."""
     found = {}
+    root = config.parent.parent
     for corner in read_config(config).get("corner", []):
         libraries = corner.get("lib", [])
         if libraries:
-            found[corner["name"]] = Path(libraries[0])
+            found[corner["name"]] = root / libraries[0]
     if not found:
         raise PendingError(f"{config}: no corner has a written Liberty")
     return found

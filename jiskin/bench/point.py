@@ -290,7 +290,8 @@ def run_spice(wire: Wire, driver: Driver, length: float, sections: int, step: fl
                     raise ngspice.SimulationError(f"{title}: {probe.node} is at {level!r} V after edge {number}, "
                                                   f"not settled at {rail:g} V")
         # The step follows the line. The receiver's output edge into its 5 fF is far faster, and a step set
-        # by it would cost ngspice several times over on every point, so its move is held by the halving.
+        # by it would cost ngspice several times over on every point, so its move under halving has a bound
+        # of its own (own spec row bench_path_step).
         slews = [figure.slew for (name, _), figure in found.items() if not name.startswith("end_")]
         if step <= SPICE_SHARE * min(slews) * (1.0 + 1e-9):
             return {(kind, edge): Figures(found[(f"far_{kind}", number)], found[(f"out_{kind}", number)],
@@ -423,7 +424,8 @@ def halving_change(base: PointResult, halved: PointResult) -> tuple[float, str]:
 
 def path_halving_change(base: PointResult, halved: PointResult) -> tuple[float, str]:
     """Largest move of ngspice's delay to the receiver's output between a point and the same point at half the
-    largest steps, in s. It feeds STA's 10% path gate alone, so it stands apart from the bench's own figures."""
+    largest steps, in s. That delay is the reference of STA's 10% path gate alone, so its move is held to a
+    bound of its own, apart from the bench's line figures."""
     worst = (-math.inf, "")
     for kind in WIRES:
         for edge in base.edges:

@@ -15,8 +15,8 @@ class SdfError(ValueError):
 
 
 def value_text(seconds: float) -> str:
-    if not (isinstance(seconds, (int, float)) and math.isfinite(seconds)):
-        raise SdfError(f"wire delay {seconds!r} is not a number")
+    if not (isinstance(seconds, (int, float)) and math.isfinite(seconds) and seconds >= 0.0):
+        raise SdfError(f"wire delay {seconds!r} is not a number of 0 or more")
     value = f"{seconds / TIMESCALE:.4f}"
     return f"({value}:{value}:{value})"
 
@@ -63,6 +63,8 @@ def write_sdf(path: BenchPath, delays: dict, corner: str, vdd: float, temp: floa
 
 # Reader
 
+HEADER = ("SDFVERSION", "DESIGN", "DATE", "VENDOR", "PROGRAM", "VERSION", "DIVIDER", "VOLTAGE", "PROCESS",
+          "TEMPERATURE", "TIMESCALE")
 TOKEN = re.compile(r'\s*(?:(\()|(\))|("[^"]*")|([^\s()"]+))')
 SCALE = re.compile(r"^(1|10|100)(\.0*)?\s*([a-z]+)$")
 
@@ -145,12 +147,25 @@ def read_sdf(file: Path) -> dict:
         raise SdfError(f"{where}: TIMESCALE {' '.join(scale[1:])} is not read")
     unit = float(match.group(1)) * UNITS[match.group(3)]
 
+    for item in delayfile[1:]:
+        if not isinstance(item, list) or not item or item[0] not in HEADER + ("CELL",):
+            raise SdfError(f"{where}: DELAYFILE holds {item!r}, which the reader does not read")
     found = {}
     cells = children(delayfile, "CELL")
     if not cells:
         raise SdfError(f"{where}: no CELL")
     for cell in cells:
+        # Pins are read as named from the top of the design, so a cell must be the top one
+        instance = one(cell, "INSTANCE", where)
+        if instance[1:] or len(children(cell, "CELLTYPE")) != 1:
+            raise SdfError(f"{where}: a CELL of INSTANCE {' '.join(instance[1:])} or without one CELLTYPE is not read")
+        for item in cell[1:]:
+            if not isinstance(item, list) or not item or item[0] not in ("CELLTYPE", "INSTANCE", "DELAY"):
+                raise SdfError(f"{where}: CELL holds {item!r}, which the reader does not read")
         for delay in children(cell, "DELAY"):
+            for item in delay[1:]:
+                if not isinstance(item, list) or not item or item[0] != "ABSOLUTE":
+                    raise SdfError(f"{where}: DELAY holds {item!r}, not ABSOLUTE, which the reader does not read")
             for absolute in children(delay, "ABSOLUTE"):
                 for entry in absolute[1:]:
                     if not isinstance(entry, list) or not entry or entry[0] != "INTERCONNECT":

@@ -170,7 +170,7 @@ def read_spef(file: Path) -> dict:
             names[words[0]] = words[1]
         elif section == "ports" and len(words) == 2:
             continue
-        elif section == "*CONN" and words[0] in ("*P", "*I") and len(words) >= 3:
+        elif section == "*CONN" and words[0] in ("*P", "*I") and len(words) >= 3 and words[2] in ("I", "O", "B"):
             net.pins[name_of(words[1], where)] = words[2]
         elif section == "*CAP" and len(words) == 3:
             node = name_of(words[1], where)

@@ -372,9 +372,11 @@ def bench_text(corner: str, absent: dict, results: list[PointResult], halving: d
                      f"ngspice {result.figure('ngspice', 'full', 'rise').wire_delay * PS:.3f}/"
                      f"{result.figure('ngspice', 'full', 'fall').wire_delay * PS:.3f} ps, worst on the line's {edge}")
         lines.append(f"sdf_wire_excess = {value:.4f}")
-    for name, (base, (change, which), _) in halving.items():
+    for name, (base, (change, which), (path_move, path_which)) in halving.items():
         lines.append(f"# {name}, both largest steps halved: largest move on {which}")
         lines.append(f"halving_ps = {change * PS:.4f}")
+        lines.append(f"# {name}, both largest steps halved: the path to the receiver's output moves most on {path_which}")
+        lines.append(f"path_halving_ps = {path_move * PS:.4f}")
     for name, (base, (change, which)) in doubling.items():
         lines.append(f"# {name}, ngspice at {2 * base.sections.count} sections: wire delay move on {which}")
         lines.append(f"sections_change_pct = {change * 100:.4f}")

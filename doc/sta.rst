@@ -1,0 +1,237 @@
+STA of the bench path
+=====================
+
+Design
+------
+
+The wire bench gives a delay of each line in ngspice and in the own solver.
+A timing engineer sees the line through static timing instead, so each bench
+point is also written in the files that OpenSTA reads, and OpenSTA times the
+same path that ngspice ran. The path is the bench's own, from an input port
+through the driver, the line and the inv_2 receiver to an output port.
+
+.. list-table:: The bench path
+   :header-rows: 1
+
+   * - Object
+     - Name
+     - What it is
+   * - input port
+     - ``in``
+     - the bench's 100 ps input ramp (20% to 80%)
+   * - instance
+     - ``driver``
+     - inv_2 (A to Y) or clkbuf_4 (A to X)
+   * - net
+     - ``line``
+     - the line, from the driver's output to the receiver's pin A
+   * - instance
+     - ``receiver``
+     - inv_2
+   * - output port
+     - ``out``
+     - the receiver's output, with the bench's fixed 5 fF
+
+The design is called ``bench_path`` in every file. The path ends at the
+receiver's output in OpenSTA and in ngspice alike, so the deck of the wire
+bench probes the receiver's output as well as the line.
+
+Files of a point
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Holds
+     - Writer
+   * - ``CASE_DRIVER_LENmm.v``
+     - the path as a structural Verilog netlist
+     - ``jiskin/bench/verilog.py``
+   * - ``CASE_DRIVER_LENmm.spef``
+     - the RC part of the line as the bench's N pi sections, and each port net
+     - ``jiskin/bench/spef.py``
+   * - ``CASE_DRIVER_LENmm.sdf``
+     - the solver's full-model wire delay of each edge of the line
+     - ``jiskin/bench/sdf.py``
+
+The SPEF follows IEEE 1481 with ``*NAME_MAP``, ``*PORTS`` and units of ps, fF
+and ohm. Its ``*D_NET`` of the line holds the DC R of the line in N equal
+resistors and C/2N at each end of each section, which sums to C/N on every
+inner node, the same line that ``segment.add_line`` gives the bench's RC runs.
+``*DESIGN_FLOW "PIN_CAP NONE"`` leaves the pin capacitances to the Liberty.
+Each port net is a ``*D_NET`` of its own with no capacitance. OpenSTA counts
+a pin that no resistor reaches as unannotated, so a resistor of zero joins
+the port to its cell pin, since the bench's port nets are ideal.
+
+The SDF follows OVI 3.0 with a timescale of 1 ps. It holds one
+``INTERCONNECT`` entry from ``driver/Y`` (or ``driver/X``) to ``receiver/A``
+with the line rising first and falling second, each a triple of one value, and
+no cell delays. The value is the own solver's full-model wire delay, from the
+driver output's 50% to the receiver input's 50%, because the solver is the
+fast model that a user would run (architecture, section Bench).
+
+SDF against ngspice
+~~~~~~~~~~~~~~~~~~~
+
+The wire delay is small beside the driver delay, about 20 ps against 3 ns for
+inv_2 on 5 mm, so a doubled or swapped SDF value would hide inside the path
+gate (design review finding 7). The bench therefore reads each SDF back with
+its own reader and compares each value with ngspice's full wire delay from
+driver output to receiver input, within 5% or 2 ps (spec row ``sdf_wire``).
+A value that cannot be read, a triple whose parts differ, or an entry that
+lacks an edge stops the bench.
+
+The OpenSTA script
+~~~~~~~~~~~~~~~~~~
+
+``sta/path.tcl`` takes the usual order of OpenSTA: ``read_liberty``,
+``read_verilog``, ``link_design``, ``read_spef``, the constraints, the RC
+timing, then ``read_sdf`` and the timing with the SDF. Its inputs come from
+``JISKIN_`` variables of the environment, which ``jiskin/bench/opensta.py``
+sets.
+
+* The input transition is the bench's ramp in the Liberty's own slew
+  thresholds and derate. Our Liberty measures slew from 20% to 80% with a
+  derate of 1, so the 100 ps ramp goes in as 0.1 ns.
+* The output load is the receiver's fixed 5 fF, 0.005 pF.
+* A virtual clock with zero input and output delays makes the path a timed
+  one, and the script takes the arrival at ``out`` for each of its edges and
+  the wire delay on the path, receiver input less driver output.
+
+The script fails, and so does every run that calls it, in each of these
+cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - How the script sees it
+   * - any warning or error of OpenSTA
+     - ``log_begin`` writes every message to a log, which the script reads at
+       the end
+   * - a net left unannotated by the SPEF
+     - ``report_parasitic_annotation -report_unannotated`` counts an
+       unannotated or partly annotated driver
+   * - an SDF that leaves the line's net arc unannotated
+     - ``report_annotated_delay`` counts the internal net arcs
+   * - a slew or load outside its Liberty table
+     - ``report_dcalc`` on each cell arc of the path prints the lookup with
+       its two index points, and each axis value must lie between them
+   * - a path through other pins
+     - the pins of the path are compared with the bench path
+
+OpenSTA extrapolates outside a table without a warning, so the last check is
+ours (design review finding 6). The Python side fails as well on a non-zero
+exit, a ``Warning`` or ``Error`` line, a garbled or missing record, and a run
+that does not end with ``path.tcl: done``. Before OpenSTA runs, our own SDF
+reader reads the file, because OpenSTA takes an ``INTERCONNECT`` with one
+value for both edges.
+
+Corners
+~~~~~~~
+
+OpenSTA times a path only against the Liberty of its own corner, and tt is
+the one corner written today. At ss and ff OpenSTA still reads every SPEF and
+SDF, linked against the first written Liberty with the same cells, with
+warnings fatal and every net annotated, but times nothing (design review
+finding 23). The configuration's ``[[corner]]`` entries say which corners
+have a Liberty, so a corner gains timed paths when its Liberty is written.
+
+Gates
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spec row
+     - Figure
+     - Bound
+     - Bench
+   * - ``sdf_wire``
+     - ``bench.sdf_wire_excess``
+     - each SDF value read back against ngspice's full wire delay, 5% or 2 ps
+     - ``bench``
+   * - ``sta_path``
+     - ``sta.path_error_pct``
+     - OpenSTA with the SDF against ngspice's full path delay, 10%, at tt
+     - ``sta``
+
+Both rows are the specification's and locked. ``sta_path`` holds at tt only,
+with its reason in the lock, and gains each corner whose Liberty is written.
+
+Normal operation
+----------------
+
+``make bench`` writes the three files of every point under
+``build/bench/CORNER/``, reads each SDF back for ``sdf_wire``, and keeps the
+ngspice delay from the input to the receiver's output in
+``build/bench/bench_CORNER.json``. ``make sta`` then runs ``jiskin sta
+--corner tt ss ff``, which runs ``sta/path.tcl`` on every point that the bench
+wrote.
+
+* At a corner with its own Liberty, each path is timed with Liberty and SPEF
+  (RC timing) and again with the SDF, and both are compared with ngspice's
+  full run. The RC timing's error goes to ``build/report/sta_rc_error_CORNER.csv``
+  and, as a histogram per line length, to ``build/report/sta_rc_error_CORNER.png``.
+* At every other corner the files are read and annotated only.
+* ``build/report/sta_CORNER.txt`` gives every point.
+
+In ``signoff run`` the bench ``bench`` writes the files of the CI sample and
+has OpenSTA read them at every corner. The bench ``sta`` builds the ladders and
+the driver models afresh, runs each full line of the CI sample in the solver
+for its SDF and in ngspice for the path, writes the files and times them. It
+prints ``path_error_pct`` per point, the larger error of the two edges with
+the SDF.
+
+Results
+-------
+
+RESULTS
+
+Planted fault
+-------------
+
+``tests/faults/sdf_doubled.patch`` makes the SDF writer write twice the wire
+delay of each edge. Its ``[[fault]]`` entry, ``sdf_doubled_test``, runs
+``tests/test_sdf_point.py``, whose test writes and reads the SDF of inv_2 on
+5 mm of m5w4 at tt and holds it to ngspice's wire delay within the bound of
+``sdf_wire``. The test builds inv_2's table model afresh from the fixture
+netlist and takes the m5w4 ladder at tt in round figures, so no bench runs for
+it (design review findings 7 and 21). There the wire delay is about 19.5 ps,
+so the doubled value lies some 10 ps past the 2 ps floor.
+
+Second simulations
+------------------
+
+* The SDF wire delay of inv_2 on 5 mm of m5w4 at tt against the exact line of
+  the same ladder in the frequency domain, behind the driver's Thevenin source
+  at the whole load (``tests/test_sdf_point.py``). The falling edge lies 2.6%
+  from it, 19.45 ps against 18.95 ps, and the bound is 5%.
+* The RC run's wire delay in OpenSTA against the Elmore delay of the SPEF's
+  own R and C with the receiver's pin capacitance (``tests/test_sta.py``).
+* Rise and fall of the wire delay lie under 0.01 ps apart on these points,
+  because the drivers' edges are far slower than the line, so neither check
+  can see a swapped edge. The writer's and reader's tests, whose rise and
+  fall differ, hold each value in its own slot, and so does the test that
+  reads OpenSTA's SDF wire delay back on each edge.
+
+Tests
+-----
+
+TESTS
+
+What was not run
+----------------
+
+* xor2_1 has no Liberty yet, so the STA of xor2_1 on 5 mm of m5w4 at tt and
+  ss, whose far-end slews come nearest the top of the index, waits for it
+  (design review finding 6, ``todo:review:6``).
+* No path is timed at ss or ff, whose Liberty files are not written.
+* The Yosys mapping waits for the logic drivers, because abc refuses a library
+  of two cell classes (``todo:yosys``).
+* The ngspice step of a point follows the line, not the receiver's output,
+  whose edge into 5 fF is far faster. The wire bench holds the path delay's
+  move under halving to 0.5 ps at every point of the CI sample (own spec row
+  ``bench_path_step``), while the ``sta`` bench's own ngspice runs, on the
+  same step rule, are not halved.
