@@ -205,7 +205,9 @@ every case that has a ladder at the corner, inv_2 and clkbuf_4, and lengths
 of 1 to 5 mm. It writes ``build/report/bench_CORNER.txt`` with a row per point
 and edge, the cost of each point and the halving and 2N figures,
 ``build/bench/bench_CORNER.json``, and a plot of the shift against length for
-each case and driver, ``build/report/bench_CORNER_CASE_DRIVER.png``.
+each case and driver, ``build/report/bench_CORNER_CASE_DRIVER.png``. It also
+writes the Verilog, SPEF and SDF of every point under ``build/bench/CORNER/``
+and reads each SDF back for ``sdf_wire`` (the note STA of the bench path).
 
 In ``signoff run`` the bench ``bench`` builds everything afresh at signoff's
 corner. It solves, fits and synthesises every case, builds both driver models

@@ -22,18 +22,19 @@ the driver models were built.
 
 So far we have built the first stage, which we call the spine, and the Stack,
 Cross-section, Filament, Model and Ladder stages, the linear part of the
-Solver stage, the driver models of inv_2 and clkbuf_4, and the Bench stage
-without its SPEF and SDF. The spine characterises sky130_fd_sc_hd__inv_2 and
+Solver stage, the driver models of inv_2 and clkbuf_4, the Bench stage with
+its SPEF and SDF, and the STA of the bench path. The spine characterises sky130_fd_sc_hd__inv_2 and
 sky130_fd_sc_hd__clkbuf_4 at the tt corner in ngspice and writes the result as
 Liberty, and ``signoff run`` judges it in CI. The later stages are those of
 the architecture, section Flow. They are the other cells and corners of
-Characterise, the driver models of the other four cells, the SPEF and SDF of
-the Bench stage, and STA with the Yosys mapping. For many rows the covering
+Characterise, the driver models of the other four cells, the Yosys mapping
+and the study. For many rows the covering
 test belongs to one of those later stages. In that case the table names the
 stage, and the test stands on the pending list until it exists. Findings 1 to
 3 are met by the Model stage, findings 9 and 16 by the Solver stage, findings
-18 and 20 by the Ladder stage, and findings 11, 17 and 21 and the case of the
-second review by the Bench stage. Finding 24 is met by the import-graph test,
+18 and 20 by the Ladder stage, findings 11, 17 and 21 and the case of the
+second review by the Bench stage, and findings 7, 22 and 23 by the Bench
+stage's SPEF and SDF with the STA of the bench path. Finding 24 is met by the import-graph test,
 and findings 10 and 14 by the timed CI run named in the note The wire bench.
 Finding 6 is partly met by the spine, findings 4 and 8 by the Filament stage
 and finding 22 by the Bench stage, and their rows say which part.
@@ -160,12 +161,13 @@ Findings of the design review of the architecture
        bench measures. The STA script fails when any timed slew or load falls
        outside its table.
      - STA of xor2_1 on 5 mm of m5w4 at tt and at ss.
-     - Partly the spine. Its Liberty index already takes input slews to
-       20.48 ns and loads to 1.5 pF, which is above 1.2 times the 17 ns
-       estimated for xor2_1 at tt. The Bench stage sets the final top from the
-       slews that it measures, and the STA stage adds the check that fails
-       outside a table. The STA test stands on the pending list until it
-       exists.
+     - Partly the spine and the STA step. The Liberty index takes input
+       slews to 20.48 ns and loads to 1.5 pF, above 1.2 times the 17 ns
+       estimated for xor2_1 at tt. ``sta/path.tcl`` now fails when
+       ``report_dcalc`` puts a slew or load of a timed arc outside its two
+       index points, and ``tests/test_sta.py`` shows it fail on a load under
+       the table and an input slew past it. The STA of xor2_1 waits for its
+       Liberty and stands on the pending list as ``todo:review:6``.
    * - 7
      - For inv_2 on 5 mm the driver delay is about 3 ns and the wire delay
        about 20 ps. A doubled or swapped SDF value moves the path by 0.6%,
@@ -177,9 +179,16 @@ Findings of the design review of the architecture
        The SPEF carries a ``*D_NET`` for every net of the bench netlist.
      - Row ``sdf_wire`` on clkbuf_4 and inv_2 at 5 mm. A patch that doubles
        one SDF value must fail it.
-     - Bench, with the annotation check in the STA stage. The row and the
-       patch stand on the pending list until they exist. Case 1 of the second
-       review shows a way in which this row can pass with a wrong wire delay.
+     - Bench and STA, built. Row ``sdf_wire`` reads each SDF value back and
+       holds it to ngspice at every point of the CI sample, clkbuf_4 and inv_2
+       at 1, 3 and 5 mm, at every corner. In ``make bench`` on commit 9184ef8
+       its worst figure is 0.376 at tt, on inv_2 on 5 mm of m4w16. The patch
+       ``tests/faults/sdf_doubled.patch`` fails the own test on inv_2 on 5 mm
+       of m5w4 at tt, entry ``sdf_doubled_test``. The SPEF has a ``*D_NET``
+       for every net, each port joined to its pin by a resistor of zero, and
+       OpenSTA finds every driver annotated. Case 1 of the second review
+       shows a way in which this row could pass with a wrong wire delay, and
+       the bench's section rule closes it.
    * - 8
      - L at 10 MHz on m5w4 is 0.408 nH/mm, while the microstrip closed form
        gives 0.25 to 0.28 nH/mm, so the planned 15% hand check would fail a
@@ -566,11 +575,12 @@ fault, finding 26, came out of a run of ``rebuilt`` during that review.
        load on the output port.
      - ``sta/path.tcl`` on every point of the CI sample, with no point
        outside a table.
-     - Bench, built for the ngspice deck, and STA, not built yet. In the
-       bench's deck the inv_2 receiver drives a fixed 5 fF. The solver takes
-       inv_2's pin A capacitance of each edge in its place, 4.692 fF rising
-       and 4.607 fF falling at tt. The STA script's check comes with the STA
-       step and stands on the pending list under ``todo:sta``.
+     - Bench and STA, built. In the bench's deck the inv_2 receiver drives a
+       fixed 5 fF. The solver takes inv_2's pin A capacitance of each edge in
+       its place, 4.692 fF rising and 4.607 fF falling at tt. ``sta/path.tcl``
+       sets 5 fF on ``out`` and timed all 30 points of ``make sta`` on commit
+       9184ef8 at tt, and the CI sample in the ``sta`` bench, with no slew or
+       load outside a table.
    * - 23
      - Every corner gets its SPEF and SDF, but STA runs only at a corner with
        a written Liberty, which today is tt alone. So 72 of the files are read
@@ -581,8 +591,12 @@ fault, finding 26, came out of a run of ``rebuilt`` during that review.
        Liberty, with warnings fatal and every net annotated. It times paths
        only at the corners that have a Liberty of their own.
      - The STA bench at ss and ff, reading the SPEF and SDF of those corners.
-     - STA, not built yet. The run stands on the pending list as
-       ``todo:review:23``.
+     - Bench and STA, built. At every corner the ``bench`` bench has OpenSTA
+       read the SPEF and SDF of each point of the CI sample, linked against
+       the first written Liberty where the corner has none of its own, with
+       warnings fatal and every net annotated. ``make sta`` on commit 9184ef8
+       read the 30 points of ss and the 10 of ff the same way, with no
+       warning. Paths are timed at tt alone.
    * - 24
      - The rule that a folder imports only the folders above it failed on the
        code as it stood. The solver imported the line's timing and the table
@@ -610,8 +624,11 @@ fault, finding 26, came out of a run of ``rebuilt`` during that review.
      - None for now. The mapping comes with nand2_4 and the other logic
        drivers, because abc needs a library that holds a two-input gate.
      - ``sta/map.ys`` on each written library once it holds a two-input gate.
-     - Yosys mapping, not built yet. It waits for nand2_4 and the logic
-       drivers, and stands on the pending list as ``todo:yosys`` and
+     - Yosys mapping, not built yet. Yosys 0.69 gave the same message again on
+       ``lib/jiskin_tt.lib`` with the parity and compare block through
+       ``synth`` and ``abc -liberty`` during the STA step. The mapping waits
+       for nand2_4 and the logic drivers, and stands on the pending list as
+       ``todo:yosys``, whose reason gives abc's message, and
        ``todo:review:25``.
    * - 26
      - ``rebuilt`` compares whole files. A built Liberty that held every

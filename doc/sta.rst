@@ -36,6 +36,26 @@ The design is called ``bench_path`` in every file. The path ends at the
 receiver's output in OpenSTA and in ngspice alike, so the deck of the wire
 bench probes the receiver's output as well as the line.
 
+.. list-table:: Parts
+   :header-rows: 1
+
+   * - Part
+     - What it does
+   * - ``jiskin/bench/files.py``
+     - writes a point's three files and judges ``sdf_wire``
+   * - ``jiskin/bench/verilog.py``, ``spef.py``, ``sdf.py``
+     - the writers, and the readers of SPEF and SDF
+   * - ``sta/path.tcl``
+     - the OpenSTA script of the bench path
+   * - ``jiskin/bench/opensta.py``
+     - runs the script on a point's files and reads its records
+   * - ``jiskin/sta/stage.py``
+     - ``jiskin sta``, its report, CSV and histogram, and the signoff bench
+       ``sta``
+   * - ``tools/sta_table.py``
+     - prints the tables of this note from the records of ``make bench`` and
+       ``make sta``
+
 Files of a point
 ~~~~~~~~~~~~~~~~
 
@@ -157,8 +177,18 @@ Gates
      - OpenSTA with the SDF against ngspice's full path delay, 10%, at tt
      - ``sta``
 
-Both rows are the specification's and locked. ``sta_path`` holds at tt only,
-with its reason in the lock, and gains each corner whose Liberty is written.
+   * - ``bench_path_step``
+     - ``bench.path_halving_ps``
+     - ngspice's delay from the input to the receiver's output when both
+       largest steps are halved, 0.5 ps
+     - ``bench``
+
+The first two rows are the specification's and locked. ``sta_path`` holds at
+tt only, with its reason in the lock, and gains each corner whose Liberty is
+written. The third is our own. The receiver's output sets no ngspice step, so
+the reference of ``sta_path`` gets a step check of its own, bounded at under
+a fiftieth of the path gate on the shortest bench path (the note The wire
+bench, section Largest step).
 
 Normal operation
 ----------------
@@ -187,7 +217,117 @@ the SDF.
 Results
 -------
 
-RESULTS
+The figures below come from ``make bench`` and ``make sta`` on commit
+9184ef8, printed by ``tools/sta_table.py``.
+
+.. list-table:: Files and ``sdf_wire`` by corner
+   :header-rows: 1
+
+   * - Corner
+     - Points
+     - Worst ``sdf_wire``
+     - Path delay halving, largest move
+     - OpenSTA
+   * - tt
+     - 30
+     - 0.376, inv_2 on 5 mm of m4w16, the line rising
+     - 0.037 ps
+     - timed, no warning, every net annotated
+   * - ss
+     - 30
+     - 0.215, inv_2 on 4 mm of m5eddy
+     - 0.107 ps, clkbuf_4 on 5 mm of m5w4
+     - read against the tt Liberty, no warning, every net annotated
+   * - ff
+     - 10, on m4w16 alone
+     - 0.262, inv_2 on 5 mm of m4w16
+     - 0.006 ps
+     - read against the tt Liberty, no warning, every net annotated
+
+The worst ``sdf_wire`` point reads 50.86 ps from its SDF against 51.83 ps in
+ngspice for the rising line, 1.9% apart, and 50.84 ps against 50.82 ps for the
+falling one. At tt ngspice's rising wire delay runs above its falling one at
+every point, by up to 3.6%, while the solver's two edges lie within 0.042 ps
+of each other. The solver takes the receiver as its pin A capacitance of the edge,
+so the receiver's own input current as its output switches is not in it.
+
+At tt OpenSTA timed the 30 paths on both edges. Every error lies under 1%,
+for the RC timing and with the SDF alike.
+
+.. list-table:: Path delay error at tt against ngspice's full run, over cases, drivers and edges
+   :header-rows: 1
+
+   * - Length (mm)
+     - Edges
+     - RC error, least to largest (%)
+     - RC error, mean (%)
+     - SDF error, least to largest (%)
+   * - 1
+     - 12
+     - -0.371 to +0.253
+     - -0.041
+     - -0.373 to +0.249
+   * - 2
+     - 12
+     - -0.599 to +0.414
+     - -0.033
+     - -0.601 to +0.410
+   * - 3
+     - 12
+     - -0.747 to +0.438
+     - -0.068
+     - -0.749 to +0.440
+   * - 4
+     - 12
+     - -0.817 to +0.423
+     - -0.104
+     - -0.819 to +0.428
+   * - 5
+     - 12
+     - -0.872 to +0.421
+     - -0.123
+     - -0.874 to +0.444
+
+* The worst error is -0.874% with the SDF and -0.872% without, on inv_2 on
+  5 mm of m5w4 with the line rising, where OpenSTA gives 3.316 ns against
+  ngspice's 3.345 ns.
+* The sign follows the edge. With the line rising OpenSTA is early by 0.10%
+  to 0.87%, and with the line falling it lies between -0.003% and +0.44%.
+  The error grows with the load and the receiver's input slew, while the wire
+  delays of RC and SDF timing differ by well under a picosecond, so we read it
+  as the error of the Liberty's arcs, the driver's into the line and the
+  receiver's at its slow input.
+* The SDF moves a path by at most 0.41 ps against the RC timing. OpenSTA's RC
+  wire delay and the SDF's full-model one differ by as much, while the
+  full-minus-RC shift of these drivers is at most 0.1 ps in delay (the note
+  The wire bench). What RC timing drops here is below what the Liberty itself
+  carries.
+
+The histogram ``build/report/sta_rc_error_tt.png`` shows these errors per
+length, and ``build/report/sta_rc_error_tt.csv`` holds every edge.
+
+Signoff benches
+~~~~~~~~~~~~~~~
+
+In the CI run on commit 2dbd118 the ``sta`` bench timed the 18 points of the
+CI sample at tt, and its worst ``path_error_pct`` was 0.874, on inv_2 on 5 mm
+of m5w4, as in ``make sta``. The ``bench`` bench gave a worst ``sdf_wire`` of
+0.376 at tt, 0.200 at ss and 0.262 at ff, and a worst ``path_halving_ps`` of
+0.107 ps, at ss. OpenSTA read the files of all 42 points with no warning and
+every net annotated. signoff ran the ``sta`` bench at tt alone, the one corner
+of its row, which is why the ``bench`` bench does the reading at every corner.
+
+Cost in CI
+~~~~~~~~~~
+
+The same run, ``.ci/run`` on a clean clone pinned to two cores, took 39 min
+20 s and ended in SIGNOFF OPEN, with 13 of 13 fault entries caught. Its spec
+benches took 702 s and its fault entries 412 s. The ``sta`` bench ran for
+68 s at tt, partly side by side with the shift bench, and the
+``sdf_doubled_test`` entry for 20 s, so STA's own share is about 90 s of the
+run. The wire bench, which now also writes and reads the files,
+ran for 534 s over the three corners, against 622 s in the run on commit
+b8c7d25 before this step.
 
 Planted fault
 -------------
@@ -219,7 +359,33 @@ Second simulations
 Tests
 -----
 
-TESTS
+* ``tests/test_timing_files.py`` writes the SPEF of a hand-made line of
+  three sections whose every R and C differ and reads it back, node by node;
+  holds the SPEF's pi sections to the line that ``segment.add_line`` builds;
+  writes an SDF whose rise and fall differ and reads each back in its own
+  slot; and holds ``sdf_wire`` just past and inside its 5% share and its 2 ps
+  floor, with the worse edge picked in either order. A missing or garbled
+  SPEF or SDF fails, and so does an SDF that lacks an edge, holds a triple
+  whose parts differ, or holds a part that the reader does not read, such as
+  an ``INCREMENT`` entry or a cell below the top.
+* ``tests/test_sta.py`` runs OpenSTA on hand-made files of the inv_2 path
+  against the committed Liberty. The SDF's wire delay lands on each edge of
+  the output port, and the RC wire delay meets the Elmore delay of the
+  SPEF's own R and C within 0.5% (19.521 ps against 19.528 ps on the rise).
+  Each of these fails: a SPEF with the ``out`` net left out, a SPEF with a
+  net that the design lacks (an OpenSTA warning), a garbled SDF, an SDF that
+  names a pin which does not exist, a load under the table's first point and
+  an input slew past its last, which OpenSTA would extrapolate. A slew on the
+  last index point passes. It also holds the Liberty's units and thresholds,
+  the reading of the script's records, the path errors by hand and the worst
+  of them in either order, and ``make sta`` on a hand-made bench record.
+* ``tests/test_sdf_point.py`` holds the fixed point of the planted fault and
+  the second simulation of the SDF value.
+* ``tests/test_bench.py`` holds the receiver's output probes of the deck,
+  their settled level on the opposite rail, and the path delay's halving
+  move picked in either order.
+* ``tests/test_pending.py`` holds that the ``bench`` and ``sta`` benches print
+  every figure of their rows.
 
 What was not run
 ----------------

@@ -1,18 +1,10 @@
 import argparse
 import csv
-import json
 from pathlib import Path
 
+from bench_table import read as read_json
+
 PS = 1e12
-
-
-def read_json(path: Path) -> dict:
-    if not path.is_file():
-        raise SystemExit(f"{path} missing; make bench writes it")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise SystemExit(f"{path}: not JSON: {error}") from None
 
 
 def read_csv(path: Path) -> list[dict]:

@@ -51,7 +51,7 @@ Today jiskin characterises sky130_fd_sc_hd__inv_2 and sky130_fd_sc_hd__clkbuf_4 
 | `signoff/` | the signoff configuration, its limits and the pending list |
 | `lib/` | a committed Liberty sample with its generator named in its header |
 | `doc/` | design notes and the review table |
-| `tools/` | the benchmarks of the filament and MNA solvers, the eddy-case scan, the ladder's section sweep and the table printers of `doc/model.rst`, `doc/ladder.rst`, `doc/driver.rst` and `doc/bench.rst`, which CI does not run |
+| `tools/` | the benchmarks of the filament and MNA solvers, the eddy-case scan, the ladder's section sweep and the table printers of `doc/model.rst`, `doc/ladder.rst`, `doc/driver.rst`, `doc/bench.rst` and `doc/sta.rst`, which CI does not run |
 | `tests/` | pytest, with inputs we write in `tests/cases/` and files taken from elsewhere in `tests/fixtures/` |
 
 The stage folders follow the flow in the order of the table. A folder imports only itself and the folders above it, and any of them may import `kit`, `pending` and `plots`, which import no folder. Only `cli` imports a folder from the top of the package, and nothing imports `cli`. `tests/test_imports.py` fails on an import that breaks this.
