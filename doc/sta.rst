@@ -176,19 +176,24 @@ Gates
      - ``sta.path_error_pct``
      - OpenSTA with the SDF against ngspice's full path delay, 10%, at tt
      - ``sta``
-
    * - ``bench_path_step``
      - ``bench.path_halving_ps``
      - ngspice's delay from the input to the receiver's output when both
        largest steps are halved, 0.5 ps
      - ``bench``
+   * - ``sta_path_step``
+     - ``sta.path_halving_ps``
+     - the same in the ``sta`` bench's own ngspice runs, 0.5 ps, at tt
+     - ``sta``
 
 The first two rows are the specification's and locked. ``sta_path`` holds at
 tt only, with its reason in the lock, and gains each corner whose Liberty is
-written. The third is our own. The receiver's output sets no ngspice step, so
-the reference of ``sta_path`` gets a step check of its own, bounded at under
-a fiftieth of the path gate on the shortest bench path (the note The wire
-bench, section Largest step).
+written. The other two are our own. The receiver's output sets no ngspice
+step, so the reference of ``sta_path`` gets a step check of its own in each
+bench that runs it, bounded at under a fiftieth of the path gate on the
+shortest bench path (the note The wire bench, section Largest step).
+``sta_path_step`` holds where the ``sta`` bench runs ngspice, at the corners
+that have their own Liberty.
 
 Normal operation
 ----------------
@@ -212,7 +217,8 @@ has OpenSTA read them at every corner. The bench ``sta`` builds the ladders and
 the driver models afresh, runs each full line of the CI sample in the solver
 for its SDF and in ngspice for the path, writes the files and times them. It
 prints ``path_error_pct`` per point, the larger error of the two edges with
-the SDF.
+the SDF. Each timed point runs again with both largest steps halved, and the
+bench prints how far ngspice's path delay moves as ``path_halving_ps``.
 
 Results
 -------
@@ -360,11 +366,11 @@ Tests
 -----
 
 * ``tests/test_timing_files.py`` writes the SPEF of a hand-made line of
-  three sections whose every R and C differ and reads it back, node by node;
-  holds the SPEF's pi sections to the line that ``segment.add_line`` builds;
-  writes an SDF whose rise and fall differ and reads each back in its own
-  slot; and holds ``sdf_wire`` just past and inside its 5% share and its 2 ps
-  floor, with the worse edge picked in either order. A missing or garbled
+  three sections whose every R and C differ and reads it back, node by node.
+  It holds the SPEF's pi sections to the line that ``segment.add_line``
+  builds, and reads back each value of an SDF whose rise and fall differ in
+  its own slot. It holds ``sdf_wire`` just past and inside its 5% share and
+  its 2 ps floor, with the worse edge picked in either order. A missing or garbled
   SPEF or SDF fails, and so does an SDF that lacks an edge, holds a triple
   whose parts differ, or holds a part that the reader does not read, such as
   an ``INCREMENT`` entry or a cell below the top.
@@ -397,7 +403,6 @@ What was not run
 * The Yosys mapping waits for the logic drivers, because abc refuses a library
   of two cell classes (``todo:yosys``).
 * The ngspice step of a point follows the line, not the receiver's output,
-  whose edge into 5 fF is far faster. The wire bench holds the path delay's
-  move under halving to 0.5 ps at every point of the CI sample (own spec row
-  ``bench_path_step``), while the ``sta`` bench's own ngspice runs, on the
-  same step rule, are not halved.
+  whose edge into 5 fF is far faster. Both benches therefore halve every
+  point and hold the path delay's move to 0.5 ps rather than to the 0.1 ps of
+  the line figures.

@@ -229,6 +229,47 @@ def test_path_halving_change_fails_when_one_run_lacks_the_receiver_output(lackin
         points.path_halving_change(runs["base"], runs["halved"])
 
 
+def only_full(result: PointResult) -> PointResult:
+    """The point as the sta bench runs it: the full wire alone."""
+    result.figures = {key: value for key, value in result.figures.items() if key[1] == "full"}
+    return result
+
+
+@pytest.mark.parametrize("first, second", [(0.05 * PS, 0.09 * PS), (0.09 * PS, 0.05 * PS)])
+def test_path_halving_change_of_the_full_wire_alone(first, second):
+    halved = only_full(point_result(moves={("ngspice", "full", "rise", "end", "delay"): first,
+                                           ("ngspice", "full", "fall", "end", "delay"): -second}))
+    change, which = points.path_halving_change(only_full(point_result()), halved)
+    assert change == pytest.approx(max(first, second), rel=1e-6, abs=0.0)
+    assert which == f"ngspice full output {'rise' if first > second else 'fall'} path delay"
+
+
+def test_path_halving_change_without_ngspice_fails():
+    solver_only = point_result()
+    solver_only.figures = {key: value for key, value in solver_only.figures.items() if key[0] == "solver"}
+    with pytest.raises(BenchError, match="no ngspice run"):
+        points.path_halving_change(solver_only, point_result())
+
+
+def test_point_without_ngspice_runs_the_solver_alone(monkeypatch, tmp_path):
+    kinds_seen = []
+
+    def solver(wire, driver, length, sections, edge, kinds, scale=1.0, guess=None):
+        kinds_seen.append(kinds)
+        return {kind: Figures(FULL, OUT) for kind in kinds}, 1 * PS
+
+    def spice(*args, **kwargs):
+        raise AssertionError("ngspice ran")
+
+    monkeypatch.setattr(points, "run_solver", solver)
+    monkeypatch.setattr(points, "run_spice", spice)
+    monkeypatch.setattr(points, "choose_sections", lambda wire, driver, length: Sections(1, "frequency", 0.001))
+    wire = Wire("m5w4", "tt", ROUND_M5W4, M5W4_C)
+    result = points.run_point(wire, inv_driver(), 5e-3, tmp_path, kinds=("full",), spice=False)
+    assert set(result.figures) == {("solver", "full", edge) for edge in result.edges}
+    assert kinds_seen == [("full",), ("full",)]
+
+
 # Resolution of a shift
 
 @pytest.mark.parametrize("value, text", [

@@ -204,7 +204,8 @@ def test_wire_shift_and_sta_benches_print_every_figure_but_the_unprinted_ones():
         "bench": stage.bench_text("tt", {"m5eddy": "todo:fit:m5eddy/tt"}, [result], halving, doubling, annotations),
         "shift": shift.bench_text([shift.ShiftPoint("m5w4", "tt", line.POINTS[1], 64, found, found, found,
                                            (0.01e-12, "spice full delay"))], "tt"),
-        "sta": sta.bench_text("tt", {"m5eddy": "todo:fit:m5eddy/tt"}, True, [sta_point], [arrivals]),
+        "sta": sta.bench_text("tt", {"m5eddy": "todo:fit:m5eddy/tt"}, True, [sta_point], [arrivals],
+                              {sta_point.name: (0.02e-12, "ngspice full output rise path delay")}),
     }
 
     config = read_config(ROOT / "signoff" / "jiskin.toml")

@@ -24,7 +24,7 @@ def fixed_point(tmp_path_factory):
     netlist = FIXTURES / f"{RECEIVER}.spice"
     driver = Driver(build(RECEIVER, "tt", FIXTURES, folder / "model"), netlist, netlist, dict(RECEIVER_PINS))
     wire = Wire("m5w4", "tt", ROUND_M5W4, M5W4_C)
-    result = points.run_full(wire, driver, LENGTH, folder / "run")
+    result = points.run_point(wire, driver, LENGTH, folder / "run", kinds=("full",))
     files = timing_files.write_point(result, wire, driver, folder / "files")
     return wire, driver, result, files
 

@@ -386,7 +386,8 @@ def test_path_error_either_side_of_the_sta_path_bound(arrival, error):
     value, edge = worst_error(errors)
     assert edge == "rise"
     assert (value > bound) == (abs(error) > bound)
-    assert f"path_error_pct = {abs(error):.4f}\n" in bench_text("tt", {}, True, [point], [records])
+    halving = {point.name: (0.01 * PS, "ngspice full output rise path delay")}
+    assert f"path_error_pct = {abs(error):.4f}\n" in bench_text("tt", {}, True, [point], [records], halving)
 
 
 @pytest.mark.parametrize("delay", [0.0, -100 * PS, float("nan")])
@@ -452,15 +453,24 @@ def test_bench_text_at_a_timed_corner():
     points = [hand_point({"rise": 400 * PS, "fall": 250 * PS}, 1e-3), hand_point({"rise": 100 * PS, "fall": 200 * PS})]
     records = [records_of({"fall": 420, "rise": 230}, {"fall": 388, "rise": 265}),
                records_of({"fall": 104, "rise": 191}, {"fall": 102, "rise": 203})]
-    text = bench_text("tt", {"m4w16": "todo:fit:m4w16/tt"}, True, points, records)
+    halving = {points[0].name: (0.012 * PS, "ngspice full output fall path delay"),
+               points[1].name: (0.034 * PS, "ngspice full output rise path delay")}
+    text = bench_text("tt", {"m4w16": "todo:fit:m4w16/tt"}, True, points, records, halving)
     assert re.findall(r"^path_error_pct = (\S+)$", text, re.M) == ["6.0000", "2.0000"]
+    assert re.findall(r"^path_halving_ps = (\S+)$", text, re.M) == ["0.0120", "0.0340"]
     assert "# m4w16 at tt: no written ladder, listed as todo:fit:m4w16/tt" in text
+
+
+def test_bench_text_at_a_timed_corner_without_a_halved_point_fails():
+    point = hand_point({"rise": 400 * PS, "fall": 250 * PS})
+    with pytest.raises(KeyError):
+        bench_text("tt", {}, True, [point], [records_of({"fall": 420, "rise": 230}, {"fall": 388, "rise": 265})], {})
 
 
 def test_bench_text_at_an_untimed_corner():
     points = [hand_point({"rise": 400 * PS, "fall": 250 * PS}, 1e-3), hand_point({"rise": 100 * PS, "fall": 200 * PS})]
-    text = bench_text("ss", {}, False, points, [{}, {}])
-    assert "path_error_pct" not in text
+    text = bench_text("ss", {}, False, points, [{}, {}], {})
+    assert "path_error_pct" not in text and "path_halving_ps" not in text
     assert text.count("not timed") == 2
 
 

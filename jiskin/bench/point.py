@@ -345,9 +345,10 @@ def frequency_sections(wire: Wire, driver: Driver, length: float) -> Sections:
 
 # A point
 
-def run_point(wire: Wire, driver: Driver, length: float, folder: Path, base: PointResult | None = None) -> PointResult:
-    """Both simulators on both wires and both edges of one point. Given a base run of the point, it runs
-    again at the base's N with every largest step that the base took halved."""
+def run_point(wire: Wire, driver: Driver, length: float, folder: Path, base: PointResult | None = None,
+              kinds=WIRES, spice: bool = True) -> PointResult:
+    """Both simulators on the wire kinds and both edges of one point, ngspice only where asked. Given a base run
+    of the point, it runs again at the base's N with every largest step that the base took halved."""
     chosen = time.perf_counter()
     sections = base.sections if base is not None else choose_sections(wire, driver, length)
     started = time.perf_counter()
@@ -356,47 +357,25 @@ def run_point(wire: Wire, driver: Driver, length: float, folder: Path, base: Poi
     scale = 1.0 if base is None else 0.5
     for edge in result.edges:
         guess = None if base is None else base.solver_steps[edge] * SOLVER_STEPS
-        found, largest = run_solver(wire, driver, length, sections.count, edge, WIRES, scale, guess)
+        found, largest = run_solver(wire, driver, length, sections.count, edge, kinds, scale, guess)
         result.solver_steps[edge] = largest * scale
-        for kind in WIRES:
+        for kind in kinds:
             result.figures[("solver", kind, edge)] = found[kind]
     solved = time.perf_counter()
     result.solver_seconds = solved - started
+    if not spice:
+        return result
 
     if base is None:
         fastest = min(min(figures.out.slew, figures.far.slew) for figures in result.figures.values())
         step = SPICE_MARGIN * SPICE_SHARE * fastest
     else:
         step = 0.5 * base.spice_step
-    found, step = run_spice(wire, driver, length, sections.count, step, folder)
+    found, step = run_spice(wire, driver, length, sections.count, step, folder, kinds)
     result.spice_step = step
     for (kind, edge), figures in found.items():
         result.figures[("ngspice", kind, edge)] = figures
     result.spice_seconds = time.perf_counter() - solved
-    return result
-
-
-def run_full(wire: Wire, driver: Driver, length: float, folder: Path, spice: bool = True) -> PointResult:
-    """The full wire alone at the N that the bench chooses: the solver's figures, which give the SDF, and where
-    asked ngspice's, which give the path to the receiver's output."""
-    chosen = time.perf_counter()
-    sections = choose_sections(wire, driver, length)
-    started = time.perf_counter()
-    result = PointResult(wire.case, wire.corner, driver.model.short, length, sections, driver.output_edges())
-    result.section_seconds = started - chosen
-    for edge in result.edges:
-        found, largest = run_solver(wire, driver, length, sections.count, edge, ("full",))
-        result.solver_steps[edge] = largest
-        result.figures[("solver", "full", edge)] = found["full"]
-    solved = time.perf_counter()
-    result.solver_seconds = solved - started
-    if spice:
-        fastest = min(min(figures.out.slew, figures.far.slew) for figures in result.figures.values())
-        found, result.spice_step = run_spice(wire, driver, length, sections.count, SPICE_MARGIN * SPICE_SHARE * fastest,
-                                             folder, ("full",))
-        for (kind, edge), figures in found.items():
-            result.figures[("ngspice", kind, edge)] = figures
-        result.spice_seconds = time.perf_counter() - solved
     return result
 
 
@@ -424,10 +403,13 @@ def halving_change(base: PointResult, halved: PointResult) -> tuple[float, str]:
 
 def path_halving_change(base: PointResult, halved: PointResult) -> tuple[float, str]:
     """Largest move of ngspice's delay to the receiver's output between a point and the same point at half the
-    largest steps, in s. That delay is the reference of STA's 10% path gate alone, so its move is held to a
-    bound of its own, apart from the bench's line figures."""
+    largest steps, over the wire kinds that ngspice ran, in s. That delay is the reference of STA's 10% path
+    gate alone, so its move is held to a bound of its own, apart from the bench's line figures."""
     worst = (-math.inf, "")
-    for kind in WIRES:
+    kinds = [kind for kind in WIRES if ("ngspice", kind, base.edges[0]) in base.figures]
+    if not kinds:
+        raise BenchError(f"{base.name}: no ngspice run to judge")
+    for kind in kinds:
         for edge in base.edges:
             one, two = base.figure("ngspice", kind, edge).end, halved.figure("ngspice", kind, edge).end
             if one is None or two is None:

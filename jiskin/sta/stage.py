@@ -13,7 +13,6 @@ from jiskin.bench.files import PointFiles
 from jiskin.bench.opensta import EDGES, RUNS, StaError, liberties, liberty_of, run_path
 from jiskin.bench.point import PS, PointResult
 from jiskin.bench.verilog import BenchPath, PathError, bench_path
-from jiskin.char.cells import CELLS as CELL_TABLE
 from jiskin.common.pool import workers
 from jiskin.driver.model import RAMP
 from jiskin.wire import rl
@@ -41,14 +40,7 @@ class StaPoint:
 
     @property
     def path(self) -> BenchPath:
-        return bench_path(cell_name(self.cell))
-
-
-def cell_name(short: str) -> str:
-    names = {cell.short: cell.name for cell in CELL_TABLE.values()}
-    if short not in names:
-        raise PathError(f"{short} is not a cell of the library")
-    return names[short]
+        return bench_path(self.cell)
 
 
 def point_from_result(result: PointResult, files: PointFiles) -> StaPoint:
@@ -205,10 +197,13 @@ def run(corners: list[str], bench_folder: Path, report_folder: Path, run_folder:
 # Signoff bench
 
 def _full_job(args):
-    return points.run_full(*args)
+    wire, driver, length, folder, spice, base = args
+    return points.run_point(wire, driver, length, folder, base, ("full",), spice)
 
 
-def bench_text(corner: str, absent: dict, timed: bool, sta_points: list[StaPoint], arrivals: list[dict]) -> str:
+def bench_text(corner: str, absent: dict, timed: bool, sta_points: list[StaPoint], arrivals: list[dict],
+               halving: dict) -> str:
+    """The figures of the sta bench; halving holds each timed point's move under halved steps, by point name."""
     lines = [f"# {name} at {corner}: no written ladder, listed as {key}" for name, key in absent.items()]
     for point, arrived in zip(sta_points, arrivals):
         if not timed:
@@ -221,6 +216,9 @@ def bench_text(corner: str, absent: dict, timed: bool, sta_points: list[StaPoint
                      f"line's rise/fall, RC error {errors[('rc', 'rise')]:+.3f}/{errors[('rc', 'fall')]:+.3f}%, "
                      f"SDF error {errors[('sdf', 'rise')]:+.3f}/{errors[('sdf', 'fall')]:+.3f}%, worst on {edge}")
         lines.append(f"path_error_pct = {value:.4f}")
+        move, which = halving[point.name]
+        lines.append(f"# {point.name}, both largest steps halved: the path moves most on {which}")
+        lines.append(f"path_halving_ps = {move * PS:.4f}")
     return "\n".join(lines) + "\n"
 
 
@@ -236,14 +234,22 @@ def bench(run_folder: Path, netlists: Path, pending: Path, config: Path, jobs: i
             wires, absent, drivers = wire_bench.fresh_setting(conditions, netlists, pending, folder, pool, jobs)
             setting = [(wire, driver, length) for wire in wires.values() for driver in drivers
                        for length in wire_bench.SAMPLE_LENGTHS]
-            jobs_of = [pool.submit(_full_job, (wire, driver, length,
-                                               wire_bench.point_folder(folder / "points", wire, driver, length), timed))
-                       for wire, driver, length in setting]
+            places = [wire_bench.point_folder(folder / "points", wire, driver, length) for wire, driver, length in setting]
+            jobs_of = [pool.submit(_full_job, (wire, driver, length, place, timed, None))
+                       for (wire, driver, length), place in zip(setting, places)]
             results = [job.result() for job in jobs_of]
+
+            # ngspice's path delay is the reference of sta_path, so each timed point runs again at half its steps
+            halving = {}
+            if timed:
+                again = [pool.submit(_full_job, (wire, driver, length, place / "halved", True, result))
+                         for (wire, driver, length), place, result in zip(setting, places, results)]
+                halving = {result.name: points.path_halving_change(result, job.result())
+                           for result, job in zip(results, again)}
             sta_points = [point_from_result(result, timing_files.write_point(result, wire, driver, folder / "files"))
                           for result, (wire, driver, _) in zip(results, setting)]
             arrivals = time_points(sta_points, liberty, timed, folder / "sta", pool)
-        text = bench_text(corner, absent, timed, sta_points, arrivals)
+        text = bench_text(corner, absent, timed, sta_points, arrivals, halving)
     except ERRORS as error:
         print(f"jiskin sta --bench: {error}", file=sys.stderr)
         return 1
