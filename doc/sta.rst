@@ -315,25 +315,28 @@ length, and ``build/report/sta_rc_error_tt.csv`` holds every edge.
 Signoff benches
 ~~~~~~~~~~~~~~~
 
-In the CI run on commit 2dbd118 the ``sta`` bench timed the 18 points of the
+In the CI run on commit 0fda4c9 the ``sta`` bench timed the 18 points of the
 CI sample at tt, and its worst ``path_error_pct`` was 0.874, on inv_2 on 5 mm
-of m5w4, as in ``make sta``. The ``bench`` bench gave a worst ``sdf_wire`` of
-0.376 at tt, 0.200 at ss and 0.262 at ff, and a worst ``path_halving_ps`` of
-0.107 ps, at ss. OpenSTA read the files of all 42 points with no warning and
-every net annotated. signoff ran the ``sta`` bench at tt alone, the one corner
-of its row, which is why the ``bench`` bench does the reading at every corner.
+of m5w4, as in ``make sta``. Halving the steps of each point moved ngspice's
+path delay by at most 0.037 ps (``sta_path_step``). The ``bench`` bench gave a
+worst ``sdf_wire`` of 0.376 at tt, 0.200 at ss and 0.262 at ff, and a worst
+``path_halving_ps`` of 0.107 ps, at ss. OpenSTA read the files of all 42
+points with no warning and every net annotated. signoff ran the ``sta`` bench
+at tt alone, the one corner of its rows, which is why the ``bench`` bench does
+the reading at every corner. The run on commit 2dbd118, before the ``sta``
+bench halved its points, gave the same figures.
 
 Cost in CI
 ~~~~~~~~~~
 
-The same run, ``.ci/run`` on a clean clone pinned to two cores, took 39 min
-20 s and ended in SIGNOFF OPEN, with 13 of 13 fault entries caught. Its spec
-benches took 702 s and its fault entries 412 s. The ``sta`` bench ran for
-68 s at tt, partly side by side with the shift bench, and the
-``sdf_doubled_test`` entry for 20 s, so STA's own share is about 90 s of the
-run. The wire bench, which now also writes and reads the files,
-ran for 534 s over the three corners, against 622 s in the run on commit
-b8c7d25 before this step.
+The same run, ``.ci/run`` on a clean clone pinned to two cores, took 36 min
+2 s and ended in SIGNOFF OPEN, with 13 of 13 fault entries caught. Its spec
+benches took 749 s and its fault entries 434 s. The ``sta`` bench ran for
+98 s at tt with its halved points, against 68 s without them on commit
+2dbd118, and the ``sdf_doubled_test`` entry for about 20 s, so STA's own share
+is about two minutes of the run. The wire bench, which now also writes and
+reads the files, ran for 573 s over the three corners, against 622 s in the
+run on commit b8c7d25 before this step.
 
 Planted fault
 -------------
