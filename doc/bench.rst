@@ -295,16 +295,19 @@ time rule chose ran in ngspice at 2N.
 
 Every point at tt and ss takes N = 1. At ff the 1 mm lines take 8 and 16
 sections from the frequency domain, and all others take 1. A pi section
-carries the Elmore delay of its line exactly, and the drivers' edges of
-hundreds of picoseconds to nanoseconds see little of the line beyond that.
+carries the Elmore delay of its line exactly, so the wire delay holds at
+N = 1, but the far-end delay and the full-minus-RC shift are not converged
+there.
 
 Shift of the drivers
 ~~~~~~~~~~~~~~~~~~~~
 
 Each cell gives the ngspice shift, full minus RC, of the far-end delay and
-slew in ps. All but one lie below the resolution of 0.8 ps. The solver's
-shift lies within 0.018 ps of the ngspice shift in delay and 0.049 ps in slew
-at every point.
+slew in ps. The lines run at the N given above, where the shift is not
+converged: a finer line moves each delay shift by hundredths of a picosecond,
+turns some positive, and gives smaller slew shifts. All but one lie below the
+resolution of 0.8 ps. The solver's shift lies within 0.018 ps of the ngspice
+shift in delay and 0.049 ps in slew at every point.
 
 .. list-table:: tt
    :header-rows: 1
@@ -663,11 +666,11 @@ What it means for timing
 
 For inv_2 and clkbuf_4 on 1 to 5 mm of these lines, RC timing is right.
 
-* The delay shift is at most 0.10 ps, 0.011% of the far-end delay. The slew
-  shift is at most 0.97 ps (clkbuf_4 falling on 5 mm of m4w16 at ff), and
-  never over 0.16% of the slew. Both are far inside any timing margin.
-* The slew shift is negative at every point. So is the delay shift, but for
-  five points on 1 and 2 mm at ff, where it is at most +0.027 ps.
+* The delay shift lies far under the 0.8 ps resolution. The slew shift is at
+  most 0.97 ps (clkbuf_4 falling on 5 mm of m4w16 at ff), and never over 0.16%
+  of the slew. Both are far inside any timing margin.
+* The slew shift is negative at every point. The delay shift takes either
+  sign, so RC timing is not always the slower.
 * The wire delay alone, from driver output to receiver input, comes out
   shorter on the full line by up to 3.0% at tt, 1.4% at ss and 3.3% at ff.
   It is tens of picoseconds beside nanoseconds of driver delay, so the path
@@ -766,9 +769,9 @@ What was not run
 ----------------
 
 * The points of the frequency rule run no ngspice check at 2N, because 1% of
-  their wire delay lies under ngspice's own step error. Nothing checks the
-  shift itself for its convergence in N, which the drivers' shifts, far below
-  resolution, do not need.
+  their wire delay lies under ngspice's own step error. The shift is not
+  converged at the bench's N, and fails there: with a finer line the delay
+  shift changes sign at points at tt and ff.
 * The solver runs at 1 and 2 sections while the time rule chooses N, and then
   again at the chosen N with both wires, so the run at N is made twice.
 * The frequency-domain rule drives the line through the Thevenin source fitted

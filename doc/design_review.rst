@@ -274,12 +274,11 @@ Findings of the design review of the architecture
        ``signoff run --only faults`` counted all 12 entries as caught. The
        entry ``shorted_inductors_test`` applies the same patch and runs a test
        of ``tests/test_shift.py`` that holds the solver's shift to the gate at
-       the first study point. In the
-       wire bench every delay shift of the two drivers is below 0.1 ps in size
-       and prints as below resolution. Their slew shifts reach -0.69 ps at tt
-       and -0.40 ps at ss. At ff the falling output of clkbuf_4 on 5 mm of
-       m4w16 reaches -0.98 ps, which is above the resolution of 0.8 ps (the run
-       of make bench named in the note The wire bench).
+       the first study point. In the wire bench every delay shift of the two
+       drivers prints as below resolution. Their slew shifts reach -0.69 ps at
+       tt and -0.40 ps at ss. At ff the falling output of clkbuf_4 on 5 mm of
+       m4w16 reaches -0.98 ps, which is above the resolution of 0.8 ps (the
+       run of make bench named in the note The wire bench).
    * - 12
      - From the kit's delay slopes the Thevenin resistance is 2.9 to 5.7 kohm
        for clkbuf_4, 4.5 to 11.7 kohm for inv_2 and about 20 kohm for xor2_1,

@@ -305,9 +305,9 @@ for the RC timing and with the SDF alike.
   receiver's at its slow input.
 * The SDF moves a path by at most 0.41 ps against the RC timing. OpenSTA's RC
   wire delay and the SDF's full-model one differ by as much, while the
-  full-minus-RC shift of these drivers is at most 0.1 ps in delay (the note
-  The wire bench). What RC timing drops here is below what the Liberty itself
-  carries.
+  full-minus-RC shift of these drivers lies far under the 0.8 ps resolution in
+  delay (the note The wire bench). What RC timing drops here is below what the
+  Liberty itself carries.
 
 The histogram ``build/report/sta_rc_error_tt.png`` shows these errors per
 length, and ``build/report/sta_rc_error_tt.csv`` holds every edge.
